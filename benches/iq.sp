@@ -14,7 +14,8 @@ renable vrail enr 1k
 
 * Place the blocks, VSENSE tied to VOUT
 xbias vrail 0 iref enr ib_lin ib_hys ib_trim rail_ok bias
-xlin vrail vccd 0 env vout vout ib_lin enr trim4 trim3 trim2 trim1 trim0 isense itrim linamp
+xlin vrail vccd 0 env vout vout ib_lin enr trim4 trim3 trim2 trim1 trim0 isense itrim gndo linamp
+vgndo gndo 0 dc 0
 xtrc vrail vccd 0 itrim ib_trim test trim_cmp trimcomp
 
 * Load linamp and bias as hyscomp does
@@ -87,7 +88,7 @@ set num_threads=1
 
 * Run the search at 27 C and 5.0 V
 option temp=27
-save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vout) v(vccd) v(period) @m.xlin.xmno.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vout) v(vccd) v(period) i(vgndo)
 tran 20n 10u
 let last = length(time) - 1
 if time[last] lt 9.99u
@@ -109,7 +110,7 @@ let code = 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
 let done = v(done)[last] gt logic_high
 let iq_search = -1
 let vout_search = -1
-meas tran iq_search avg @m.xlin.xmno.msky130_fd_pr__nfet_g5v0d10v5[id] from=$&window to=10u
+meas tran iq_search avg i(vgndo) from=$&window to=10u
 meas tran vout_search avg v(vout) from=$&window to=10u
 if done = 0
   echo "iq: the search did not raise DONE within 10 us"
@@ -146,7 +147,7 @@ alter vpin3 dc = $volts3
 alter vpin2 dc = $volts2
 alter vpin1 dc = $volts1
 alter vpin0 dc = $volts0
-save v(vout) @m.xlin.xmno.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) i(vgndo)
 
 * Check the sample at the search point
 option temp=27
@@ -158,7 +159,7 @@ if time[length(time) - 1] lt 2.99u
 end
 let iq_check = -1
 let vout_check = -1
-meas tran iq_check avg @m.xlin.xmno.msky130_fd_pr__nfet_g5v0d10v5[id] from=$window to=3u
+meas tran iq_check avg i(vgndo) from=$window to=3u
 meas tran vout_check avg v(vout) from=$window to=3u
 let iq_step = abs(iq_check / $iq_search - 1)
 let vout_step = abs(vout_check - $vout_search)
@@ -184,7 +185,7 @@ foreach temperature -40 27 125
       quit 1
     end
     let iq = -1
-    meas tran iq avg @m.xlin.xmno.msky130_fd_pr__nfet_g5v0d10v5[id] from=$window to=3u
+    meas tran iq avg i(vgndo) from=$window to=3u
     if iq le 0
       echo "iq: no Iq at $temperature C and $rail V"
       quit 1

@@ -1,5 +1,5 @@
 * Linear amplifier, class-AB follower on VRAIL
-.subckt linamp VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM
+.subckt linamp VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO
 
 * enable
 xmeninp enable_b ENR VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
@@ -78,7 +78,8 @@ xmtrimcasc bias_fn casc_p dac_sum VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad
 
 * output pair, compensation capacitors
 xmpo VOUT gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.75 m=100 mult=100 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ saturated at 80 mA, 3.5 V out, 4.75 V rail, ss_hot; L 0.75 halves the gate load
-xmno VOUT gate_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=100 mult=100 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 100 unit fingers, 60 mA at 1.5 V, narrow for less gate load
+* Return MNO's sources on their own port, so that Iq can be read as that port's current once drawn.
+xmno VOUT gate_n GNDO GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=100 mult=100 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 100 unit fingers, 60 mA at 1.5 V, narrow for less gate load
 * Return the capacitors to the cascode sources, not to the output gates. The gates then carry no Miller
 * load, and the follower's output inductance near Iq falls to about Cgate/(gm_pair*gm_out).
 xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=2 mult=2 $ 3.5 pF in two plates, sets the loop bandwidth

@@ -6,7 +6,7 @@ xlsen VCCD VRAIL GND EN enr enr_b lvlshift
 
 * linear stage on the 5 V rail
 xbias VRAIL GND IREF enr ib_lin ib_hys ib_trim rail_ok bias
-xlin VRAIL VCCD GND ENV VSENSE VOUT ib_lin enr TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 isense itrim linamp
+xlin VRAIL VCCD GND ENV VSENSE VOUT ib_lin enr TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 isense itrim GND linamp
 xhys VRAIL GND isense VOUT ib_hys comp hyscomp
 xtrc VRAIL VCCD GND itrim ib_trim TEST TRIM_CMP trimcomp
 
