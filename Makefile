@@ -2,8 +2,9 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift
+BLOCK_BENCHES := lvlshift
 
-.PHONY: all build sim test measures signoff clean
+.PHONY: all build sim test measures signoff crossed clean
 
 all: build
 
@@ -33,6 +34,10 @@ signoff: build
 	  echo "signoff: $$config"; \
 	  signoff run $$config || status=$$?; \
 	done; exit $$status
+
+# block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
+crossed: build
+	python3 scripts/crossed.py $(BLOCK_BENCHES)
 
 clean:
 	rm -rf build

@@ -4,8 +4,8 @@
 .include rail.sp
 .param t_from=2u t_to=4u
 
-* buck enabled
-vbuck buck_s 0 dc {vccd}
+* Enable the buck 20 ns after the operating point, so the inductor starts with no current.
+vbuck buck_s 0 pwl 0 0 20n 0 22n {vccd}
 rbuck buck_s buck_en 1k
 
 * envelope held at 2.5 V, no load
@@ -29,8 +29,5 @@ let meas_t1 = 4u
 .endc
 .include measure/edges.inc
 
-.control
-rusage time
-quit
-.endc
+.include end.inc
 .end

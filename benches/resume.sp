@@ -3,8 +3,8 @@
 .include rig.sp
 .include rail.sp
 
-* buck enabled
-vbuck buck_s 0 dc {vccd}
+* Enable the buck 20 ns after the operating point, so the inductor starts with no current.
+vbuck buck_s 0 pwl 0 0 20n 0 22n {vccd}
 rbuck buck_s buck_en 1k
 
 * envelope above the battery for 3 us, then at 2.5 V
@@ -29,8 +29,5 @@ let meas_t1 = 6u
 .endc
 .include measure/edges.inc
 
-.control
-rusage time
-quit
-.endc
+.include end.inc
 .end

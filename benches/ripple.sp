@@ -7,8 +7,8 @@ vraildc vrail_dc 0 dc {vdd}
 .param ripple_gain=1
 vrail vrail vrail_dc dc 0 sin(0 {vripple*ripple_gain} {fripple})
 
-* buck enabled
-vbuck buck_s 0 dc {vccd}
+* Enable the buck 20 ns after the operating point, so the inductor starts with no current.
+vbuck buck_s 0 pwl 0 0 20n 0 22n {vccd}
 rbuck buck_s buck_en 1k
 
 * envelope held at the level under test
@@ -28,8 +28,5 @@ let meas_t0 = 2u
 .endc
 .include measure/tone.inc
 
-.control
-rusage time
-quit
-.endc
+.include end.inc
 .end

@@ -4,8 +4,8 @@
 .include rail.sp
 .param fenv=1meg t_from=3u t_to=5u
 
-* buck enabled
-vbuck buck_s 0 dc {vccd}
+* Enable the buck 20 ns after the operating point, so the inductor starts with no current.
+vbuck buck_s 0 pwl 0 0 20n 0 22n {vccd}
 rbuck buck_s buck_en 1k
 
 * envelope through its source impedance
@@ -31,8 +31,5 @@ let meas_t1 = 5u
 .endc
 .include measure/edges.inc
 
-.control
-rusage time
-quit
-.endc
+.include end.inc
 .end

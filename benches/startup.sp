@@ -31,8 +31,5 @@ let settle_hold = 1u
 .endc
 .include measure/settle.inc
 
-.control
-rusage time
-quit
-.endc
+.include end.inc
 .end

@@ -113,6 +113,15 @@ the rail: the difference reads 26.02 dB, a single run 6.5 dB.
 band before the end of a 10 us run, and the switching ripple left the band every cycle. The output must now stay
 within the band for the last 1 us of a 13 us run, or the figure has no value.
 
+**The switching benches started with current in the inductor.** sine, ripple, idle and resume took their
+operating point with BUCK_EN high and VOUT held by `.ic`, which left 0.4 to 0.65 A in the inductor and VOUT near
+6 V at the start (the design review's second minor list). BUCK_EN now rises 20 ns after t = 0 through its 1 kOhm,
+so the operating point has both switches open. In the sine deck at tt (VBAT 3.6 V) the inductor then starts at
+0 mA, VOUT dips to 2.07 V in the first 5 ns as the output stage leaves the forced operating point, is within
+35 mV of the envelope by 20 ns, and stays below 3.50 V for the first 1 us. The figures hold: 79.38 % and 0.90 %
+(sine at tt), 2.07 mA (idle at tt), 48.3 mA (resume at tt). A window after two envelope cycles instead of three
+read 78.87 % against 79.38 %, so the sine bench keeps three cycles of settling.
+
 ## Start-up row (startup.settle_us) and the output impedance
 
 The first cut missed the start-up row at tt. The buck's switching ripple at VOUT left the 50 mV band every cycle:
