@@ -1,7 +1,7 @@
 # Sante build, simulation and sign-off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sine idle ripple loop startup resume iq lvlshift
+BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
 
 .PHONY: all build sim test measures signoff clean
 

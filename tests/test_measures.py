@@ -63,7 +63,8 @@ def test_edges_of_a_known_pulse_train():
     assert figures["fsw_mhz"] == pytest.approx(3.0, rel=0.01)
 
 
-@pytest.mark.parametrize("case, figure", [("tone_missing", "psrr_db"), ("edges_missing", "fsw_mhz")])
+@pytest.mark.parametrize("case, figure", [("tone_missing", "psrr_db"), ("edges_missing", "fsw_mhz"),
+                                          ("inductance_missing", "lout_uh")])
 def test_a_missing_input_fails(case, figure):
     log, figures = run(case)
     assert "Error" in log
@@ -103,3 +104,14 @@ def test_rejection_takes_out_a_tone_the_rail_does_not_cause():
     log, figures = run("tone_difference")
     assert figures["out_mv"] == pytest.approx(1.0, rel=0.02)
     assert figures["psrr_db"] == pytest.approx(26.02, abs=0.2)
+
+
+def test_inductance_of_a_known_impedance():
+    log, figures = run("inductance_known")
+    frequency = 10 ** (5 + np.arange(301) / 100)
+    omega = 2 * np.pi * frequency
+    reactance = omega * 0.1e-6 - 1 / (omega * 2e-6)
+    band = (frequency >= 1e6 * (1 - 1e-9)) & (frequency <= 5e6)
+    expected = np.sum(omega[band] * reactance[band]) / np.sum(omega[band] ** 2) * 1e6
+    assert expected == pytest.approx(0.0983, abs=0.001)
+    assert figures["lout_uh"] == pytest.approx(expected, rel=0.005)
