@@ -62,9 +62,10 @@ plan and the specification added the cases C1 and C2.
        to 257 mV peak to peak at VOUT.
      - Serious
      - Loop budgeted at the in-service point, for at most 60 mV peak to peak. As built, cascoded compensation
-       brings the output impedance near Iq to 0.12 uH at tt and 0.20 uH at ss_hot. The start-up row is still
-       missed at ss_hot (``signoff/pending``).
-     - ``startup`` (row ``startup``), ``sine`` (``ripple_mv``, rows ``tracking``)
+       and a doubled input pair bring the output inductance near Iq to 0.061 uH at tt, 0.105 uH at ss_hot and
+       0.040 uH at ff_cold.
+     - ``linamp_block`` (rows ``lout_slow``, ``lout_fast``), ``startup`` (row ``startup``), ``sine``
+       (``ripple_mv``, rows ``tracking``)
    * - R8
      - The locked rows need about 38 whole-circuit transients, 24 trim runs and 12 loop sweeps, about 230 CPU
        minutes at the plan's first rate.

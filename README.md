@@ -98,8 +98,8 @@ While designing, run one bench at one corner, for example
 
 Every bench is a plain ngspice deck in `benches/` that includes the top `cells/sante.sp` and the test rig
 `benches/rig.sp` (supplies, battery wiring with its decoupling, IREF, logic inputs through 1 kOhm, the inductor of
-Q 30). The measures they share are in `benches/measure/` and are tested against known answers in
-`tests/test_measures.py`. The whole-circuit benches hold TRIM at the mid-scale code 16, untrimmed, at every corner.
+Q 30). The block bench `linamp_block` places its blocks by name and needs no rig. The measures they share are in
+`benches/measure/` and are tested against known answers in `tests/test_measures.py`. The whole-circuit benches hold TRIM at the mid-scale code 16, untrimmed, at every corner.
 
 | Bench | Conditions | Prints |
 |---|---|---|
@@ -111,6 +111,7 @@ Q 30). The measures they share are in `benches/measure/` and are tested against 
 | resume | battery 3.0 V, envelope at 3.5 V for 3 us, then 2.5 V | il_high_ma, il_low_ma, edges |
 | iq | linamp, bias and trimcomp with trim_ctrl in Icarus: trim at 27 C and 5.0 V, then six points | iq_ma, code |
 | lvlshift | level shifter alone, VCCD rising after its 5 V domain | out_high_pct, out_unpowered_v |
+| linamp_block | linamp with bias, hyscomp and trimcomp, follower at Iq with no load, then a 1.5 to 3.5 V step into 50 Ohm and the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
 
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.

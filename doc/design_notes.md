@@ -136,7 +136,43 @@ Attempts, with the output impedance at tt and ss_hot from the linamp block decks
 4. Cascoded compensation with wide, short cascodes (400/0.5 um PMOS, 200/0.5 um NMOS), a double input pair, 3.5 pF
    from VOUT to each cascode source, MPO and its translinear partners at L = 0.75 um and MNO's unit finger at
    12 um: 0.118 uH at tt and 0.20 uH at ss_hot, about 10 dB of gain margin and no peaking. The start-up row is met
-   at tt with the output in the band from 1.12 us on (startup deck at tt). This is the design now.
+   at tt with the output in the band from 1.12 us on (startup deck at tt). The `linamp_block` bench reads
+   0.119 uH at tt, 0.204 uH at ss_hot and 0.077 uH at ff_cold for this design, and the start-up row was still
+   missed at ss_hot. Kept as the base of attempt 5.
+5. Four 30/1 um native fingers a side in the input pair instead of two, the tail at 800 uA (424 um) and the
+   folding sources at 610 um for about 570 uA each, so the cascode branches keep their 160 uA. The output pair,
+   its gate capacitance and the compensation are unchanged. The output inductance falls to 0.105 uH at ss_hot
+   and 0.040 uH at ff_cold, and the start-up row is met at every corner. This is the design now, with the
+   figures below.
+
+The figures of attempt 5 come from single runs of the project's benches, each at the corner named.
+
+| Figure | Bench | Corner and point | Attempt 4 | Attempt 5 |
+|---|---|---|---|---|
+| lout_uh | linamp_block | tt | 0.119 | 0.061 |
+| lout_uh | linamp_block | ss_hot | 0.204 | 0.105 |
+| lout_uh | linamp_block | ff_cold | 0.077 | 0.040 |
+| slew_vus, rising and falling | linamp_block | ss_hot | 41.1 and 34.3 | 93.5 and 59.6 |
+| slew_vus, rising and falling | linamp_block | ff_cold | 54.6 and 39.4 | 171.3 and 61.0 |
+| bw_mhz | loop | ss_hot, 1.5 to 3.5 V | | 48.1 to 52.6 |
+| bw_mhz | loop | ff_cold, 1.5 to 3.5 V | | 102.8 to 103.6 |
+| pm_deg | loop | ss_hot, 1.5 to 3.5 V | | 100.6 to 103.7 |
+| pm_deg | loop | ff_cold, 1.5 to 3.5 V | | 91.5 to 94.0 |
+| pm_deg, load off | loop | ss_hot, 1.5 to 3.5 V | | 78.7 to 78.9 |
+| pm_deg, load off | loop | ff_cold, 1.5 to 3.5 V | | 63.0 to 64.6 |
+| irail_ma | idle | tt | | 2.47 |
+| iq_ma, six samples | iq | tt | | 0.911 to 1.144 |
+| iq_ma, six samples | iq | ss_hot | | 0.918 to 1.103 |
+| settle_us | startup | tt, ss_cold, ss_hot, ff_cold | | 0 at each |
+| vout_peak_v | startup | tt, ss_cold, ss_hot, ff_cold | | 2.528, 2.522, 2.524, 2.548 |
+| eff_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 68.7 and 63.8 |
+| err_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 0.77 and 0.76 |
+
+At ss_hot the output stays between 2.471 and 2.503 V from 3 us to the end of the start-up run, against the
+50 mV band. That span was read from the same deck with two `meas` lines added by hand, which are not in the
+project. The doubled pair costs about 0.44 mA of rail current (2.47 mA in the idle deck at tt against 2.03 mA),
+and the gain margin with the load off falls to 6.7 dB at ff_cold and 3.5 V (loop deck). Note that the loop rows are judged on the schematic,
+and the drawn block must be checked against the same margins once it is extracted.
 
 Earlier tries in the block decks, not kept: a 600 uA tail gave 0.29 and 0.45 uH but a rising slew of 36 V/us and
 0.2 mA more rail current. Output devices at L = 0.75 um with Miller compensation gave 0.27 and 0.44 uH, but the Iq
