@@ -1,4 +1,5 @@
 * Sante linear amplifier block at its quiescent point
+* defaults for a run by hand, overridden by the corner
 .param vdd=5.0 vccd=1.8 renv=50 iref=10e-6
 
 * supplies and reference
