@@ -20,6 +20,13 @@ rail. Both are cascoded now, which leaves 1.9 % over 4.75 to 5.25 V.
 **Slew was 28 to 29 V/us.** The input pair's gm/Id was too high. A narrower pair, a 400 uA tail and 1.8 pF Miller
 capacitors give 46 to 54 V/us at tt.
 
+**The doubled tail spread the trim codes.** With the input pair and tail doubled for the start-up row, the six
+samples of the iq bench at tt needed codes 9 to 27, against 12 to 22 before. The class-AB branch current is the
+folding current less the tail share, so an error in the tail reaches the branch about 2.5 times magnified, and Iq
+moves about 1.5 times as much as the branch (iq and linamp_block decks at tt). The 10 um tail reference diode
+fed a 42:1 mirror. It is now 40 um at 80 uA, with its PMOS source and cascode at 80 um, and the same samples need
+codes 13 to 22. The tail's own width was raised from 424 to 437 um to bring the branch back to 160 uA.
+
 **linamp drew 0.19 mA with ENR low.** Diode-fed bias nodes decayed slowly. Four clamps park them now.
 
 **Mismatch of multi-finger devices was drawn as for one finger.** The kit scales its mismatch with the instance
@@ -139,40 +146,50 @@ Attempts, with the output impedance at tt and ss_hot from the linamp block decks
    at tt with the output in the band from 1.12 us on (startup deck at tt). The `linamp_block` bench reads
    0.119 uH at tt, 0.204 uH at ss_hot and 0.077 uH at ff_cold for this design, and the start-up row was still
    missed at ss_hot. Kept as the base of attempt 5.
-5. Four 30/1 um native fingers a side in the input pair instead of two, the tail at 800 uA (424 um) and the
-   folding sources at 610 um for about 570 uA each, so the cascode branches keep their 160 uA. The output pair,
-   its gate capacitance and the compensation are unchanged. The output inductance falls to 0.105 uH at ss_hot
-   and 0.040 uH at ff_cold, and the start-up row is met at every corner. This is the design now, with the
-   figures below.
+5. Four 30/1 um native fingers a side in the input pair instead of two, the tail at 800 uA (437 um) and the
+   folding sources at 610 um for about 570 uA each, so the cascode branches keep their 160 uA. The tail's
+   reference is four times wider and carries 80 uA (see the note on the trim codes below). The output pair, its
+   gate capacitance and the compensation are unchanged. The output inductance falls to 0.106 uH at ss_hot and
+   0.039 uH at ff_cold, and the start-up row is met at every corner. This is the design now, with the figures
+   below.
 
-The figures of attempt 5 come from single runs of the project's benches, each at the corner named.
+The figures of attempt 5 come from single runs of the project's benches, each at the corner named. The attempt 4
+column was run on the same benches before the change.
 
 | Figure | Bench | Corner and point | Attempt 4 | Attempt 5 |
 |---|---|---|---|---|
 | lout_uh | linamp_block | tt | 0.119 | 0.061 |
-| lout_uh | linamp_block | ss_hot | 0.204 | 0.105 |
-| lout_uh | linamp_block | ff_cold | 0.077 | 0.040 |
-| slew_vus, rising and falling | linamp_block | ss_hot | 41.1 and 34.3 | 93.5 and 59.6 |
-| slew_vus, rising and falling | linamp_block | ff_cold | 54.6 and 39.4 | 171.3 and 61.0 |
-| bw_mhz | loop | ss_hot, 1.5 to 3.5 V | | 48.1 to 52.6 |
-| bw_mhz | loop | ff_cold, 1.5 to 3.5 V | | 102.8 to 103.6 |
-| pm_deg | loop | ss_hot, 1.5 to 3.5 V | | 100.6 to 103.7 |
-| pm_deg | loop | ff_cold, 1.5 to 3.5 V | | 91.5 to 94.0 |
-| pm_deg, load off | loop | ss_hot, 1.5 to 3.5 V | | 78.7 to 78.9 |
-| pm_deg, load off | loop | ff_cold, 1.5 to 3.5 V | | 63.0 to 64.6 |
-| irail_ma | idle | tt | | 2.47 |
-| iq_ma, six samples | iq | tt | | 0.911 to 1.144 |
-| iq_ma, six samples | iq | ss_hot | | 0.918 to 1.103 |
+| lout_uh | linamp_block | ss_hot | 0.204 | 0.106 |
+| lout_uh | linamp_block | ff_cold | 0.077 | 0.039 |
+| lout_uh | linamp_block | ss_cold | | 0.044 |
+| slew_vus, rising and falling | linamp_block | ss_hot | 41.1 and 34.3 | 82.1 and 82.9 |
+| slew_vus, rising and falling | linamp_block | ff_cold | 54.6 and 39.4 | 125.1 and 109.1 |
+| bw_mhz | loop | ss_hot, 1.5 to 3.5 V | | 42.2 to 46.9 |
+| bw_mhz | loop | ff_cold, 1.5 to 3.5 V | | 96.0 to 97.3 |
+| pm_deg | loop | ss_hot, 1.5 to 3.5 V | | 101.2 to 103.8 |
+| pm_deg | loop | ff_cold, 1.5 to 3.5 V | | 89.9 to 92.4 |
+| pm_deg, load off | loop | ss_hot, 1.5 to 3.5 V | | 77.6 to 77.7 |
+| pm_deg, load off | loop | ff_cold, 1.5 to 3.5 V | | 61.7 to 63.6 |
+| pm_deg and gm_db, load off | loop | ff_cold, 3.5 V | 77.0 and 12.9 | 61.7 and 6.6 |
+| bw_mhz | loop | tt and ss_cold, 1.5 to 3.5 V | | 65.5 to 72.9 |
+| pm_deg | loop | tt and ss_cold, 1.5 to 3.5 V | | 89.9 to 92.6 |
+| pm_deg, load off | loop | tt and ss_cold, 1.5 to 3.5 V | | 67.6 to 71.0 |
+| psrr_db | ripple | ss_hot, 1.5 to 3.5 V | | 43.8 to 45.7 |
+| irail_ma | idle | tt | | 2.52 |
+| iq_ma, six samples | iq | tt | 0.903 to 1.114 | 0.882 to 1.130 |
+| iq_ma, six samples | iq | ss_cold and ss_hot | | 0.896 to 1.143 |
+| iq_ma, six samples | iq | ff_cold | | 0.883 to 1.162 |
 | settle_us | startup | tt, ss_cold, ss_hot, ff_cold | | 0 at each |
-| vout_peak_v | startup | tt, ss_cold, ss_hot, ff_cold | | 2.528, 2.522, 2.524, 2.548 |
-| eff_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 68.7 and 63.8 |
-| err_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 0.77 and 0.76 |
+| vout_peak_v | startup | tt, ss_cold, ss_hot, ff_cold | | 2.528, 2.522, 2.523, 2.548 |
+| eff_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 68.6 and 63.7 |
+| err_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 0.78 and 0.77 |
 
 At ss_hot the output stays between 2.471 and 2.503 V from 3 us to the end of the start-up run, against the
 50 mV band. That span was read from the same deck with two `meas` lines added by hand, which are not in the
-project. The doubled pair costs about 0.44 mA of rail current (2.47 mA in the idle deck at tt against 2.03 mA),
-and the gain margin with the load off falls to 6.7 dB at ff_cold and 3.5 V (loop deck). Note that the loop rows are judged on the schematic,
-and the drawn block must be checked against the same margins once it is extracted.
+project. The change costs about 0.5 mA of rail current (2.52 mA in the idle deck at tt, against 2.03 mA in the
+last full run), and 0.7 pp of efficiency at ss_hot with VBAT 3.0 V and VRAIL 5.25 V (63.7 % against 64.4 %).
+The gain margin with the load off falls to 6.6 dB at ff_cold and 3.5 V. Note that the loop rows are judged on
+the schematic, so the drawn block must be checked against the same margins once it is extracted.
 
 Earlier tries in the block decks, not kept: a 600 uA tail gave 0.29 and 0.45 uH but a rising slew of 36 V/us and
 0.2 mA more rail current. Output devices at L = 0.75 um with Miller compensation gave 0.27 and 0.44 uH, but the Iq
