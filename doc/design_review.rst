@@ -62,8 +62,8 @@ plan and the specification added the cases C1 and C2.
        to 257 mV peak to peak at VOUT.
      - Serious
      - Loop budgeted at the in-service point, for at most 60 mV peak to peak. As built, cascoded compensation
-       and a doubled input pair bring the output inductance near Iq to 0.061 uH at tt, 0.105 uH at ss_hot and
-       0.040 uH at ff_cold.
+       and a doubled input pair bring the output inductance near Iq to 0.061 uH at tt, 0.106 uH at ss_hot and
+       0.039 uH at ff_cold.
      - ``linamp_block`` (rows ``lout_slow``, ``lout_fast``), ``startup`` (row ``startup``), ``sine``
        (``ripple_mv``, rows ``tracking``)
    * - R8

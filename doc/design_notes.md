@@ -23,9 +23,10 @@ capacitors give 46 to 54 V/us at tt.
 **The doubled tail spread the trim codes.** With the input pair and tail doubled for the start-up row, the six
 samples of the iq bench at tt needed codes 9 to 27, against 12 to 22 before. The class-AB branch current is the
 folding current less the tail share, so an error in the tail reaches the branch about 2.5 times magnified, and Iq
-moves about 1.5 times as much as the branch (iq and linamp_block decks at tt). The 10 um tail reference diode
-fed a 42:1 mirror. It is now 40 um at 80 uA, with its PMOS source and cascode at 80 um, and the same samples need
-codes 13 to 22. The tail's own width was raised from 424 to 437 um to bring the branch back to 160 uA.
+moves about 1.5 times as much as the branch (iq and linamp_block decks at tt). The 10 um tail reference diode fed a
+42:1 mirror. It is now 40 um at four times IBIAS (73 uA at tt), with its PMOS source and cascode at 80 um, and the
+same samples need codes 13 to 22. The tail's own width was raised from 424 to 437 um to bring the branch back to
+160 uA.
 
 **linamp drew 0.19 mA with ENR low.** Diode-fed bias nodes decayed slowly. Four clamps park them now.
 
@@ -148,7 +149,7 @@ Attempts, with the output impedance at tt and ss_hot from the linamp block decks
    missed at ss_hot. Kept as the base of attempt 5.
 5. Four 30/1 um native fingers a side in the input pair instead of two, the tail at 800 uA (437 um) and the
    folding sources at 610 um for about 570 uA each, so the cascode branches keep their 160 uA. The tail's
-   reference is four times wider and carries 80 uA (see the note on the trim codes below). The output pair, its
+   reference is four times wider and carries four times the current (see the note on the trim codes below). The output pair, its
    gate capacitance and the compensation are unchanged. The output inductance falls to 0.106 uH at ss_hot and
    0.039 uH at ff_cold, and the start-up row is met at every corner. This is the design now, with the figures
    below.
