@@ -184,6 +184,8 @@ column was run on the same benches before the change.
 | vout_peak_v | startup | tt, ss_cold, ss_hot, ff_cold | | 2.528, 2.522, 2.523, 2.548 |
 | eff_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 68.6 and 63.7 |
 | err_pct | sine | ss_hot, VBAT 3.0 V, VRAIL 4.75 and 5.25 V | | 0.78 and 0.77 |
+| eff_pct and err_pct | sine | tt, VBAT 3.6 V, VRAIL 5.0 V | | 78.6 and 0.45 |
+| il_low_ma | resume | tt, VBAT 3.0 V | | 48.3 |
 
 At ss_hot the output stays between 2.471 and 2.503 V from 3 us to the end of the start-up run, against the
 50 mV band. That span was read from the same deck with two `meas` lines added by hand, which are not in the
