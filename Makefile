@@ -1,8 +1,8 @@
 # Sante build, simulation and sign-off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sine idle ripple loop startup resume iq lvlshift
-BLOCK_BENCHES := lvlshift
+BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
+BLOCK_BENCHES := lvlshift linamp_block
 
 .PHONY: all build sim test measures signoff crossed clean
 
