@@ -22,6 +22,7 @@ rkelvin vout vsense 10m
 * two whole envelope cycles after three of settling
 .include measure/power.inc
 .meas tran irail_ma avg par('-i(vrail)*1000') from={t_from} to={t_to}
+.meas tran lx_over_vbat_v max par('v(lx)-v(vbat)') from={t_from} to={t_to}
 
 .control
 run

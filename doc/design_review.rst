@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by
 hand and reported only faults that they could show. Each finding below is fixed in the architecture, and the
 last column names the bench, row or test of ``signoff/sante.toml`` that now covers it. A second reading of the
-plan and the specification added the cases C1 and C2.
+plan and the specification added the cases C1 and C2, and a review of the first landing added R9 to R11 and the
+last minor findings.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +132,56 @@ plan and the specification added the cases C1 and C2.
      - Serious
      - One trim condition for the bench and the datasheet: load disconnected, BUCK_EN low, ENV at 2.5 V.
      - ``iq`` bench (its deck sets that condition), README trim procedure
+   * - R9
+     - Battery connected last (VBAT at 0 V) with VRAIL, VCCD, EN and BUCK_EN up, ENV 2.5 V at tt: GP sits near
+       0 V while the switched well follows LX at VOUT, so MPH conducts from LX into the battery. 367 mA from the
+       rail and 316 mA into the VBAT pin; a 2.0 V cell with ENV at 3.5 V is charged the same way.
+     - Serious
+     - GP's off level is taken from the switched well, max(VBAT, LX), so MPH is held off whenever LX is above
+       VBAT, powered or not.
+     - ``backfeed`` bench at 0 V and 2.0 V, rows ``backfeed_flat``, ``backfeed_low`` (battery current) and
+       ``backfeed_flat_rail``, ``backfeed_low_rail`` (rail draw)
+   * - R10
+     - VCCD lost while EN and BUCK_EN are high, VRAIL and VBAT up: the input inverter dies with VCCD, neither
+       pull-down is on, and the latch keeps OUT at 5.0 V.
+     - Serious
+     - Every level shifter resets its latch to OUT low when VCCD is absent.
+     - ``lvlshift`` bench with VCCD and the input removed, row ``shifter_lost``
+   * - R11
+     - VRAIL ramping slowly with its 20 mV ripple through the RAIL_OK trip: a comparator without hysteresis follows
+       the ripple and toggles the buck's enable. Each fall opens both switches at once, and the inductor current
+       freewheels through MNL's body diode.
+     - Serious
+     - 100 to 200 mV of hysteresis on RAIL_OK, and every disable source lets the zero-current detector end the
+       last cycle before both switches open.
+     - ``rail_monitor`` bench, rows ``rail_ok_edges`` and ``rail_ok_hysteresis``; ``buck_off`` bench (BUCK_EN
+       falling with the low side on), row ``buck_off_lx``
+   * - Minor
+     - The battery lockout's hysteresis switch, a PMOS across the middle divider resistor, sees too little gate
+       drive to close, so the hysteresis is near zero.
+     - Minor
+     - The hysteresis resistor is at the bottom of the divider, shorted by an NMOS.
+     - ``drivers`` bench (prints ``uvlo_rise_v`` and ``uvlo_fall_v``)
+   * - Minor
+     - After a zero-current stop LX rings towards twice VOUT for the 20 ns before the damping switch closes.
+     - Minor
+     - The damping switch closes at once after a zero-current stop, and 20 ns after a dead time.
+     - ``sine`` at ss_hot with VBAT 3.0 V (rows ``efficiency``, ``tracking``)
+   * - Minor
+     - No bench held the detectors' trips with mismatch; the zero-current trip sits within a sigma or two of
+       zero.
+     - Minor
+     - The drivers bench carries fixed-seed mismatch samples on both detectors.
+     - ``drivers`` bench, rows ``reverse_current_trip`` and ``zero_current_left`` (eight samples)
+   * - Minor
+     - The switching benches started with 0.4 to 0.65 A in the inductor, because ``.ic`` forced VOUT while the
+       buck was enabled at the operating point.
+     - Minor
+     - BUCK_EN rises 20 ns after t = 0 in sine, ripple, idle and resume.
+     - Those benches (design notes, first microsecond of the sine bench at tt)
+   * - Minor
+     - ``trim_ctrl`` can take its first decision within 1 us of TEST rising while trimcomp needs about 2 us to
+       start.
+     - Minor
+     - Wait at least six clocks after TEST rises before the first decision.
+     - Not built yet: the logic's bench is listed in ``signoff/pending``
