@@ -160,3 +160,18 @@ constant, so the capacitor's charge change across the 2 us window counted as bat
 energy also differs between the ends of the window, because the buck is not locked to the envelope. The battery
 power is now taken at the pin, and the change of the inductor's stored energy is taken off the input
 (`tests/cases/power_known.sp` checks both). The same design then reads 79.3 % at tt.
+
+## Power-up
+
+**The level shifters held their last state when VCCD was lost** (design review R10). With the input high and then
+VCCD and the input removed, neither pull-down was on and the PMOS latch kept OUT high: out_lost_v read 5.0 V on
+the rail copy and 3.6 V on the battery copy (lvlshift bench at tt, first cell). Each shifter now carries its own
+VCCD-loss reset. A chain of one diode and ten PMOS gated by VCCD pulls a node up when VCCD is absent, an NMOS
+gated by VCCD holds it low otherwise, and the node pulls the latch's nb side low. The same bench then reads
+out_lost_v of a few nV at tt, ss_cold, ss_hot and ff_cold, and the shifter still reads 100 % high at VCCD 1.6 V
+at ss_cold.
+
+The reset costs a static current from VHI while VCCD is up, because no static stage in the 5 V domain can invert
+a 1.6 V signal without a pull-up. The bench's ivhi_na reads 49 nA at tt, 28 nA at ss_cold, 48 nA at ss_hot and
+79 nA at ff_cold (5.25 V), in either state of the input. The kit's models bin the 5 V devices up to L = 8 um, so
+the chain is ten devices of 0.42/8 um in series rather than one long device.
