@@ -29,7 +29,11 @@ xmthn threshold ref_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=
 * rail divider
 xmdivsw divider_top enable_b VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the divider current while disabled
 xrtop divider_top divided GND sky130_fd_pr__res_high_po w=0.35 l=127 $ trip near 4.3 V
-xrbot divided GND GND sky130_fd_pr__res_high_po w=0.35 l=123 $ trip near 4.3 V
+xrbot divided divided_bottom GND sky130_fd_pr__res_high_po w=0.35 l=114 $ with xrhyst, trip near 4.3 V
+* Short the bottom resistor once RAIL_OK is high. The divider's ratio then drops, so the rail must fall about
+* 150 mV below the rising trip before RAIL_OK falls, well beyond the rail's 40 mV of ripple.
+xrhyst divided_bottom GND GND sky130_fd_pr__res_high_po w=0.35 l=9 $ about 150 mV of hysteresis
+xmhyst divided_bottom RAIL_OK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small against xrhyst
 
 * comparator
 xmtail cmp_tail ref_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA tail

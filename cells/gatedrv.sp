@@ -1,5 +1,5 @@
 * Buck gate driver
-.subckt gatedrv VBAT VCCD GND EN BUCK_EN RAIL_OK COMP LX GP GN GD GDB
+.subckt gatedrv VBAT VCCD GND EN BUCK_EN RAIL_OK COMP LX GP GN GD GDB WELL
 
 * shift enables to the battery
 xshift_en VCCD VBAT GND EN en_bat en_bat_b lvlshift
@@ -61,13 +61,14 @@ xmn_zpos zpos zpos_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * detect high-side reverse current
-* Tie the sense pair's wells to VBAT. A switched well floats above LX while LX sits near VBAT, and the
-* body effect then hides the reverse current. LX stays within 0.5 V above VBAT with the switches open.
+* Put both devices of the sense pair in the high side's switched well. A sense well of its own at VBAT
+* forward-biases the sense source whenever LX is above VBAT, and a switched well on the sense device alone
+* hides the reverse current by its body effect. With both in one well the body effect is common to the pair.
 * Offset the trip a few mV above VBAT. Tripping at VBAT itself opened MPH on a positive current of a few mA
 * with VOUT just below VBAT, and MPH then chattered at 25 MHz.
-xmprref rref rref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference diode of mprsense
+xmprref rref rref VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference diode of mprsense
 xmnrref rref nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, as mnrload
-xmprsense rsense rref LX VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ narrower than mprref, trips with LX a few mV above VBAT
+xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ narrower than mprref, trips with LX a few mV above VBAT
 xmnrload rsense nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, long L for gain
 xmn_rpos_b rpos_b rsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_rpos_b rpos_b rsense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
@@ -144,6 +145,8 @@ xmn_gndly2 gn_delay2 gn_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad
 xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * drive high side
+* Return the last stage to the switched well, so GP's off level is max(VBAT, LX) and MPH stays off with LX
+* above VBAT, the battery flat or unpowered included.
 xmn_gp1 gp1 gp_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
 xmp_gp1 gp1 gp_delay2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for mobility
 xmn_gp2 gp2 gp1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum logic
@@ -151,7 +154,7 @@ xmp_gp2 gp2 gp1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.6
 xmn_gp3 gp3 gp2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ minimum logic
 xmp_gp3 gp3 gp2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=60.87 ps=60.87 $ twice the NMOS for mobility
 xmn_gp4 GP gp3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=102.9 ps=102.9 $ about 2 ns edges on the high-side gate
-xmp_gp4 GP gp3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=202.9 ps=202.9 $ twice the NMOS for mobility
+xmp_gp4 GP gp3 WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=202.9 ps=202.9 $ twice the NMOS for mobility
 
 * drive low side
 xmn_gn1 gn1 gn_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
