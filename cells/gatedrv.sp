@@ -13,10 +13,12 @@ xmpbias pbias pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.
 
 * Trip the battery lockout on one NMOS threshold against a divider. The threshold follows the logic's own
 * speed, from about 2.2 V at ss_hot to 2.8 V at ss_cold.
-xruvtop VBAT uvhys GND sky130_fd_pr__res_high_po w=1 l=1353 $ divider of 720 kohm, 5 uA at 3.6 V
-xruvhys uvhys uvtap GND sky130_fd_pr__res_high_po w=1 l=85 $ about 60 mV of hysteresis
-xruvbot uvtap GND GND sky130_fd_pr__res_high_po w=1 l=775 $ sets the trip at about 2.5 V at tt
-xmpuvhys uvtap uv_ok_b uvhys VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts 28 kohm, small against it
+* Short the bottom resistor while the battery is low, so the tap drops once the lockout releases and the
+* battery must fall about 120 mV below the rising trip to lock out again.
+xruvtop VBAT uvtap GND sky130_fd_pr__res_high_po w=1 l=1383 $ divider of 720 kohm, 5 uA at 3.6 V
+xruvbot uvtap uvbot GND sky130_fd_pr__res_high_po w=1 l=745 $ sets the trip at about 2.5 V at tt
+xruvhys uvbot GND GND sky130_fd_pr__res_high_po w=1 l=60 $ about 120 mV of hysteresis
+xmnuvhys uvbot uv_ok_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm against 20 kohm, full gate drive from GND
 xmnuv uvdet uvtap GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L, trips near its threshold
 xmpuv uvdet pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 uA load
 xmn_uvok uv_ok uvdet GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -43,11 +45,15 @@ xmp_disable disable enable VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0
 * buffer comparator
 xmn_compb comp_b COMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_compb comp_b COMP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_comp comp_bat comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmp_comp comp_bat comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+* Read the comparator as low while disabled. The low side then takes over from the high side as in any cycle,
+* and the zero-current detector ends the last cycle.
+xmn_comp0 comp_bat comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_comp1 comp_bat disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detect low-side zero current
-xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ wider than mnzsense, trips at LX of about -2 mV
+xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=1 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ wider than mnzsense, trips at LX of about -2 mV
 xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, as mpzload
 xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ common gate on LX
 xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, long L for gain
@@ -98,23 +104,25 @@ xmp_zset zset zset_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 
 * hold the low side open until the next high-side request
 xmn_lowblock_b0 low_block_b zset GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmn_lowblock_b1 low_block_b disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowblock_b2 low_block_b low_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmp_lowblock_b0 lowblock_b_s0 zset VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_lowblock_b1 lowblock_b_s1 disable lowblock_b_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_lowblock_b2 low_block_b low_block lowblock_b_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
+xmp_lowblock_b0 lowblock_b_s0 zset VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lowblock_b2 low_block_b low_block lowblock_b_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_lowblock0 low_block comp_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowblock1 low_block low_block_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_lowblock0 lowblock_s0 comp_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 xmp_lowblock1 low_block low_block_b lowblock_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * requests
+* A disable holds the low side open only once the damping switch has closed, that is once both switches have
+* been open for longer than the dead time. Within a cycle it leaves the low side to the zero-current detector.
 xmn_lowreq0 low_req comp_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowreq1 low_req low_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmn_lowreq2 low_req disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_lowreq2 low_req disable lowreq_n2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_lowreq3 lowreq_n2 GD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_lowreq0 lowreq_s0 comp_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
 xmp_lowreq1 lowreq_s1 low_block lowreq_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_lowreq2 low_req disable lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
+xmp_lowreq2 low_req disable lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp_lowreq3 low_req GD lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_highreq0 high_req comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_highreq1 high_req rpos GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_highreq2 high_req disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -135,14 +143,14 @@ xmp_lowon0 lowon_s0 low_req_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 a
 xmp_lowon1 low_on gp_low lowon_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * delay turn-on for dead time
-xmn_gpdly1 gp_delay1 high_on_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gpdly1 gp_delay1 high_on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gpdly2 gp_delay2 gp_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gpdly2 gp_delay2 gp_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gndly1 gn_delay1 low_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gndly1 gn_delay1 low_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gndly2 gn_delay2 gn_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gpdly1 gp_delay1 high_on_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gpdly1 gp_delay1 high_on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gpdly2 gp_delay2 gp_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gpdly2 gp_delay2 gp_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gndly1 gn_delay1 low_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gndly1 gn_delay1 low_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gndly2 gn_delay2 gn_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * drive high side
 * Return the last stage to the switched well, so GP's off level is max(VBAT, LX) and MPH stays off with LX
@@ -173,6 +181,10 @@ xmn_damp0 damp gp_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xmn_damp1 damp gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_damp0 damp_s0 gp_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
 xmp_damp1 damp gn_high damp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
+* Close it at once after a zero-current stop, where LX would ring toward twice VOUT for the whole delay.
+xmp_dampz0 dampz_s0 low_block_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_dampz1 dampz_s1 gn_high dampz_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_dampz2 damp gp_low dampz_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcdamp damp GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, about 20 ns with the pull-up at tt
 xmn_gdb GDB damp GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum logic
 xmp_gdb GDB damp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility

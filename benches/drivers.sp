@@ -1,0 +1,91 @@
+* Gate driver and power switches with LX driven through a source
+.include ../cells/gatedrv.sp
+.include ../cells/pswitch.sp
+.include ../cells/lvlshift.sp
+.param vdd=5.0 vbat=3.6 vccd=1.8
+
+* battery through its wiring, held during the switching part, then swept down to 1.8 V in 22 us and up to 3.2 V
+* in 12 us
+vbatsrc vbats 0 pwl 0 {vbat} 5u {vbat} 27u 1.8 39u 3.2
+rbat vbats vbat 0.1
+cbat vbat 0 100n
+vccdsrc vccd 0 dc {vccd}
+
+* enables at VCCD level and RAIL_OK at rail level through 1 kohm
+ven en_s 0 pwl 0 0 0.1u 0 0.101u {vccd}
+ren en_s en 1k
+vbuck buck_s 0 pwl 0 0 0.1u 0 0.101u {vccd}
+rbuck buck_s buck_en 1k
+vrailok ok_s 0 dc {vdd}
+rrailok ok_s rail_ok 1k
+
+* comparator output as hyscomp drives it, through about its output resistance
+vcomp comp_s 0 pwl 0 0 0.5u 0 0.502u {vdd} 1.2u {vdd} 1.202u 0 1.7u 0 1.702u {vdd} 1.9u {vdd} 1.902u 0
++ 3u 0 3.002u {vdd} 4.6u {vdd} 4.602u 0
+rcomp comp_s comp 1k
+cw_comp comp 0 0.1p $ wire estimate, comparator to the driver
+
+* LX through 10 ohm: high-side on resistance, low-side on resistance, then a zero-current ramp of 0.15 A/us
+* with the low side on and a reverse-current ramp of 0.1 A/us up to 100 mA with the high side on
+vlx lx_s 0 pwl 0 2.5 0.5u 2.5 0.52u {vbat-0.6} 1.18u {vbat-0.6} 1.19u -0.5 2.1u -0.5 2.6u 0.25
++ 2.8u 0.25 2.82u {vbat-0.3} 3.1u {vbat-0.3} 4.4u {vbat+1.0} 4.6u {vbat+1.0} 4.62u 2.5
+rlx lx_s lx 10
+cw_lx lx 0 1p $ wire estimate, switch node to the pad
+
+* output held by the linear stage
+vvout vout_s 0 dc 2.5
+rvout vout_s vout 1
+cw_vout vout 0 2p $ wire estimate, output bus
+
+xdrv vbat vccd 0 en buck_en rail_ok comp lx gp gn gd gdb well gatedrv
+xsw vbat 0 lx vout gp gn gd gdb well pswitch
+
+.control
+
+* switching part at a fine step
+tran 0.5n 5u
+
+* on resistances
+meas tran vlx_high find v(lx) at=1.1u
+meas tran vbat_high find v(vbat) at=1.1u
+meas tran ilx_high find i(vlx) at=1.1u
+let ron_high = (vbat_high - vlx_high) / ilx_high
+meas tran vlx_low find v(lx) at=1.6u
+meas tran ilx_low find i(vlx) at=1.6u
+let ron_low = -vlx_low / ilx_low
+echo "ron_high = $&ron_high"
+echo "ron_low = $&ron_low"
+
+* dead times, high to low and low to high
+let mid = vbat_high / 2
+meas tran dead_hl trig v(gp) val=$&mid rise=1 td=1.2u targ v(gn) val=$&mid rise=1 td=1.2u
+meas tran dead_lh trig v(gn) val=$&mid fall=1 td=1.7u targ v(gp) val=$&mid fall=1 td=1.7u
+let dead_hl_ns = dead_hl * 1e9
+let dead_lh_ns = dead_lh * 1e9
+echo "dead_ns = $&dead_hl_ns"
+echo "dead_ns = $&dead_lh_ns"
+
+* detector trips: LX where each detector's output crosses mid-rail, and the current left when the low side opens
+meas tran zcd_lx find v(lx) when v(xdrv.zpos)=$&mid rise=1 td=2.1u
+meas tran zcd_i find i(vlx) when v(gn)=$&mid fall=1 td=2.1u
+meas tran rcd_lx find v(lx) when v(xdrv.rpos)=$&mid rise=1 td=3.1u
+meas tran rcd_vbat find v(vbat) when v(xdrv.rpos)=$&mid rise=1 td=3.1u
+let zcd_trip_mv = zcd_lx * 1000
+let zcd_left_ma = zcd_i * 1000
+let rcd_trip_mv = (rcd_lx - rcd_vbat) * 1000
+echo "zcd_trip_mv = $&zcd_trip_mv"
+echo "zcd_left_ma = $&zcd_left_ma"
+echo "rcd_trip_mv = $&rcd_trip_mv"
+
+* battery sweep at a coarse step
+tran 10n 39u 0 10n
+meas tran uvlo_fall_v find v(vbat) when v(xdrv.uv_ok)=1.0 fall=1 td=5u
+meas tran uvlo_rise_v find v(vbat) when v(xdrv.uv_ok)=1.0 rise=1 td=27u
+let uvlo_hys_mv = (uvlo_rise_v - uvlo_fall_v) * 1000
+echo "uvlo_fall_v = $&uvlo_fall_v"
+echo "uvlo_rise_v = $&uvlo_rise_v"
+echo "uvlo_hys_mv = $&uvlo_hys_mv"
+rusage time
+quit
+.endc
+.end
