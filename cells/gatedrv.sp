@@ -17,7 +17,7 @@ xmpbias pbias pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.
 * battery must fall about 120 mV below the rising trip to lock out again.
 xruvtop VBAT uvtap GND sky130_fd_pr__res_high_po w=1 l=1383 $ divider of 720 kohm, 5 uA at 3.6 V
 xruvbot uvtap uvbot GND sky130_fd_pr__res_high_po w=1 l=745 $ sets the trip at about 2.5 V at tt
-xruvhys uvbot GND GND sky130_fd_pr__res_high_po w=1 l=60 $ about 120 mV of hysteresis
+xruvhys uvbot GND GND sky130_fd_pr__res_high_po w=1 l=60 $ about 160 mV of hysteresis
 xmnuvhys uvbot uv_ok_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm against 20 kohm, full gate drive from GND
 xmnuv uvdet uvtap GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L, trips near its threshold
 xmpuv uvdet pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 uA load
@@ -29,12 +29,12 @@ xmp_uvokb uv_ok_b uv_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58
 * combine enables
 xmn_enpair0 enpair_s0 en_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_enpair1 en_pair_b buck_bat enpair_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_enpair0 en_pair_b en_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_enpair1 en_pair_b buck_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_enpair0 en_pair_b en_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_enpair1 en_pair_b buck_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_enrail0 enrail_s0 RAIL_OK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_enrail1 en_rail_b uv_ok enrail_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_enrail0 en_rail_b RAIL_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_enrail1 en_rail_b uv_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_enrail0 en_rail_b RAIL_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_enrail1 en_rail_b uv_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_enable0 enable en_pair_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_enable1 enable en_rail_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_enable0 enable_s0 en_pair_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
@@ -47,13 +47,13 @@ xmn_compb comp_b COMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xmp_compb comp_b COMP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 * Read the comparator as low while disabled. The low side then takes over from the high side as in any cycle,
 * and the zero-current detector ends the last cycle.
-xmn_comp0 comp_bat comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_comp1 comp_bat disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_comp0 comp_bat comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_comp1 comp_bat disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * detect low-side zero current
-xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=1 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ wider than mnzsense, trips at LX of about -2 mV
+xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=1 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ 4 % wider than xmnzsense, trips with LX about 1 mV above GND
 xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, as mpzload
 xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ common gate on LX
 xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, long L for gain
@@ -72,9 +72,9 @@ xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 * hides the reverse current by its body effect. With both in one well the body effect is common to the pair.
 * Offset the trip a few mV above VBAT. Tripping at VBAT itself opened MPH on a positive current of a few mA
 * with VOUT just below VBAT, and MPH then chattered at 25 MHz.
-xmprref rref rref VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference diode of mprsense
+xmprref rref rref VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference diode of xmprsense
 xmnrref rref nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, as mnrload
-xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ narrower than mprref, trips with LX a few mV above VBAT
+xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ narrower than xmprref, trips with LX about 15 mV above VBAT
 xmnrload rsense nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, long L for gain
 xmn_rpos_b rpos_b rsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_rpos_b rpos_b rsense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
@@ -83,30 +83,30 @@ xmp_rpos rpos rpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 
 * sense switch gates
 xmn_gp_low gp_low GP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down, trips only as the high side turns off
-xmp_gp_low gp_low GP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
-xmn_gn_low gn_low GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak pull-up, trips only as the low side turns off
-xmp_gn_low gn_low GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS for mobility
+xmp_gp_low gp_low GP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, holds gp_low high until GP nears the high side's threshold
+xmn_gn_low gn_low GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, holds gn_low low until GN nears the low side's threshold
+xmp_gn_low gn_low GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, trips only as the low side turns off
 xmn_gn_high gn_high gn_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_gn_high gn_high gn_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * Blank the zero-current detector for a few ns after the low side closes, because at light load LX
 * may still be falling when the gate rises.
-xmn_blank1 blank1 gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_blank1 blank1 gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a few ns of blanking
 xmp_blank1 blank1 gn_high VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_blank2 blank2 blank1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_blank2 blank2 blank1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a few ns of blanking
 xmp_blank2 blank2 blank1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 xmn_zset0 zset_s0 blank2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_zset1 zset_b zpos zset_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_zset0 zset_b blank2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_zset1 zset_b zpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_zset0 zset_b blank2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_zset1 zset_b zpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_zset zset zset_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_zset zset zset_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * hold the low side open until the next high-side request
 xmn_lowblock_b0 low_block_b zset GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowblock_b2 low_block_b low_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmp_lowblock_b0 lowblock_b_s0 zset VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_lowblock_b2 low_block_b low_block lowblock_b_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lowblock_b0 lowblock_b_s0 zset VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_lowblock_b2 low_block_b low_block lowblock_b_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 xmn_lowblock0 low_block comp_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowblock1 low_block low_block_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_lowblock0 lowblock_s0 comp_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
@@ -117,12 +117,12 @@ xmp_lowblock1 low_block low_block_b lowblock_s0 VBAT sky130_fd_pr__pfet_g5v0d10v
 * been open for longer than the dead time. Within a cycle it leaves the low side to the zero-current detector.
 xmn_lowreq0 low_req comp_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowreq1 low_req low_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmn_lowreq2 low_req disable lowreq_n2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_lowreq3 lowreq_n2 GD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_lowreq2 low_req disable lowreq_n2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmn_lowreq3 lowreq_n2 GD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmp_lowreq0 lowreq_s0 comp_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
 xmp_lowreq1 lowreq_s1 low_block lowreq_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_lowreq2 low_req disable lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_lowreq3 low_req GD lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp_lowreq2 low_req disable lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ third in the stack, as xmp_lowreq0
+xmp_lowreq3 low_req GD lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ third in the stack, as xmp_lowreq0
 xmn_highreq0 high_req comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_highreq1 high_req rpos GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_highreq2 high_req disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -135,8 +135,8 @@ xmp_lowreq_b low_req_b low_req VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 
 * non-overlap
 xmn_highon0 highon_s0 high_req GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_highon1 high_on_b gn_low highon_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_highon0 high_on_b high_req VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_highon1 high_on_b gn_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_highon0 high_on_b high_req VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_highon1 high_on_b gn_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_lowon0 low_on low_req_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowon1 low_on gp_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_lowon0 lowon_s0 low_req_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
@@ -155,11 +155,11 @@ xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad
 * drive high side
 * Return the last stage to the switched well, so GP's off level is max(VBAT, LX) and MPH stays off with LX
 * above VBAT, the battery flat or unpowered included.
-xmn_gp1 gp1 gp_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmn_gp1 gp1 gp_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first taper stage, twice minimum
 xmp_gp1 gp1 gp_delay2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for mobility
-xmn_gp2 gp2 gp1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum logic
+xmn_gp2 gp2 gp1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper step of four
 xmp_gp2 gp2 gp1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
-xmn_gp3 gp3 gp2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ minimum logic
+xmn_gp3 gp3 gp2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ taper step of about four
 xmp_gp3 gp3 gp2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=60.87 ps=60.87 $ twice the NMOS for mobility
 xmn_gp4 GP gp3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=102.9 ps=102.9 $ about 2 ns edges on the high-side gate
 xmp_gp4 GP gp3 WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=202.9 ps=202.9 $ twice the NMOS for mobility
@@ -167,9 +167,9 @@ xmp_gp4 GP gp3 WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as
 * drive low side
 xmn_gn1 gn1 gn_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_gn1 gn1 gn_delay2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gn2 gn2 gn1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum logic
+xmn_gn2 gn2 gn1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper step of four
 xmp_gn2 gn2 gn1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
-xmn_gn3 gn3 gn2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ minimum logic
+xmn_gn3 gn3 gn2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ taper step of about four
 xmp_gn3 gn3 gn2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ twice the NMOS for mobility
 xmn_gn4 GN gn3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=51.45 ps=51.45 $ about 2 ns edges on the low-side gate
 xmp_gn4 GN gn3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=101.45 ps=101.45 $ twice the NMOS for mobility
@@ -182,13 +182,13 @@ xmn_damp1 damp gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 xmp_damp0 damp_s0 gp_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
 xmp_damp1 damp gn_high damp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
 * Close it at once after a zero-current stop, where LX would ring toward twice VOUT for the whole delay.
-xmp_dampz0 dampz_s0 low_block_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_dampz1 dampz_s1 gn_high dampz_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_dampz2 damp gp_low dampz_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_dampz0 dampz_s0 low_block_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_dampz1 dampz_s1 gn_high dampz_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_dampz2 damp gp_low dampz_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
 xcdamp damp GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, about 20 ns with the pull-up at tt
-xmn_gdb GDB damp GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum logic
+xmn_gdb GDB damp GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 40 um damping PMOS
 xmp_gdb GDB damp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
-xmn_gd GD GDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum logic
+xmn_gd GD GDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 20 um damping NMOS
 xmp_gd GD GDB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
 
 .ends gatedrv
