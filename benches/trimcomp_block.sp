@@ -17,11 +17,12 @@ xhys_diode ib_hys ib_hys vrail vrail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.
 vtest test_s 0 pwl 0 0 0.1u 0 0.102u {vccd}
 rtest test_s test 1k
 
-* Iq/10 as linamp's sense device sinks it, with about its output resistance. A slow ramp from 90 to 110 uA
-* gives the trip, then a step from 96 to 108 uA gives the decision time.
-itrim itrim_src 0 pwl 0 90u 4u 90u 24u 110u 25u 96u 28u 96u 28.002u 108u 30u 108u
+* Iq/10 sunk by a copy of linamp's sense device, ten MNO fingers, mirrored from a ramped current. A slow ramp
+* from 90 to 110 uA gives the trip, then a step from 85 to 115 uA gives the decision time.
+iramp 0 sense_gate pwl 0 90u 4u 90u 24u 110u 25u 85u 28u 85u 28.002u 115u 30u 115u
+xmsense_diode sense_gate sense_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xmnt
+xmsense itrim_src sense_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as linamp's xmnt
 vtrim_meter itrim itrim_src dc 0
-rsense_out itrim_src 0 2meg
 cw_itrim itrim 0 0.2p $ wire estimate, Iq sense line to trimcomp
 
 xtrc vrail vccd 0 itrim ib_trim test trim_cmp trimcomp
