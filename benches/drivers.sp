@@ -26,9 +26,10 @@ rcomp comp_s comp 1k
 cw_comp comp 0 0.1p $ wire estimate, comparator to the driver
 
 * LX through 10 ohm: high-side on resistance, low-side on resistance, then a zero-current ramp of 0.15 A/us
-* with the low side on and a reverse-current ramp of 0.1 A/us up to 100 mA with the high side on
+* with the low side on, a reverse-current ramp of 0.1 A/us up to 100 mA with the high side on, and LX 0.2 V
+* above VOUT through the damping switch once both switches are open
 vlx lx_s 0 pwl 0 2.5 0.5u 2.5 0.52u {vbat-0.6} 1.18u {vbat-0.6} 1.19u -0.5 2.1u -0.5 2.6u 0.25
-+ 2.8u 0.25 2.82u {vbat-0.3} 3.1u {vbat-0.3} 4.4u {vbat+1.0} 4.6u {vbat+1.0} 4.62u 2.5
++ 2.8u 0.25 2.82u {vbat-0.3} 3.1u {vbat-0.3} 4.4u {vbat+1.0} 4.6u {vbat+1.0} 4.62u 2.7
 rlx lx_s lx 10
 cw_lx lx 0 1p $ wire estimate, switch node to the pad
 
@@ -76,6 +77,13 @@ let rcd_trip_mv = (rcd_lx - rcd_vbat) * 1000
 echo "zcd_trip_mv = $&zcd_trip_mv"
 echo "zcd_left_ma = $&zcd_left_ma"
 echo "rcd_trip_mv = $&rcd_trip_mv"
+
+* damping path from LX to VOUT
+meas tran vlx_damp find v(lx) at=4.95u
+meas tran vout_damp find v(vout) at=4.95u
+meas tran ilx_damp find i(vlx) at=4.95u
+let damp_kohm = (vlx_damp - vout_damp) / (-ilx_damp) / 1000
+echo "damp_kohm = $&damp_kohm"
 
 * battery sweep at a coarse step
 tran 10n 39u 0 10n

@@ -53,9 +53,9 @@ xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.1
 xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * detect low-side zero current
-xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=1 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ 4 % wider than xmnzsense, trips with LX about 1 mV above GND
+xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20.4 l=2 ad=5.92 as=5.92 pd=41.38 ps=41.38 $ 2 % wider than xmnzsense, trips with LX about 2 mV above GND
 xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, as mpzload
-xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ common gate on LX
+xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate on LX
 xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, long L for gain
 
 * Hold the detector output low while the low side is open. It then starts from the right state when the
