@@ -2,9 +2,9 @@
 .include ../cells/sante.sp
 .include rig.sp
 .include rail.sp
-.param t_step=3u t_off=3.1u
+.param t_step=3u t_off=3.25u
 
-* buck enabled after the start, disabled just after the envelope steps down
+* buck enabled after the start, disabled 250 ns after the envelope steps down, within the low side's on time
 vbuck buck_s 0 pwl 0 0 0.2u 0 0.201u {vccd} {t_off} {vccd} {t_off+1n} 0
 rbuck buck_s buck_en 1k
 
