@@ -35,6 +35,24 @@ ff_cold. It now compares a divider of the rail with a PMOS diode and resistor hu
 **RAIL_OK followed the rail to 1.8 V during a ramp.** The comparator's output floated. A half-tail sink and a
 power-down short of the lower reference diode hold it low.
 
+**RAIL_OK chattered while the rail ramped through its trip** (design review R11). The rail_monitor bench ramps
+VRAIL at 10 mV/us from 3.8 to 5.0 V and back with its 20 mV ripple at 680 kHz, and counts RAIL_OK edges on the way
+up. The first cell gave 5 edges at tt (4.343 V up, 4.345 V down) and 5 at ss_cold (4.693 V, 4.699 V). The bottom of
+the rail divider now carries a 9-square resistor that an NMOS shorts once RAIL_OK is high, so the divided rail drops
+and the rail must fall further before RAIL_OK falls. The first try gated the NMOS with RAIL_OK's complement, which
+is positive feedback of the wrong sign: -3 mV of hysteresis and still 5 edges at tt. Gated by RAIL_OK itself it
+gives the figures below, one edge at every corner.
+
+| Corner | rail_ok_rise_v | rail_ok_fall_v | rail_ok_hys_mv | ramp_edges |
+|---|---|---|---|---|
+| tt | 4.358 | 4.224 | 134 | 1 |
+| ss_cold | 4.708 | 4.561 | 147 | 1 |
+| ss_hot | 4.473 | 4.341 | 133 | 1 |
+| ff_cold | 4.180 | 4.048 | 132 | 1 |
+
+Note that the rising trip at ss_cold is 42 mV below the lowest rail of that corner (4.75 V), about twice the
+ripple's amplitude. It was 4.69 V before the change, so the spread of the trip is the landed design's.
+
 ## Buck
 
 **An internal node named comp was the port COMP.** SPICE ignores case. The node is comp_bat now.
@@ -71,6 +89,85 @@ toward the load current, and the analysis took 23 s instead of 199 s.
 through 850 Ohm into VOUT for the 2 to 4 ns that both switches were open. The damping switch now closes about
 20 ns after both switches open, through a weak pull-up into a MIM capacitor, and opens at once. The spikes were
 gone in the same run.
+
+
+**A disable opened both switches at once** (design review R11). The buck_off bench steps the envelope from 2.5 to
+1.5 V at 3 us and drops BUCK_EN 250 ns later, while the low side carries 20 to 27 mA at every corner. On the landed
+driver LX fell to -0.678 V at tt and -0.536 V at ss_hot (MNL's body diode). A disable now reads the comparator as
+low and no longer sets the low-side block, so the low side takes over from the high side as in any cycle. It holds
+the low side open only once the damping switch has closed, that is once both switches have been open for longer
+than the dead time. Every disable source (EN, BUCK_EN, RAIL_OK, battery lockout) enters through the same signal.
+
+Attempts at the buck_off_lx row (at least -0.3 V), at tt with BUCK_EN falling 100 ns after the step:
+1. The disable change alone: -0.614 V. The zero-current detector itself opened MNL with +6.8 mA left, because it
+   tripped with LX 3 mV below GND (11:10 um reference).
+2. A 10.4:10 um reference, tripping with LX 1.1 mV above GND (drivers bench at tt): -0.107 V.
+3. The detector pair at 20.4:20 um and L = 2 um, a quarter of the mismatch, tripping 1.8 to 4.5 mV above GND over
+   the corners: -0.016 V at tt, -0.035 V at ss_cold, -0.018 V at ss_hot and -0.082 V at ff_cold with BUCK_EN falling
+   250 ns after the step (the 100 ns point fell in a high-side phase at ss_hot). This is the design now.
+
+**The battery lockout had almost no hysteresis** (design review, second minor list). Its PMOS across the middle
+resistor had about 1 V of gate drive against a body-raised threshold. The hysteresis resistor is now at the bottom
+of the divider and an NMOS shorts it while the battery is low. The drivers bench sweeps VBAT from the corner's
+level down to 1.8 V and up to 3.2 V and reads 157 to 176 mV of hysteresis (table below).
+
+**The high side's gate held MPH on from the rail when the battery was low or absent** (design review R9). See
+Power-up.
+
+**Tying the reverse-current sense pair into the switched well removed the clamp that had caught the residual
+reverse current.** With GP's off level at the well, MPH no longer conducts backwards from LX at VBAT plus a
+threshold. On the resume bench at tt (battery 3.0 V, envelope 3.5 V) the detector, still tripping 15 mV above VBAT,
+opened MPH on about -17 mA, LX rang up to 11.3 V and back below VBAT before the damping switch closed, the detector
+cleared and MPH closed again, every 430 ns. The inductor averaged -8.5 mA over the 3.5 V interval against -0.03 mA
+on the landed circuit. Three changes fixed it. The detector pair is 37:40 um at L = 2 um, tripping 5.5 to 6.9 mV
+above VBAT at the corners with a sigma of 1.8 mV. A latch holds MPH open after a reverse-current stop until the
+request ends or the detector has been clear for about 200 ns. The damping switch closes at once after a
+reverse-current stop, as after a zero-current stop. A first latch that only the end of the request released left
+the buck off on the resume bench (il_low_ma 0 at tt), because the linear stage kept sourcing the load and the
+request never ended. The timed release gives 45.3 mA there, against the row's 25 mA, and -0.03 mA over the 3.5 V
+interval.
+
+**Dead time reached 5.3 ns at ss_hot** (drivers bench, with the dead time taken between the two gates' mid-battery
+crossings). The four delay inverters are L = 2 um instead of 2.5 um, which gives 2.1 to 4.6 ns.
+
+**The damping switch waited 20 ns after a zero-current stop**, while LX rang toward twice VOUT (design review,
+second minor list). A stack of three PMOS now charges its delay capacitor at once when the zero-current or the
+reverse-current block is set and both switches are open. The 20 ns delay remains after a dead time.
+
+### Figures of the drivers, hyscomp and trimcomp benches
+
+The block figures that earlier notes took from design decks outside the project were rerun on the project's block
+benches: the drivers bench (gatedrv and pswitch, LX through 10 Ohm), hyscomp_block and trimcomp_block. The
+detector rows carry 8 fixed-seed mismatch samples, whose ranges are given in parentheses. The dead time is taken
+between the two gates' mid-battery crossings at both edges.
+
+| Figure (drivers bench) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| dead_ns | 2.82 to 3.05 | 2.97 to 3.40 | 4.36 to 4.64 | 2.07 to 2.16 |
+| ron_high, Ohm | 0.763 | 0.660 | 1.148 | 0.537 |
+| ron_low, Ohm | 0.456 | 0.426 | 0.724 | 0.334 |
+| zcd_trip_mv | 2.39 (1.21 to 5.12) | 1.88 (0.76 to 4.49) | 4.53 (3.28 to 7.44) | 1.84 (0.71 to 4.47) |
+| zcd_left_ma | -6.2 (-11.9 to -3.7) | -5.3 (-11.1 to -2.8) | -7.1 (-10.8 to -5.5) | -6.4 (-14.1 to -3.1) |
+| rcd_trip_mv | 6.85 (4.13 to 9.76) | 5.50 (3.00 to 8.40) | 6.93 (4.31 to 9.72) | 5.12 (2.40 to 8.06) |
+| damp_kohm | 0.93 | 0.99 | 1.12 | 0.68 |
+| uvlo_rise_v | 2.485 | 2.787 | 2.165 | 2.659 |
+| uvlo_fall_v | 2.318 | 2.612 | 2.008 | 2.490 |
+
+The ron_high figure at ss_cold came out 0.718 Ohm in an earlier run of the same bench and its samples spread to
+0.78 Ohm, so that reading is not yet understood. The lockout still rises at 2.17 to 2.79 V against about 2.7 V in
+the plan.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ih_rise_ma (hyscomp_block, VOUT 1.5, 2.5, 3.5 V) | 10.75, 10.60, 10.43 | 10.77, 10.60, 10.40 | 10.75, 10.61, 10.42 | 10.73, 10.58, 10.41 |
+| ih_fall_ma (hyscomp_block) | -10.62, -10.82, -10.95 | -10.62, -10.82, -10.95 | -10.67, -10.84, -10.94 | -10.60, -10.82, -11.00 |
+| delay_ns at 2 mA of overdrive (hyscomp_block) | 30.3, 24.4, 18.6 | 26.5, 21.1, 15.9 | 30.8, 24.7, 18.5 | 29.9, 24.2, 18.7 |
+| trip_ua (trimcomp_block) | 101.67 | none | 101.63 | 101.72 |
+| decide_ns, 15 uA step (trimcomp_block) | 40.9 | none | 54.9 | 34.4 |
+
+trimcomp gives no trip at ss_cold. At -40 C and 4.75 V its target source delivers about 49 uA of its 101.5 uA,
+ITRIM falls to 40 mV and TRIM_CMP stays high. The trim procedure runs at 27 C only, so this does not reach the iq
+bench, but the comparator cannot trim at that corner.
 
 ## Trim
 
@@ -146,9 +243,9 @@ sense then read 16.5 % low with ITRIM at 1 V.
 against the architecture's 40 mS. The output impedance now follows the output-gate capacitance over the product
 of the input pair's and the output pair's transconductances, so that line of the budget no longer describes the
 design. Iq moves by 4.6 % over 4.75 to 5.25 V against the budget's 3 % share for supply, which brings the Iq
-budget to about 22.6 % against 25 %. The iq bench holds the row itself. The buck's battery lockout trips at 2.2 to 2.8 V over the corners
-(2.5 V at tt) with about 60 mV of hysteresis, against about 2.7 V in the plan, and hyscomp takes about 25 ns at
-2 mA of overdrive against 20 ns (gatedrv and hyscomp block decks).
+budget to about 22.6 % against 25 %. The iq bench holds the row itself. The buck's battery lockout rises at 2.17 to 2.79 V over the
+corners (2.48 V at tt) with 157 to 176 mV of hysteresis (drivers bench), against about 2.7 V in the plan, and
+hyscomp takes 16 to 31 ns at 2 mA of overdrive against 20 ns (hyscomp_block bench, VOUT 1.5 to 3.5 V).
 
 **A loop bench that stopped at 100 MHz could not measure the unloaded loop at the cold corners**, whose closed-loop
 bandwidth reaches 80 to 140 MHz. The loop bench sweeps to 1 GHz, with 1000 points a decade throughout, and a
@@ -174,4 +271,21 @@ at ss_cold.
 The reset costs a static current from VHI while VCCD is up, because no static stage in the 5 V domain can invert
 a 1.6 V signal without a pull-up. The bench's ivhi_na reads 49 nA at tt, 28 nA at ss_cold, 48 nA at ss_hot and
 79 nA at ff_cold (5.25 V), in either state of the input. The kit's models bin the 5 V devices up to L = 8 um, so
-the chain is ten devices of 0.42/8 um in series rather than one long device.
+the chain is ten devices of 0.42/8 um in series rather than one long device. The bench exercises a rail copy at
+the corner's rail and a battery copy at the corner's battery (3.0 V at the slow corners).
+
+**The rail back-fed the battery through MPH** (design review R9). GP's off level was VBAT, so with a flat battery
+MPH conducted from LX, held at VOUT by the damping switch and the inductor, into the battery pin. The backfeed
+bench (whole circuit, ENV through renv, 50 Ohm, VRAIL, VCCD, EN and BUCK_EN up) read at tt on the landed circuit:
+
+| Battery, envelope | Into the battery | From the rail |
+|---|---|---|
+| 0 V, 2.5 V | 311.7 mA | 362.7 mA |
+| 2.0 V, 3.5 V | 74.7 mA | 146.0 mA |
+
+GP's last driver stage now returns to the switched well, max(VBAT, LX), which gatedrv and pswitch share through a
+new WELL port, so MPH stays off whenever LX is above VBAT, powered or not. Both devices of the reverse-current sense
+pair sit in the same well, so the sense device's source junction on LX never forward-biases into a well at VBAT.
+The same bench now reads, at tt, ss_cold, ss_hot and ff_cold, -2 to -15 nA for a flat battery (a leak out of the
+pin) and -0.042 to -0.057 mA for a 2.0 V battery (the drivers' own draw), with 51.2 mA and 71.2 to 71.3 mA from the
+rail, which is the load plus the quiescent current.
