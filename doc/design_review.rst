@@ -106,7 +106,7 @@ plan and the specification added the cases C1 and C2.
      - BUCK_EN falling with current in the inductor.
      - Minor
      - The zero-current detector turns the buck off.
-     - Not yet covered by a bench (listed in ``signoff/pending``)
+     - ``buck_off`` bench, project row ``buck_off_lx``
    * - Minor
      - The input pair in weak inversion cannot slew 30 V/us at a 25 MHz unity-gain frequency.
      - Minor
@@ -121,8 +121,8 @@ plan and the specification added the cases C1 and C2.
      - VBAT 3.0 V, ENV held at 3.5 V: MPH opens at its reverse-current stop. If that stop is latched until COMP
        changes, MPH never closes again when ENV drops to 2.5 V, and the rail carries the whole load.
      - Serious
-     - The stop is not latched. It clears by itself as soon as LX is below VBAT while COMP is high, which the
-       damping switch brings about once VOUT is below VBAT.
+     - The stop is held until COMP ends the request or the detector has been clear for about 200 ns, so it
+       clears once the damping switch brings LX below VBAT with VOUT below VBAT.
      - ``resume`` bench, project row ``resume_switching`` (inductor current after the drop)
    * - C2
      - The trim reads Iq from MNO, which carries Iq only at zero output current. Trimmed with the load connected,
@@ -130,3 +130,21 @@ plan and the specification added the cases C1 and C2.
      - Serious
      - One trim condition for the bench and the datasheet: load disconnected, BUCK_EN low, ENV at 2.5 V.
      - ``iq`` bench (its deck sets that condition), README trim procedure
+   * - R9
+     - The rail back-feeds the battery through MPH when VBAT is below VOUT by more than a threshold.
+     - Serious
+     - GP's off level is the switched well, max(VBAT, LX), and the reverse-current sense pair sits in that well.
+     - ``backfeed`` bench, project rows ``backfeed_flat``, ``backfeed_low``, ``backfeed_flat_rail``,
+       ``backfeed_low_rail``
+   * - R10
+     - The level shifters hold their last state when VCCD is lost.
+     - Serious
+     - Each shifter carries a VCCD-loss reset that pulls its latch to OUT low.
+     - ``lvlshift`` bench, project row ``shifter_lost``
+   * - R11
+     - RAIL_OK has no hysteresis, and a disable opens both switches at once.
+     - Serious
+     - RAIL_OK has about 130 mV of hysteresis. Every disable source leaves the last cycle to the zero-current
+       detector.
+     - ``rail_monitor`` bench (rows ``rail_ok_edges``, ``rail_ok_hysteresis``), ``buck_off`` bench
+       (row ``buck_off_lx``)
