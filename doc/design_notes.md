@@ -127,6 +127,11 @@ the buck off on the resume bench (il_low_ma 0 at tt), because the linear stage k
 request never ended. The timed release gives 45.3 mA there, against the row's 25 mA, and -0.03 mA over the 3.5 V
 interval.
 
+The residual reverse current at a stop is still not clamped. In a copy of the resume deck run outside the
+project (tt, battery 3.0 V, envelope stepped from 2.5 to 3.5 V at 2 us) MPH stopped at -8.4 mA and LX peaked at
+7.22 V. That is within the 10.5 V drain rating of the switches but puts about 6 V across the zero-current sense
+device's gate, so the item stays open.
+
 **Dead time reached 5.3 ns at ss_hot** (drivers bench, with the dead time taken between the two gates' mid-battery
 crossings). The four delay inverters are L = 2 um instead of 2.5 um, which gives 2.1 to 4.6 ns.
 
