@@ -94,7 +94,8 @@ gone in the same run.
 **A disable opened both switches at once** (design review R11). The buck_off bench steps the envelope from 2.5 to
 1.5 V at 3 us and drops BUCK_EN 250 ns later, while the low side carries 20 to 27 mA at every corner. On a copy of the
 landed circuit run with this bench outside the project, LX fell to -0.678 V at tt and -0.536 V at ss_hot (MNL's
-body diode), and to -0.714 V at tt with BUCK_EN falling 100 ns after the step. A disable now reads the comparator as
+body diode). With BUCK_EN falling 100 ns after the step, the bench read -0.714 V at tt in the project before
+gatedrv was changed. A disable now reads the comparator as
 low and no longer sets the low-side block, so the low side takes over from the high side as in any cycle. It holds
 the low side open only once the damping switch has closed, that is once both switches have been open for longer
 than the dead time. Every disable source (EN, BUCK_EN, RAIL_OK, battery lockout) enters through the same signal.
