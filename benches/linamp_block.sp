@@ -92,7 +92,6 @@ op
 let vout_low_v = v(vout)
 echo "vout_low_v = $&vout_low_v"
 
-rusage time
-quit
 .endc
+.include end.inc
 .end

@@ -1,5 +1,5 @@
 * Buck gate driver
-.subckt gatedrv VBAT VCCD GND EN BUCK_EN RAIL_OK COMP LX GP GN GD GDB
+.subckt gatedrv VBAT VCCD GND EN BUCK_EN RAIL_OK COMP LX GP GN GD GDB WELL
 
 * shift enables to the battery
 xshift_en VCCD VBAT GND EN en_bat en_bat_b lvlshift
@@ -13,10 +13,12 @@ xmpbias pbias pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.
 
 * Trip the battery lockout on one NMOS threshold against a divider. The threshold follows the logic's own
 * speed, from about 2.2 V at ss_hot to 2.8 V at ss_cold.
-xruvtop VBAT uvhys GND sky130_fd_pr__res_high_po w=1 l=1353 $ divider of 720 kohm, 5 uA at 3.6 V
-xruvhys uvhys uvtap GND sky130_fd_pr__res_high_po w=1 l=85 $ about 60 mV of hysteresis
-xruvbot uvtap GND GND sky130_fd_pr__res_high_po w=1 l=775 $ sets the trip at about 2.5 V at tt
-xmpuvhys uvtap uv_ok_b uvhys VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts 28 kohm, small against it
+* Short the bottom resistor while the battery is low, so the tap drops once the lockout releases and the
+* battery must fall about 120 mV below the rising trip to lock out again.
+xruvtop VBAT uvtap GND sky130_fd_pr__res_high_po w=1 l=1383 $ divider of 720 kohm, 5 uA at 3.6 V
+xruvbot uvtap uvbot GND sky130_fd_pr__res_high_po w=1 l=745 $ sets the trip at about 2.5 V at tt
+xruvhys uvbot GND GND sky130_fd_pr__res_high_po w=1 l=60 $ about 160 mV of hysteresis
+xmnuvhys uvbot uv_ok_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm against 20 kohm, full gate drive from GND
 xmnuv uvdet uvtap GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L, trips near its threshold
 xmpuv uvdet pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 uA load
 xmn_uvok uv_ok uvdet GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -27,12 +29,12 @@ xmp_uvokb uv_ok_b uv_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58
 * combine enables
 xmn_enpair0 enpair_s0 en_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_enpair1 en_pair_b buck_bat enpair_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_enpair0 en_pair_b en_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_enpair1 en_pair_b buck_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_enpair0 en_pair_b en_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_enpair1 en_pair_b buck_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_enrail0 enrail_s0 RAIL_OK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_enrail1 en_rail_b uv_ok enrail_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_enrail0 en_rail_b RAIL_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_enrail1 en_rail_b uv_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_enrail0 en_rail_b RAIL_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_enrail1 en_rail_b uv_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_enable0 enable en_pair_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_enable1 enable en_rail_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_enable0 enable_s0 en_pair_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
@@ -43,13 +45,17 @@ xmp_disable disable enable VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0
 * buffer comparator
 xmn_compb comp_b COMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_compb comp_b COMP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_comp comp_bat comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmp_comp comp_bat comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+* Read the comparator as low while disabled. The low side then takes over from the high side as in any cycle,
+* and the zero-current detector ends the last cycle.
+xmn_comp0 comp_bat comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_comp1 comp_bat disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * detect low-side zero current
-xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ wider than mnzsense, trips at LX of about -2 mV
+xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20.4 l=2 ad=5.92 as=5.92 pd=41.38 ps=41.38 $ 2 % wider than xmnzsense, trips with LX about 2 mV above GND
 xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, as mpzload
-xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ common gate on LX
+xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate on LX
 xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, long L for gain
 
 * Hold the detector output low while the low side is open. It then starts from the right state when the
@@ -61,13 +67,14 @@ xmn_zpos zpos zpos_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * detect high-side reverse current
-* Tie the sense pair's wells to VBAT. A switched well floats above LX while LX sits near VBAT, and the
-* body effect then hides the reverse current. LX stays within 0.5 V above VBAT with the switches open.
+* Put both devices of the sense pair in the high side's switched well. A sense well of its own at VBAT
+* forward-biases the sense source whenever LX is above VBAT, and a switched well on the sense device alone
+* hides the reverse current by its body effect. With both in one well the body effect is common to the pair.
 * Offset the trip a few mV above VBAT. Tripping at VBAT itself opened MPH on a positive current of a few mA
 * with VOUT just below VBAT, and MPH then chattered at 25 MHz.
-xmprref rref rref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference diode of mprsense
+xmprref rref rref VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode of xmprsense, 80 um2 for a 1.7 mV trip sigma
 xmnrref rref nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, as mnrload
-xmprsense rsense rref LX VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ narrower than mprref, trips with LX a few mV above VBAT
+xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=37 l=2 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ 7.5 % narrower than xmprref, trips with LX a few mV above VBAT
 xmnrload rsense nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, long L for gain
 xmn_rpos_b rpos_b rsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_rpos_b rpos_b rsense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
@@ -76,49 +83,73 @@ xmp_rpos rpos rpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 
 * sense switch gates
 xmn_gp_low gp_low GP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down, trips only as the high side turns off
-xmp_gp_low gp_low GP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
-xmn_gn_low gn_low GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak pull-up, trips only as the low side turns off
-xmp_gn_low gn_low GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS for mobility
+xmp_gp_low gp_low GP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, holds gp_low high until GP nears the high side's threshold
+xmn_gn_low gn_low GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, holds gn_low low until GN nears the low side's threshold
+xmp_gn_low gn_low GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, trips only as the low side turns off
 xmn_gn_high gn_high gn_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_gn_high gn_high gn_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * Blank the zero-current detector for a few ns after the low side closes, because at light load LX
 * may still be falling when the gate rises.
-xmn_blank1 blank1 gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_blank1 blank1 gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a few ns of blanking
 xmp_blank1 blank1 gn_high VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_blank2 blank2 blank1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_blank2 blank2 blank1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a few ns of blanking
 xmp_blank2 blank2 blank1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 xmn_zset0 zset_s0 blank2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_zset1 zset_b zpos zset_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_zset0 zset_b blank2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_zset1 zset_b zpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_zset0 zset_b blank2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_zset1 zset_b zpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_zset zset zset_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_zset zset zset_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * hold the low side open until the next high-side request
 xmn_lowblock_b0 low_block_b zset GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmn_lowblock_b1 low_block_b disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowblock_b2 low_block_b low_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmp_lowblock_b0 lowblock_b_s0 zset VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_lowblock_b1 lowblock_b_s1 disable lowblock_b_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_lowblock_b2 low_block_b low_block lowblock_b_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
+xmp_lowblock_b0 lowblock_b_s0 zset VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_lowblock_b2 low_block_b low_block lowblock_b_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 xmn_lowblock0 low_block comp_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowblock1 low_block low_block_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_lowblock0 lowblock_s0 comp_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 xmp_lowblock1 low_block low_block_b lowblock_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * requests
+* A disable holds the low side open only once the damping switch has closed, that is once both switches have
+* been open for longer than the dead time. Within a cycle it leaves the low side to the zero-current detector.
 xmn_lowreq0 low_req comp_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowreq1 low_req low_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmn_lowreq2 low_req disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_lowreq2 low_req disable lowreq_n2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmn_lowreq3 lowreq_n2 GD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmp_lowreq0 lowreq_s0 comp_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
 xmp_lowreq1 lowreq_s1 low_block lowreq_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_lowreq2 low_req disable lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
+xmp_lowreq2 low_req disable lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ third in the stack, as xmp_lowreq0
+xmp_lowreq3 low_req GD lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ third in the stack, as xmp_lowreq0
+* Hold the high side open after a reverse-current stop until the request ends, or until the detector has been
+* clear for about 200 ns. Without the hold MPH closed again as soon as LX rang below VBAT, and the reverse current
+* built up again every few hundred ns. Without the timed release the buck stayed off after VOUT fell below VBAT
+* while the linear stage still sourced the load.
+xmp_rclear0 rclear_s0 rpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, long L for the 200 ns release
+xmp_rclear1 rclear rpos rclear_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, long L for the 200 ns release
+xmn_rclear rclear rpos GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, empties the capacitor at once
+xcrclear rclear GND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, sets the release with the pull-up
+xmn_rclear_b rclear_b rclear GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, slow input edge
+xmp_rclear_b rclear_b rclear VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_rclear_ok rclear_ok rclear_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_rclear_ok rclear_ok rclear_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_highblock_b0 high_block_b rpos GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_highblock_b1 high_block_b high_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_highblock_b0 highblock_b_s0 rpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_highblock_b1 high_block_b high_block highblock_b_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmn_highblock0 high_block comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_highblock1 high_block high_block_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_highblock2 high_block rclear_ok GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_highblock0 highblock_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
+xmp_highblock2 highblock_s1 rclear_ok highblock_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
+xmp_highblock1 high_block high_block_b highblock_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
 xmn_highreq0 high_req comp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmn_highreq1 high_req rpos GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_highreq1 high_req high_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_highreq2 high_req disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_highreq0 highreq_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
-xmp_highreq1 highreq_s1 rpos highreq_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
+xmp_highreq1 highreq_s1 high_block highreq_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
 xmp_highreq2 high_req disable highreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked, sized for a balanced edge
 xmn_lowreq_b low_req_b low_req GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_lowreq_b low_req_b low_req VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
@@ -126,39 +157,41 @@ xmp_lowreq_b low_req_b low_req VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 
 * non-overlap
 xmn_highon0 highon_s0 high_req GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
 xmn_highon1 high_on_b gn_low highon_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
-xmp_highon0 high_on_b high_req VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-xmp_highon1 high_on_b gn_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+xmp_highon0 high_on_b high_req VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_highon1 high_on_b gn_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
 xmn_lowon0 low_on low_req_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_lowon1 low_on gp_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_lowon0 lowon_s0 low_req_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 xmp_lowon1 low_on gp_low lowon_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * delay turn-on for dead time
-xmn_gpdly1 gp_delay1 high_on_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gpdly1 gp_delay1 high_on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gpdly2 gp_delay2 gp_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gpdly2 gp_delay2 gp_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gndly1 gn_delay1 low_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gndly1 gn_delay1 low_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gndly2 gn_delay2 gn_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gpdly1 gp_delay1 high_on_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gpdly1 gp_delay1 high_on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gpdly2 gp_delay2 gp_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gpdly2 gp_delay2 gp_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gndly1 gn_delay1 low_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gndly1 gn_delay1 low_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gndly2 gn_delay2 gn_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * drive high side
-xmn_gp1 gp1 gp_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+* Return the last stage to the switched well, so GP's off level is max(VBAT, LX) and MPH stays off with LX
+* above VBAT, the battery flat or unpowered included.
+xmn_gp1 gp1 gp_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first taper stage, twice minimum
 xmp_gp1 gp1 gp_delay2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for mobility
-xmn_gp2 gp2 gp1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum logic
+xmn_gp2 gp2 gp1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper step of four
 xmp_gp2 gp2 gp1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
-xmn_gp3 gp3 gp2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ minimum logic
+xmn_gp3 gp3 gp2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ taper step of about four
 xmp_gp3 gp3 gp2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=60.87 ps=60.87 $ twice the NMOS for mobility
 xmn_gp4 GP gp3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=102.9 ps=102.9 $ about 2 ns edges on the high-side gate
-xmp_gp4 GP gp3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=202.9 ps=202.9 $ twice the NMOS for mobility
+xmp_gp4 GP gp3 WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=202.9 ps=202.9 $ twice the NMOS for mobility
 
 * drive low side
 xmn_gn1 gn1 gn_delay2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_gn1 gn1 gn_delay2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gn2 gn2 gn1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum logic
+xmn_gn2 gn2 gn1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper step of four
 xmp_gn2 gn2 gn1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
-xmn_gn3 gn3 gn2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ minimum logic
+xmn_gn3 gn3 gn2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ taper step of about four
 xmp_gn3 gn3 gn2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ twice the NMOS for mobility
 xmn_gn4 GN gn3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=51.45 ps=51.45 $ about 2 ns edges on the low-side gate
 xmp_gn4 GN gn3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=101.45 ps=101.45 $ twice the NMOS for mobility
@@ -170,10 +203,17 @@ xmn_damp0 damp gp_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xmn_damp1 damp gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_damp0 damp_s0 gp_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
 xmp_damp1 damp gn_high damp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
+* Close it at once after a zero-current or reverse-current stop, where LX would ring for the whole delay.
+xmp_dampz0 dampz_s0 low_block_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_dampz1 dampz_s1 gn_high dampz_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_dampz2 damp gp_low dampz_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_damph0 damph_s0 high_block_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_damph1 damph_s1 gn_high damph_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_damph2 damp gp_low damph_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
 xcdamp damp GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, about 20 ns with the pull-up at tt
-xmn_gdb GDB damp GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum logic
+xmn_gdb GDB damp GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 40 um damping PMOS
 xmp_gdb GDB damp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
-xmn_gd GD GDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum logic
+xmn_gd GD GDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 20 um damping NMOS
 xmp_gd GD GDB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
 
 .ends gatedrv

@@ -108,7 +108,7 @@ last minor findings.
      - BUCK_EN falling with current in the inductor.
      - Minor
      - The zero-current detector turns the buck off.
-     - Not yet covered by a bench (listed in ``signoff/pending``)
+     - ``buck_off`` bench, project row ``buck_off_lx``
    * - Minor
      - The input pair in weak inversion cannot slew 30 V/us at a 25 MHz unity-gain frequency.
      - Minor
@@ -123,8 +123,8 @@ last minor findings.
      - VBAT 3.0 V, ENV held at 3.5 V: MPH opens at its reverse-current stop. If that stop is latched until COMP
        changes, MPH never closes again when ENV drops to 2.5 V, and the rail carries the whole load.
      - Serious
-     - The stop is not latched. It clears by itself as soon as LX is below VBAT while COMP is high, which the
-       damping switch brings about once VOUT is below VBAT.
+     - The stop is held until COMP ends the request or the detector has been clear for about 200 ns, so it
+       clears once the damping switch brings LX below VBAT with VOUT below VBAT.
      - ``resume`` bench, project row ``resume_switching`` (inductor current after the drop)
    * - C2
      - The trim reads Iq from MNO, which carries Iq only at zero output current. Trimmed with the load connected,
@@ -138,21 +138,21 @@ last minor findings.
        rail and 316 mA into the VBAT pin; a 2.0 V cell with ENV at 3.5 V is charged the same way.
      - Serious
      - GP's off level is taken from the switched well, max(VBAT, LX), so MPH is held off whenever LX is above
-       VBAT, powered or not.
+       VBAT, powered or not. The reverse-current sense pair sits in the same well.
      - ``backfeed`` bench at 0 V and 2.0 V, rows ``backfeed_flat``, ``backfeed_low`` (battery current) and
        ``backfeed_flat_rail``, ``backfeed_low_rail`` (rail draw)
    * - R10
      - VCCD lost while EN and BUCK_EN are high, VRAIL and VBAT up: the input inverter dies with VCCD, neither
        pull-down is on, and the latch keeps OUT at 5.0 V.
      - Serious
-     - Every level shifter resets its latch to OUT low when VCCD is absent.
+     - Every level shifter carries a VCCD-loss reset that pulls its latch to OUT low.
      - ``lvlshift`` bench with VCCD and the input removed, row ``shifter_lost``
    * - R11
      - VRAIL ramping slowly with its 20 mV ripple through the RAIL_OK trip: a comparator without hysteresis follows
        the ripple and toggles the buck's enable. Each fall opens both switches at once, and the inductor current
        freewheels through MNL's body diode.
      - Serious
-     - 100 to 200 mV of hysteresis on RAIL_OK, and every disable source lets the zero-current detector end the
+     - About 130 mV of hysteresis on RAIL_OK, and every disable source lets the zero-current detector end the
        last cycle before both switches open.
      - ``rail_monitor`` bench, rows ``rail_ok_edges`` and ``rail_ok_hysteresis``; ``buck_off`` bench (BUCK_EN
        falling with the low side on), row ``buck_off_lx``
@@ -165,7 +165,8 @@ last minor findings.
    * - Minor
      - After a zero-current stop LX rings towards twice VOUT for the 20 ns before the damping switch closes.
      - Minor
-     - The damping switch closes at once after a zero-current stop, and 20 ns after a dead time.
+     - The damping switch closes at once after a zero-current or reverse-current stop, and 20 ns after a dead
+       time.
      - ``sine`` at ss_hot with VBAT 3.0 V (rows ``efficiency``, ``tracking``)
    * - Minor
      - No bench held the detectors' trips with mismatch; the zero-current trip sits within a sigma or two of
