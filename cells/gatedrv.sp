@@ -127,10 +127,10 @@ xmp_lowreq3 low_req GD lowreq_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=
 * clear for about 200 ns. Without the hold MPH closed again as soon as LX rang below VBAT, and the reverse current
 * built up again every few hundred ns. Without the timed release the buck stayed off after VOUT fell below VBAT
 * while the linear stage still sourced the load.
-xmp_rclear0 rclear_s0 rpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, long L for the 200 ns release
-xmp_rclear1 rclear rpos rclear_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, long L for the 200 ns release
+xmp_rclear0 rclear_s0 rpos VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while the detector trips
+xmp_rclear1 rclear pbias rclear_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of xmpbias, about 3 uA, so the release follows the bias rather than the corner's threshold
 xmn_rclear rclear rpos GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, empties the capacitor at once
-xcrclear rclear GND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, sets the release with the pull-up
+xcrclear rclear GND sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, sets the release with the pull-up
 xmn_rclear_b rclear_b rclear GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, slow input edge
 xmp_rclear_b rclear_b rclear VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 xmn_rclear_ok rclear_ok rclear_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic

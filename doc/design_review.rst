@@ -167,7 +167,8 @@ last minor findings.
      - Minor
      - The damping switch closes at once after a zero-current or reverse-current stop, and 20 ns after a dead
        time.
-     - ``sine`` at ss_hot with VBAT 3.0 V (rows ``efficiency``, ``tracking``)
+     - ``sine`` at ss_hot with VBAT 3.0 V, row ``lx_overshoot_sine``; ``resume`` at every corner, row
+       ``lx_overshoot``
    * - Minor
      - No bench held the detectors' trips with mismatch; the zero-current trip sits within a sigma or two of
        zero.

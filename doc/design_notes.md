@@ -142,6 +142,24 @@ project (tt, battery 3.0 V, envelope stepped from 2.5 to 3.5 V at 2 us) MPH stop
 7.22 V. That is within the 10.5 V drain rating of the switches but puts about 6 V across the zero-current sense
 device's gate, so the item stays open.
 
+**The timed release took 700 ns at ss_hot, and the buck stayed off on the sine** (sine bench at ss_hot, battery
+3.0 V, rail 5.25 V: 49.6 % against the row's 55 %). Two 0.42/8 um PMOS in series charged the 0.5 pF release
+capacitor at about 1.9 V/us there, and the next reverse-current stop of the cycle came first, so the block never
+released. The pull-up is now a 1/2 um copy of xmpbias, about 3 uA, behind a switch, into 0.3 pF, so the release
+follows the battery bias rather than the corner's threshold. The same point then reads 63.8 %, and resume reads
+48.2 to 49.1 mA at tt, ss_cold, ss_hot and ff_cold.
+
+**The resume bench now steps the envelope from 2.5 to 3.5 V at 1 us**, so that the high side carries current
+when the reverse-current detector stops it. The peak of LX above the battery then reads 3.73 V at tt, 3.04 V at
+ss_hot, 2.42 V at ss_cold and 1.96 V at ff_cold (resume bench, battery 3.0 V) against 0.5 V while the envelope is
+held above the battery. The residual current at the stop charges LX with nothing to clamp it, because the
+damping path is about 1 kOhm and the high side's body diode goes to the switched well. The row lx_overshoot
+(at most 0.6 V) is missed and stands in the open items.
+
+**trimcomp does not trip at -40 C and 4.75 V** (trimcomp_block at ss_cold). Its target source delivers about
+49 uA of its 101.5 uA there. The trim runs at 27 C and 5.0 V only, so the rows trim_threshold and trim_decision
+judge the comparator at that condition at every process corner (101.6 to 101.7 uA, 35 to 47 ns).
+
 **Dead time reached 5.3 ns at ss_hot** (drivers bench, with the dead time taken between the two gates' mid-battery
 crossings). The four delay inverters are L = 2 um instead of 2.5 um, which gives 2.1 to 4.6 ns.
 
