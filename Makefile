@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift
 
-.PHONY: all build sim test measures signoff clean
+.PHONY: all build layout sim test measures signoff clean
 
 all: build
 
@@ -15,12 +15,23 @@ build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# draw linamp in Magic
+layout: build/layout/linamp.gds
+
+build/layout/linamp.gds: layout/linamp.tcl
+	@echo "layout: linamp in Magic, log in build/layout/magic.log"
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linamp.tcl \
+	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@test -s $@
+
 # every bench at the typical corner
 sim: build
 	signoff sim signoff/sante.toml $(BENCHES) --corner tt
 
 # what CI runs
-test: build measures signoff
+test: build layout measures signoff
 
 measures:
 	@echo "test: bench measures against known answers"

@@ -1,0 +1,496 @@
+# Linear amplifier layout
+
+# Every device sits in one row on a common bottom edge. Each terminal leaves its device on a vertical metal3
+# spur and lands with a via3 on its net's metal4 track in the channel above the row.
+
+set output build/layout/linamp.gds
+set margin(n) 0.325
+set margin(p) 0.475
+set power_nets {VRAIL GND GNDO VOUT VHI}
+
+# grid and drawing helpers
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    setbox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# start a cell
+proc begin_cell {name} {
+    global cursor base spurs rails top_edge
+    load $name -force
+    set cursor 0.0
+    set base 0.0
+    set spurs {}
+    set rails {}
+    set top_edge 0.0
+}
+
+# record a terminal that needs a spur
+proc pin {net x y layer} {
+    global spurs
+    lappend spurs [list $net [grid $x] [grid $y] $layer]
+}
+
+proc raise_top {y} {
+    global top_edge
+    if {$y > $top_edge} {set top_edge $y}
+}
+
+# open and close a well group with its body rail
+proc begin_group {kind body} {
+    global cursor group
+    set group [list $kind $body $cursor]
+    tie
+}
+
+proc end_group {} {
+    global cursor group rails base margin top_edge
+    tie
+    lassign $group kind body start
+    set rail [expr {$base + $margin($kind)}]
+    rect metal1 $start [expr {$rail - 0.115}] $cursor [expr {$rail + 0.115}]
+    if {$kind eq "p"} {
+        rect nwell $start $base $cursor $top_edge
+    }
+    set cursor [expr {$cursor + 3.0}]
+}
+
+# tie the body rail of the open group to its net
+proc tie {} {
+    global cursor group base margin
+    lassign $group kind body
+    set x [expr {$cursor + 0.6}]
+    set rail [expr {$base + $margin($kind)}]
+    via1 $x $rail
+    via2 $x $rail
+    pin $body $x $rail metal3
+    set cursor [expr {$cursor + 1.2}]
+}
+
+# place one generated MOSFET and strap its terminals
+proc mos {name type kind w l nf drain gate source} {
+    global cursor base margin group
+    set x0 [expr {$cursor + $margin($kind)}]
+    set y0 [expr {$base + $margin($kind)}]
+    setbox $x0 $y0 $x0 $y0
+    magic::gencell sky130::$type $name w $w l $l nf $nf m 1 guard 1
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    set left [magic::i2u $llx]
+    set right [magic::i2u $urx]
+    set top [magic::i2u $ury]
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {([magic::i2u $lly] + $top) / 2.0}]
+    set ring_top [expr {$top - $margin($kind)}]
+    set ring_bottom [expr {$base + $margin($kind)}]
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$w / 2.0}]
+
+    # stripe positions
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+
+    # source up, drain down on metal2
+    set reach [expr {$half - 0.1}]
+    if {$reach < 0.13} {set reach 0.13}
+    set source_bar [expr {$ring_top + 0.45}]
+    set drain_bar [expr {$ring_bottom - 0.45}]
+    set last [lindex $stripes end]
+    set drain_end $last
+    if {$nf == 1} {set drain_end [expr {$last + 0.95}]}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [lindex $stripes $i]
+        setbox [expr {$x - 0.13}] [expr {$cy - $reach}] [expr {$x + 0.13}] [expr {$cy + $reach}]
+        sky130::via1_draw
+        if {$i % 2 == 0} {
+            rect metal2 [expr {$x - 0.13}] [expr {$cy - $reach}] [expr {$x + 0.13}] [expr {$source_bar + 0.25}]
+        } else {
+            rect metal2 [expr {$x - 0.13}] [expr {$drain_bar - 0.25}] [expr {$x + 0.13}] [expr {$cy + $reach}]
+        }
+    }
+    rect metal2 [expr {[lindex $stripes 0] - 0.14}] [expr {$source_bar - 0.25}] \
+        [expr {$last + 0.14}] [expr {$source_bar + 0.25}]
+    if {$drain_end < $last} {set drain_end $last}
+    rect metal2 [expr {[lindex $stripes 0] - 0.14}] [expr {$drain_bar - 0.25}] \
+        [expr {$drain_end + 0.14}] [expr {$drain_bar + 0.25}]
+
+    # body contact on the bottom of the guard ring
+    setbox [expr {$left + $margin($kind) + 0.3}] [expr {$ring_bottom - 0.085}] \
+        [expr {$right - $margin($kind) - 0.3}] [expr {$ring_bottom + 0.085}]
+    sky130::mcon_draw horz
+
+    # gate strap across the top poly contacts
+    set gate_low [expr {$cy + $half + 0.235}]
+    set gate_high [expr {$cy + $half + 0.39}]
+    set pad [expr {($l - 0.04) / 2.0}]
+    set gate_left [expr {[lindex $stripes 0] + $pitch / 2.0 - $pad}]
+    set gate_right [expr {$last - $pitch / 2.0 + $pad}]
+    set gate_x [lindex $stripes 1]
+    if {$gate_x + 0.18 > $gate_right} {set gate_right [expr {$gate_x + 0.18}]}
+    rect metal1 $gate_left $gate_low $gate_right $gate_high
+    set gate_y [expr {$gate_low + 0.13}]
+    via1 $gate_x $gate_y
+    via2 $gate_x $gate_y
+    pin $gate $gate_x $gate_y metal3
+
+    # spurs, more than one on long bars
+    for {set i 0} {$i <= $nf} {incr i 8} {
+        set x [lindex $stripes $i]
+        via2 $x $source_bar
+        pin $source $x $source_bar metal3
+    }
+    if {$nf == 1} {
+        via2 $drain_end $drain_bar
+        pin $drain $drain_end $drain_bar metal3
+    } else {
+        for {set i 2} {$i <= $nf} {incr i 8} {
+            set x [lindex $stripes $i]
+            via2 $x $drain_bar
+            pin $drain $x $drain_bar metal3
+        }
+    }
+
+    raise_top [expr {$source_bar + 0.25}]
+    set slot_right $right
+    if {$drain_end + 0.6 > $slot_right} {set slot_right [expr {$drain_end + 0.6}]}
+    set cursor [expr {$slot_right + 0.6}]
+}
+
+# a dummy with every terminal on its body net
+proc dummy {name type kind w l nf} {
+    global group
+    set body [lindex $group 1]
+    mos $name $type $kind $w $l $nf $body $body $body
+}
+
+# MIM capacitor, bottom plate rising on metal3, top plate taken out on metal4 to its left
+proc mim {name top bottom} {
+    global cursor base top_edge
+    set x0 [expr {$cursor + 2.0}]
+    setbox $x0 $base $x0 $base
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 29
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    set left [magic::i2u $llx]
+    set right [magic::i2u $urx]
+    set high [magic::i2u $ury]
+    set cy [expr {([magic::i2u $lly] + $high) / 2.0}]
+    set plate_left [expr {$left + 0.2}]
+    rect metal4 [expr {$left - 2.0}] [expr {$cy - 1.0}] [expr {$plate_left + 1.0}] [expr {$cy + 1.0}]
+    via3 [expr {$left - 1.6}] $cy
+    pin $top [expr {$left - 1.6}] $cy metal3
+    rect metal3 [expr {$right - 3.0}] $high [expr {$right - 2.6}] [expr {$high + 0.4}]
+    pin $bottom [expr {$right - 2.8}] [expr {$high + 0.2}] metal3
+    raise_top [expr {$high + 0.4}]
+    set cursor [expr {$right + 0.6}]
+}
+
+# a subcell whose pins end on metal4
+proc subcell {cell name pins nets} {
+    global cursor base top_edge subpins subsize
+    lassign $subsize($cell) llx lly width height
+    setbox $cursor $base $cursor $base
+    getcell $cell
+    identify $name
+    select clear
+    foreach port $pins net $nets {
+        if {$net eq ""} continue
+        lassign [dict get $subpins($cell) $port] x y
+        set x [expr {$cursor + $x - $llx}]
+        set y [expr {$base + $y - $lly}]
+        via3 $x $y
+        pin $net $x $y metal3
+    }
+    raise_top [expr {$base + $height}]
+    set cursor [expr {$cursor + $width + 1.0}]
+}
+
+# pack the nets on metal4 tracks, run the spurs up, label the ports
+proc channel {ports labels} {
+    global spurs top_edge cursor power_nets subpins
+    set spans [dict create]
+    foreach spur $spurs {
+        lassign $spur net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            if {$x < $low} {set low $x}
+            if {$x > $high} {set high $x}
+            dict set spans $net [list $low $high]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+
+    # left-edge track assignment; supplies get a wide track of their own
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    set y [expr {$top_edge + 1.5}]
+    set tracks {}
+    set track_y [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        if {$net in $power_nets} continue
+        lassign [dict get $spans $net] low high
+        set placed 0
+        set shared [expr {$net in $ports ? 0 : [llength $tracks]}]
+        for {set t 0} {$t < $shared} {incr t} {
+            lassign [lindex $tracks $t] ty free
+            if {$low - 0.5 > $free} {
+                lset tracks $t [list $ty [expr {$high + 0.5}]]
+                dict set track_y $net $ty
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend tracks [list $y [expr {$net in $ports ? 1e9 : $high + 0.5}]]
+            dict set track_y $net $y
+            set y [expr {$y + 0.8}]
+        }
+    }
+    set widths [dict create]
+    foreach net $power_nets {
+        if {![dict exists $spans $net]} continue
+        set center [expr {$y + 1.0}]
+        dict set track_y $net $center
+        dict set widths $net 1.0
+        set y [expr {$center + 1.8}]
+    }
+
+    # tracks, spurs and landing vias
+    dict for {net ty} $track_y {
+        lassign [dict get $spans $net] low high
+        set half 0.2
+        if {[dict exists $widths $net]} {set half [dict get $widths $net]}
+        rect metal4 [expr {$low - 0.3}] [expr {$ty - $half}] [expr {$high + 0.3}] [expr {$ty + $half}]
+    }
+    foreach spur $spurs {
+        lassign $spur net x y0
+        set ty [dict get $track_y $net]
+        rect metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $ty
+        via3 $x $ty
+    }
+
+    # port and net labels on the tracks
+    set pins [dict create]
+    set index 1
+    set far 0.0
+    foreach spur $spurs {
+        if {[lindex $spur 1] > $far} {set far [lindex $spur 1]}
+    }
+    set far [expr {$far + 1.0}]
+    foreach net $labels {
+        if {![dict exists $track_y $net]} {
+            puts "layout: no track for $net"
+            continue
+        }
+        set ty [dict get $track_y $net]
+        set x [expr {[lindex [dict get $spans $net] 1] + 0.3}]
+        if {$net in $ports} {
+            set x [expr {$far + $index * 0.8}]
+            set half 0.2
+            if {$net in $power_nets} {set half 1.0}
+            rect metal4 [lindex [dict get $spans $net] 1] [expr {$ty - $half}] [expr {$x + 0.3}] [expr {$ty + $half}]
+        }
+        setbox [expr {$x - 0.3}] [expr {$ty - 0.15}] [expr {$x - 0.1}] [expr {$ty + 0.15}]
+        label $net c metal4
+        if {$net in $ports} {
+            port make $index
+            incr index
+        }
+        dict set pins $net [list [expr {$x - 0.2}] $ty]
+    }
+    set top_edge [expr {$y + 0.5}]
+    return $pins
+}
+
+# report a cell's size
+proc finish_cell {name} {
+    global cursor top_edge subsize subpins
+    select top cell
+    lassign [box values] llx lly urx ury
+    set width [expr {[magic::i2u $urx] - [magic::i2u $llx]}]
+    set height [expr {[magic::i2u $ury] - [magic::i2u $lly]}]
+    set subsize($name) [list [magic::i2u $llx] [magic::i2u $lly] $width $height]
+    puts [format "layout: %s is %.1f x %.1f um, %.0f um2" $name $width $height [expr {$width * $height}]]
+}
+
+set nfet sky130_fd_pr__nfet_g5v0d10v5
+set pfet sky130_fd_pr__pfet_g5v0d10v5
+set native sky130_fd_pr__nfet_05v0_nvt
+
+# level shifter
+puts "layout: lvlshift"
+begin_cell lvlshift
+
+begin_group p VCCD
+mos xmip $pfet p 4 0.5 1 inb IN VCCD
+end_group
+
+begin_group p VHI
+mos xmp1 $pfet p 0.84 1 1 na nb VHI
+mos xmp2 $pfet p 0.42 1 1 nb na VHI
+mos xmop $pfet p 2 0.5 1 OUT na VHI
+mos xmobp $pfet p 2 0.5 1 OUTB nb VHI
+end_group
+
+begin_group n GND
+mos xmin $nfet n 1 0.5 1 inb IN GND
+mos xmn1 $nfet n 8 0.5 1 na IN GND
+mos xmn2 $nfet n 8 0.5 1 nb inb GND
+mos xmon $nfet n 1 0.5 1 OUT na GND
+mos xmobn $nfet n 1 0.5 1 OUTB nb GND
+end_group
+
+set lvlshift_ports {VCCD VHI GND IN OUT OUTB}
+set subpins(lvlshift) [channel $lvlshift_ports [concat $lvlshift_ports {inb na nb}]]
+finish_cell lvlshift
+
+# linear amplifier
+puts "layout: linamp"
+begin_cell linamp
+
+# output PMOS array between dummies, replica beside it
+begin_group p VRAIL
+dummy xdpo0 $pfet p 22.5 0.75 2
+for {set k 0} {$k < 5} {incr k} {
+    mos xmpo$k $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
+}
+dummy xdpo1 $pfet p 22.5 0.75 2
+mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
+
+# class-AB control, folding cascodes and sources
+mos xmabp $pfet p 10 0.75 2 gate_n bias_fp gate_p
+mos xmfloatp $pfet p 10 0.75 2 mirror_in bias_fp float_top
+mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
+mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
+mos xmfoldr $pfet p 19.5 1 20 fold_right IBIAS VRAIL
+mos xmfoldl $pfet p 19.5 1 20 fold_left IBIAS VRAIL
+
+# PMOS translinear stack, centred on its diode
+mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpb $pfet p 13 0.75 1 bias_fp bias_fp stack_p
+mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+
+# bias mirrors and enable
+mos xmbias $pfet p 10 1 2 IBIAS IBIAS VRAIL
+mos xmbtail $pfet p 10 1 2 tail_src IBIAS VRAIL
+mos xmbtailc $pfet p 10 1 2 tail_ref casc_p tail_src
+mos xmbcn $pfet p 10 1 2 casc_n IBIAS VRAIL
+mos xmbcpd $pfet p 4 2 1 casc_p casc_p VRAIL
+mos xmeninp $pfet p 1 0.5 1 enable_b ENR VRAIL
+mos xmoffbias $pfet p 1 0.5 1 IBIAS ENR VRAIL
+mos xmoffp $pfet p 4 0.5 1 gate_p ENR VRAIL
+mos xmoffcasc $pfet p 1 0.5 1 casc_p ENR VRAIL
+mos xmofffp $pfet p 1 0.5 1 bias_fp ENR VRAIL
+
+# trim DAC
+mos xmtrimfix $pfet p 19.8 1 2 dac_sum IBIAS VRAIL
+for {set k 0} {$k < 5} {incr k} {
+    mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
+    mos xmtrimsw$k $pfet p 1 0.5 1 dac_sum trim_${k}_b dac_$k
+}
+mos xmtrimcasc $pfet p 10 1 2 bias_fn casc_p dac_sum
+end_group
+
+# output NMOS array between dummies, with MNT in its middle
+begin_group n GND
+dummy xdno0 $nfet n 12 1 2
+mos xmno0 $nfet n 12 1 20 VOUT gate_n GNDO
+mos xmno1 $nfet n 12 1 20 VOUT gate_n GNDO
+mos xmno2 $nfet n 12 1 10 VOUT gate_n GNDO
+mos xmnt $nfet n 12 1 10 ITRIM gate_n GND
+mos xmno3 $nfet n 12 1 10 VOUT gate_n GNDO
+mos xmno4 $nfet n 12 1 20 VOUT gate_n GNDO
+mos xmno5 $nfet n 12 1 20 VOUT gate_n GNDO
+dummy xdno1 $nfet n 12 1 2
+mos xmns $nfet n 1.2 1 1 ISENSE gate_n GND
+
+# class-AB control and the low-side mirror
+mos xmabn $nfet n 10 1 2 gate_p bias_fn gate_n
+mos xmfloatn $nfet n 10 1 2 float_top bias_fn mirror_in
+mos xmmircr $nfet n 20 0.5 10 gate_n casc_n mirror_right
+mos xmmirr $nfet n 12.5 1 4 mirror_right mirror_in GND
+mos xmmirl $nfet n 12.5 1 4 mirror_left mirror_in GND
+mos xmmircl $nfet n 20 0.5 10 mirror_in casc_n mirror_left
+
+# NMOS translinear stacks, common centroid
+mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
+set k 0
+foreach unit {a c c a c a a c} {
+    if {$unit eq "a"} {
+        mos xmtlna$k $nfet n 12 1 1 stack_n stack_n GND
+    } else {
+        mos xmtlca$k $nfet n 12 1 1 stack_copy stack_n GND
+    }
+    incr k
+}
+mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
+
+# native input pair, interdigitated between dummies
+dummy xdin0 $native n 15 1 2
+mos xminp0 $native n 15 1 2 fold_right ENV tail
+mos xminn0 $native n 15 1 2 fold_left VSENSE tail
+mos xminn1 $native n 15 1 2 fold_left VSENSE tail
+mos xminp1 $native n 15 1 2 fold_right ENV tail
+dummy xdin1 $native n 15 1 2
+
+# tail, bias and enable
+mos xmtail $nfet n 21.2 1 10 tail tail_ref GND
+mos xmbtailn $nfet n 10 1 1 tail_ref tail_ref GND
+mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
+mos xmbcp $nfet n 2 2 1 casc_p casc_n GND
+mos xmeninn $nfet n 1 0.5 1 enable_b ENR GND
+mos xmoffn $nfet n 4 0.5 1 gate_n enable_b GND
+mos xmofftail $nfet n 1 0.5 1 tail_ref enable_b GND
+mos xmofffn $nfet n 1 0.5 1 bias_fn enable_b GND
+end_group
+
+# trim level shifters
+for {set k 0} {$k < 5} {incr k} {
+    subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
+}
+
+# compensation capacitors, two plates each
+mim xccp0 fold_right VOUT
+mim xccp1 fold_right VOUT
+mim xccn0 mirror_right VOUT
+mim xccn1 mirror_right VOUT
+
+set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO}
+channel $linamp_ports $linamp_ports
+finish_cell linamp
+
+# write the GDS
+file mkdir [file dirname $output]
+gds write $output
+puts "layout: wrote $output"
+quit -noprompt
