@@ -24,13 +24,13 @@ xmbcp casc_p casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58
 xmbcpd casc_p casc_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow diode sets the high-side cascode headroom
 
 * input pair and tail
-xmtail tail tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=212 l=1 ad=61.48 as=61.48 pd=424.58 ps=424.58 $ 400 uA tail, sets the slew rate
-xminp fold_right ENV tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ native pair, two fingers for gm/Id near 12, sets the output inductance
-xminn fold_left VSENSE tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xminp
+xmtail tail tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=424 l=1 ad=122.96 as=122.96 pd=848.58 ps=848.58 $ 800 uA tail, sets the pair gm and the slew rate
+xminp fold_right ENV tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ native pair, four fingers for gm/Id near 12 at tt, sets the output inductance
+xminn fold_left VSENSE tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xminp
 
 * folding sources and cascodes
-xmfoldl fold_left IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=390 l=1 ad=113.1 as=113.1 pd=780.58 ps=780.58 $ 350 uA, tail share plus branch
-xmfoldr fold_right IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=390 l=1 ad=113.1 as=113.1 pd=780.58 ps=780.58 $ matched to xmfoldl
+xmfoldl fold_left IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=610 l=1 ad=176.9 as=176.9 pd=1220.58 ps=1220.58 $ 570 uA, tail share plus branch
+xmfoldr fold_right IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=610 l=1 ad=176.9 as=176.9 pd=1220.58 ps=1220.58 $ matched to xmfoldl
 xmcascl float_top casc_p fold_left VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ 160 uA branch, wide and short so the compensation node stays low impedance
 xmcascr gate_p casc_p fold_right VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ matched to xmcascl
 
@@ -84,12 +84,6 @@ xmno VOUT gate_n GNDO GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=100 mult=100 a
 * load, and the follower's output inductance near Iq falls to about Cgate/(gm_pair*gm_out).
 xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=2 mult=2 $ 3.5 pF in two plates, sets the loop bandwidth
 xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=2 mult=2 $ same as xccp
-
-* wire estimates
-cw_gate_p gate_p GND 100f $ wire estimate, gate run across the MPO array
-cw_gate_n gate_n GND 100f $ wire estimate, gate run across the MNO array
-cw_fold_left fold_left GND 20f $ wire estimate
-cw_fold_right fold_right GND 20f $ wire estimate
 
 * replica and Iq sense
 xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=2.25 l=0.75 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 1/1000 of MPO

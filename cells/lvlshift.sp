@@ -14,7 +14,6 @@ xmn2 nb inb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 * VCCD is still off and both pull-downs are open.
 xmp1 na nb VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak, twice xmp2 for the power-up state
 xmp2 nb na VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so xmn2 flips it
-cw_nb nb GND 5f $ wire estimate
 
 * output buffers on VHI
 xmop OUT na VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a few gates

@@ -390,8 +390,8 @@ mos xmabp $pfet p 10 0.75 2 gate_n bias_fp gate_p
 mos xmfloatp $pfet p 10 0.75 2 mirror_in bias_fp float_top
 mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
 mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
-mos xmfoldr $pfet p 19.5 1 20 fold_right IBIAS VRAIL
-mos xmfoldl $pfet p 19.5 1 20 fold_left IBIAS VRAIL
+mos xmfoldr $pfet p 20.335 1 30 fold_right IBIAS VRAIL
+mos xmfoldl $pfet p 20.335 1 30 fold_left IBIAS VRAIL
 
 # PMOS translinear stack, centred on its diode
 mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
@@ -457,14 +457,19 @@ mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
 
 # native input pair, interdigitated between dummies
 dummy xdin0 $native n 15 1 2
-mos xminp0 $native n 15 1 2 fold_right ENV tail
-mos xminn0 $native n 15 1 2 fold_left VSENSE tail
-mos xminn1 $native n 15 1 2 fold_left VSENSE tail
-mos xminp1 $native n 15 1 2 fold_right ENV tail
+set k 0
+foreach unit {p n n p p n n p} {
+    if {$unit eq "p"} {
+        mos xminp$k $native n 15 1 2 fold_right ENV tail
+    } else {
+        mos xminn$k $native n 15 1 2 fold_left VSENSE tail
+    }
+    incr k
+}
 dummy xdin1 $native n 15 1 2
 
 # tail, bias and enable
-mos xmtail $nfet n 21.2 1 10 tail tail_ref GND
+mos xmtail $nfet n 21.2 1 20 tail tail_ref GND
 mos xmbtailn $nfet n 10 1 1 tail_ref tail_ref GND
 mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
 mos xmbcp $nfet n 2 2 1 casc_p casc_n GND
@@ -489,8 +494,11 @@ set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRI
 channel $linamp_ports $linamp_ports
 finish_cell linamp
 
-# write the GDS
+# write the GDS, with the level shifter alone beside it
 file mkdir [file dirname $output]
 gds write $output
 puts "layout: wrote $output"
+load lvlshift
+gds write [file join [file dirname $output] lvlshift.gds]
+puts "layout: wrote [file join [file dirname $output] lvlshift.gds]"
 quit -noprompt
