@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift
 
-.PHONY: all build layout sim test measures signoff clean
+.PHONY: all build layout layout-png sim test measures signoff clean
 
 all: build
 
@@ -25,6 +25,10 @@ build/layout/linamp.gds: layout/linamp.tcl
 	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 	@test -s $@
+
+# picture of the layout for the documents
+layout-png: layout
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/linamp.gds doc/linamp_layout.png
 
 # every bench at the typical corner
 sim: build
