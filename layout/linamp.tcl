@@ -386,8 +386,8 @@ dummy xdpo1 $pfet p 22.5 0.75 2
 mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
 
 # class-AB control, folding cascodes and sources
-mos xmabp $pfet p 10 0.75 2 gate_n bias_fp gate_p
-mos xmfloatp $pfet p 10 0.75 2 mirror_in bias_fp float_top
+mos xmabp $pfet p 20 0.75 1 gate_n bias_fp gate_p
+mos xmfloatp $pfet p 20 0.75 1 mirror_in bias_fp float_top
 mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
 mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
 mos xmfoldr $pfet p 20.335 1 30 fold_right IBIAS VRAIL
@@ -401,10 +401,10 @@ mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
 mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
 
 # bias mirrors and enable
-mos xmbias $pfet p 10 1 2 IBIAS IBIAS VRAIL
-mos xmbtail $pfet p 10 1 2 tail_src IBIAS VRAIL
-mos xmbtailc $pfet p 10 1 2 tail_ref casc_p tail_src
-mos xmbcn $pfet p 10 1 2 casc_n IBIAS VRAIL
+mos xmbias $pfet p 20 1 1 IBIAS IBIAS VRAIL
+mos xmbtail $pfet p 20 1 1 tail_src IBIAS VRAIL
+mos xmbtailc $pfet p 20 1 1 tail_ref casc_p tail_src
+mos xmbcn $pfet p 20 1 1 casc_n IBIAS VRAIL
 mos xmbcpd $pfet p 4 2 1 casc_p casc_p VRAIL
 mos xmeninp $pfet p 1 0.5 1 enable_b ENR VRAIL
 mos xmoffbias $pfet p 1 0.5 1 IBIAS ENR VRAIL
@@ -413,12 +413,12 @@ mos xmoffcasc $pfet p 1 0.5 1 casc_p ENR VRAIL
 mos xmofffp $pfet p 1 0.5 1 bias_fp ENR VRAIL
 
 # trim DAC
-mos xmtrimfix $pfet p 19.8 1 2 dac_sum IBIAS VRAIL
+mos xmtrimfix $pfet p 39.6 1 1 dac_sum IBIAS VRAIL
 for {set k 0} {$k < 5} {incr k} {
     mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
     mos xmtrimsw$k $pfet p 1 0.5 1 dac_sum trim_${k}_b dac_$k
 }
-mos xmtrimcasc $pfet p 10 1 2 bias_fn casc_p dac_sum
+mos xmtrimcasc $pfet p 20 1 1 bias_fn casc_p dac_sum
 end_group
 
 # output NMOS array between dummies, with MNT in its middle
@@ -435,8 +435,8 @@ dummy xdno1 $nfet n 12 1 2
 mos xmns $nfet n 1.2 1 1 ISENSE gate_n GND
 
 # class-AB control and the low-side mirror
-mos xmabn $nfet n 10 1 2 gate_p bias_fn gate_n
-mos xmfloatn $nfet n 10 1 2 float_top bias_fn mirror_in
+mos xmabn $nfet n 20 1 1 gate_p bias_fn gate_n
+mos xmfloatn $nfet n 20 1 1 float_top bias_fn mirror_in
 mos xmmircr $nfet n 20 0.5 10 gate_n casc_n mirror_right
 mos xmmirr $nfet n 12.5 1 4 mirror_right mirror_in GND
 mos xmmirl $nfet n 12.5 1 4 mirror_left mirror_in GND
@@ -456,17 +456,17 @@ foreach unit {a c c a c a a c} {
 mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
 
 # native input pair, interdigitated between dummies
-dummy xdin0 $native n 15 1 2
+dummy xdin0 $native n 30 1 1
 set k 0
 foreach unit {p n n p p n n p} {
     if {$unit eq "p"} {
-        mos xminp$k $native n 15 1 2 fold_right ENV tail
+        mos xminp$k $native n 30 1 1 fold_right ENV tail
     } else {
-        mos xminn$k $native n 15 1 2 fold_left VSENSE tail
+        mos xminn$k $native n 30 1 1 fold_left VSENSE tail
     }
     incr k
 }
-dummy xdin1 $native n 15 1 2
+dummy xdin1 $native n 30 1 1
 
 # tail, bias and enable
 mos xmtail $nfet n 21.2 1 20 tail tail_ref GND
