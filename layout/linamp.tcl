@@ -232,6 +232,76 @@ proc subcell {cell name pins nets} {
     set cursor [expr {$cursor + $width + 1.0}]
 }
 
+# a series stack in a cell of its own, ends and gate brought up to metal3 pads
+proc stack_cell {cell type w l nf} {
+    global margin stack_pads stack_box
+    load $cell -force
+    setbox 0 0 0 0
+    magic::gencell sky130::$type device w $w l $l nf $nf m 1 guard 1
+    select cell device
+    lassign [box values] llx lly urx ury
+    select clear
+    set left [magic::i2u $llx]
+    set right [magic::i2u $urx]
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {([magic::i2u $lly] + [magic::i2u $ury]) / 2.0}]
+    set ring_top [expr {[magic::i2u $ury] - $margin(p)}]
+    set ring_bottom [expr {[magic::i2u $lly] + $margin(p)}]
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$w / 2.0}]
+    set first [expr {$cx - $nf / 2.0 * $pitch}]
+    set last [expr {$cx + $nf / 2.0 * $pitch}]
+    set reach [expr {$half - 0.1}]
+    if {$reach < 0.13} {set reach 0.13}
+
+    # first stripe down, last stripe up
+    set low [expr {$ring_bottom - 1.0}]
+    set high [expr {$ring_top + 1.0}]
+    setbox [expr {$first - 0.13}] [expr {$cy - $reach}] [expr {$first + 0.13}] [expr {$cy + $reach}]
+    sky130::via1_draw
+    rect metal2 [expr {$first - 0.14}] [expr {$low - 0.19}] [expr {$first + 0.14}] [expr {$cy + $reach}]
+    via2 $first $low
+    setbox [expr {$last - 0.13}] [expr {$cy - $reach}] [expr {$last + 0.13}] [expr {$cy + $reach}]
+    sky130::via1_draw
+    rect metal2 [expr {$last - 0.14}] [expr {$cy - $reach}] [expr {$last + 0.14}] [expr {$high + 0.19}]
+    via2 $last $high
+
+    # gate strap, taken up over the first finger
+    set gate_low [expr {$cy + $half + 0.235}]
+    set pad [expr {($l - 0.04) / 2.0}]
+    set gate_x [expr {$first + $pitch / 2.0}]
+    rect metal1 [expr {$gate_x - $pad}] $gate_low [expr {$last - $pitch / 2.0 + $pad}] [expr {$cy + $half + 0.39}]
+    set gate_y [expr {$gate_low + 0.13}]
+    via1 $gate_x $gate_y
+    via2 $gate_x $gate_y
+
+    # body contacts on both long sides of the ring
+    foreach side [list [expr {$left + $margin(p)}] [expr {$right - $margin(p)}]] {
+        setbox [expr {$side - 0.085}] [expr {$ring_bottom + 0.3}] [expr {$side + 0.085}] [expr {$ring_top - 0.3}]
+        sky130::mcon_draw vert
+    }
+
+    select top cell
+    set stack_box($cell) [lmap value [box values] {magic::i2u $value}]
+    set stack_pads($cell) [list start [list $first $low] end [list $last $high] gate [list $gate_x $gate_y]]
+}
+
+# place a stack turned a quarter clockwise, so that its long fingers stand upright
+proc turned {cell name start gate end} {
+    global cursor base stack_pads stack_box
+    lassign $stack_box($cell) llx lly urx ury
+    setbox $cursor $base $cursor $base
+    getcell $cell 90
+    identify $name
+    select clear
+    foreach pad {start gate end} net [list $start $gate $end] {
+        lassign [dict get $stack_pads($cell) $pad] x y
+        pin $net [expr {$cursor + $y - $lly}] [expr {$base + $urx - $x}] metal3
+    }
+    raise_top [expr {$base + $urx - $llx}]
+    set cursor [expr {$cursor + $ury - $lly + 0.6}]
+}
+
 # pack the nets on metal4 tracks, run the spurs up, label the ports
 proc channel {ports labels} {
     global spurs top_edge cursor power_nets subpins
@@ -345,8 +415,11 @@ set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
 set native sky130_fd_pr__nfet_05v0_nvt
 
-# level shifter
+# level shifter and its long-channel stacks
 puts "layout: lvlshift"
+stack_cell lvlshift_stack4 $pfet 0.42 8 4
+stack_cell lvlshift_stack3 $pfet 0.42 8 3
+stack_cell lvlshift_stack1 $pfet 0.42 8 1
 begin_cell lvlshift
 
 begin_group p VCCD
@@ -358,6 +431,10 @@ mos xmp1 $pfet p 0.84 1 1 na nb VHI
 mos xmp2 $pfet p 0.42 1 1 nb na VHI
 mos xmop $pfet p 2 0.5 1 OUT na VHI
 mos xmobp $pfet p 2 0.5 1 OUTB nb VHI
+turned lvlshift_stack1 xmld VHI chain0 chain0
+turned lvlshift_stack4 xml1 chain0 VCCD chain4
+turned lvlshift_stack3 xml5 chain4 VCCD chain7
+turned lvlshift_stack3 xml8 chain7 VCCD lost
 end_group
 
 begin_group n GND
@@ -366,10 +443,12 @@ mos xmn1 $nfet n 8 0.5 1 na IN GND
 mos xmn2 $nfet n 8 0.5 1 nb inb GND
 mos xmon $nfet n 1 0.5 1 OUT na GND
 mos xmobn $nfet n 1 0.5 1 OUTB nb GND
+mos xmlv $nfet n 0.42 1 1 lost VCCD GND
+mos xmlr $nfet n 1 0.5 1 nb lost GND
 end_group
 
 set lvlshift_ports {VCCD VHI GND IN OUT OUTB}
-set subpins(lvlshift) [channel $lvlshift_ports [concat $lvlshift_ports {inb na nb}]]
+set subpins(lvlshift) [channel $lvlshift_ports [concat $lvlshift_ports {inb na nb lost}]]
 finish_cell lvlshift
 
 # linear amplifier
