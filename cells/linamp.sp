@@ -15,16 +15,18 @@ xmofffp bias_fp ENR VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 
 * bias mirrors from IBIAS
 xmbias IBIAS IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference diode
-xmbtail tail_src IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
-xmbtailc tail_ref casc_p tail_src VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, keeps the tail current off the rail
-xmbtailn tail_ref tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS reference diode
+* Keep the tail reference wide. The tail share is taken off the folding current, so an error in the tail moves
+* the class-AB branch current, and Iq moves about 1.5 times as much.
+xmbtail tail_src IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4:1
+xmbtailc tail_ref casc_p tail_src VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, keeps the tail current off the rail
+xmbtailn tail_ref tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ NMOS reference diode, 80 uA
 xmbcn casc_n IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
 xmbcnd casc_n casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow diode sets the low-side cascode headroom
 xmbcp casc_p casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with xmbcnd, not from tail_ref, which needs casc_p to start
 xmbcpd casc_p casc_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow diode sets the high-side cascode headroom
 
 * input pair and tail
-xmtail tail tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=424 l=1 ad=122.96 as=122.96 pd=848.58 ps=848.58 $ 800 uA tail, sets the pair gm and the slew rate
+xmtail tail tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=437 l=1 ad=126.73 as=126.73 pd=874.58 ps=874.58 $ 800 uA tail, sets the pair gm and the slew rate
 xminp fold_right ENV tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ native pair, four fingers for gm/Id near 12 at tt, sets the output inductance
 xminn fold_left VSENSE tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xminp
 

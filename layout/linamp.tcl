@@ -469,8 +469,8 @@ mos xmabp $pfet p 20 0.75 1 gate_n bias_fp gate_p
 mos xmfloatp $pfet p 20 0.75 1 mirror_in bias_fp float_top
 mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
 mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
-mos xmfoldr $pfet p 20.335 1 30 fold_right IBIAS VRAIL
-mos xmfoldl $pfet p 20.335 1 30 fold_left IBIAS VRAIL
+mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
+mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
 
 # PMOS translinear stack, centred on its diode
 mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
@@ -481,8 +481,8 @@ mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
 
 # bias mirrors and enable
 mos xmbias $pfet p 20 1 1 IBIAS IBIAS VRAIL
-mos xmbtail $pfet p 20 1 1 tail_src IBIAS VRAIL
-mos xmbtailc $pfet p 20 1 1 tail_ref casc_p tail_src
+mos xmbtail $pfet p 20 1 4 tail_src IBIAS VRAIL
+mos xmbtailc $pfet p 20 1 4 tail_ref casc_p tail_src
 mos xmbcn $pfet p 20 1 1 casc_n IBIAS VRAIL
 mos xmbcpd $pfet p 4 2 1 casc_p casc_p VRAIL
 mos xmeninp $pfet p 1 0.5 1 enable_b ENR VRAIL
@@ -548,8 +548,8 @@ foreach unit {p n n p p n n p} {
 dummy xdin1 $native n 30 1 1
 
 # tail, bias and enable
-mos xmtail $nfet n 21.2 1 20 tail tail_ref GND
-mos xmbtailn $nfet n 10 1 1 tail_ref tail_ref GND
+mos xmtail $nfet n 19 1 23 tail tail_ref GND
+mos xmbtailn $nfet n 20 1 2 tail_ref tail_ref GND
 mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
 mos xmbcp $nfet n 2 2 1 casc_p casc_n GND
 mos xmeninn $nfet n 1 0.5 1 enable_b ENR GND
