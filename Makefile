@@ -21,10 +21,13 @@ layout: build/layout/linamp.gds
 build/layout/linamp.gds: layout/linamp.tcl
 	@echo "layout: linamp in Magic, log in build/layout/magic.log"
 	@mkdir -p build/layout
+	@rm -f $@ build/layout/lvlshift.gds
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linamp.tcl \
-	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
-	@test -s $@
+# Magic exits 0 after a script error, so look for one in the log.
+	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log; exit 1; fi
+	@test -s $@ && test -s build/layout/lvlshift.gds
 
 # picture of the layout for the documents
 layout-png: layout

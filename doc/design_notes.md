@@ -170,8 +170,10 @@ four MIM plates of the compensation capacitors. Each device has its own guard ri
 ring is strapped to a metal1 rail that carries the body net of its group (VRAIL, GND, or VCCD for the level
 shifter's input PMOS). Sources leave a device on a metal2 bar above it and drains on a bar below it. Each terminal
 then rises on a metal3 spur to the metal4 track of its net in the channel above the row, and the supplies and the
-output have 2 um tracks of their own. The level shifter is drawn the same way and placed as a subcell.
-`doc/linamp_layout.png` is generated from the GDS by `make layout-png`.
+output have 2 um tracks of their own. The level shifter is drawn the same way and placed as a subcell. Its ten
+long-channel PMOS devices of the VCCD-loss chain are drawn as series stacks of three and four fingers, turned
+upright so that the 8 um gates run along the row's height. `doc/linamp_layout.png` is generated from the GDS by
+`make layout-png`.
 
 The matched devices are placed as follows:
 
@@ -181,35 +183,36 @@ The matched devices are placed as follows:
 - MNO is six blocks of 10 or 20 fingers between dummies, with the ten fingers of MNT in the middle.
 - MPO is five blocks of 20 fingers between dummies.
 
-Every device whose width sets a current ratio or a translinear voltage is drawn with the schematic's finger width,
-because the kit's models are binned by width. Only the tail, the folding sources, the cascodes and the low-side
-mirror are split into fingers of about 20 um. MNO's sources reach the port GNDO through metal only, with no
-substrate tap, because extraction joins any two nets that both tap the substrate.
+Every device whose width sets a current ratio or a translinear voltage is drawn with the schematic's finger
+width, because the kit's models are binned by width. The tail mirror (xmbtail, xmbtailc, xmbtailn) uses 20 um
+fingers like xmbias, and the tail uses 19 um fingers. The folding sources, the cascodes and the low-side mirror
+are split into fingers of about 20 um. Finger widths are kept on a 0.01 um grid. MNO's sources reach the port
+GNDO through metal only, with no substrate tap, because extraction joins any two nets that both tap the substrate.
 
 | Check or figure | Result | Source |
 |---|---|---|
 | DRC, KLayout and Magic | no violation in linamp or lvlshift | `signoff run signoff/linamp.toml` |
-| LVS | 107 devices and 16 ports match (lvlshift 10 and 6) | same run |
-| Wiring capacitance | 9.39 pF in linamp, 0.12 pF in lvlshift | same run |
-| Area | 1337.0 x 79.1 um, 105,721 um2 (lvlshift 59.8 x 23.2 um) | `make layout` |
-| linamp_bandwidth | 76.3 MHz at tt, 81.2 at ss_cold, 60.7 at ss_hot, 112.4 at ff_cold | linamp_loop, extracted |
+| LVS | 172 devices and 16 ports match (lvlshift 23 and 6) | same run |
+| Wiring capacitance | 11.4 pF in linamp, 0.44 pF in lvlshift | same run |
+| Area | 1498.8 x 84.8 um, 127,101 um2 (lvlshift 89.9 x 48.5 um) | `make layout` |
+| linamp_bandwidth | 68.8 MHz at tt, 72.9 at ss_cold, 57.1 at ss_hot, 105.7 at ff_cold | linamp_loop, extracted |
 | Layout fault gndo_substrate_tap | caught by LVS (GND and GNDO shorted through the substrate) | same run |
-| Loop at 2.5 V into 50 Ohm | bw 76.2 MHz, pm 90.8 deg, gm 15.2 dB | loop bench, tt, extracted |
-| Loop at 2.5 V unloaded | pm 61.5 deg | loop bench, tt, extracted |
-| Trimmed Iq | 0.831 to 1.152 mA, codes 11 to 31 in six samples | iq bench, tt, extracted |
+| Loop at 2.5 V into 50 Ohm | bw 68.8 MHz, pm 89.7 deg, gm 15.2 dB | loop bench, tt, extracted |
+| Loop at 2.5 V unloaded | pm 60.3 deg | loop bench, tt, extracted |
+| Trimmed Iq | 0.896 to 1.127 mA, codes 17 to 23 in six samples | iq bench, tt, extracted |
 
-The same loop bench on the schematic, now without its wire-load estimates, gives at tt 71.7 MHz and 94.2 deg loaded, and 70.4 deg unloaded. Without
-mismatch the trim search ends on code 19 on the extracted block and on code 17 on the schematic (iq bench, tt).
-Note that two of the six samples end on code 31, the top of the DAC. The iq and loop benches were run at tt only,
-and the other corners are left to the full run.
+The same loop bench on the schematic, now without its wire-load estimates, gives at tt 66.4 MHz and 92.1 deg
+loaded, and 69.0 deg unloaded. Without mismatch the trim search ends on code 18 on the extracted block and on
+code 17 on the schematic (iq bench, tt). The iq and loop benches were run at tt only, and the other corners are
+left to the full run.
 
 | Step | CPU time |
 |---|---|
-| `make layout` | 4.4 s |
-| `signoff extract signoff/linamp.toml linamp lvlshift` | 17 s |
-| `signoff run signoff/linamp.toml`, with the fault | 120 s (59 s on the clock) |
-| iq bench at tt, six samples | 229 s |
-| loop bench at tt and 2.5 V, two runs | 57 s |
+| `make layout` | 3.3 s |
+| `signoff extract signoff/linamp.toml linamp lvlshift` | 18 s |
+| `signoff run signoff/linamp.toml`, with the fault | 119 s (57 s on the clock) |
+| iq bench at tt, six samples | 202 s |
+| loop bench at tt and 2.5 V, two runs | 59 s |
 
 **Metal4 tracks that shared a row were 0.1 um apart** (met4.2, Magic's full rules, run by hand on the first GDS).
 Two nets share a track only when their ends are at least 0.4 um apart now.
@@ -217,15 +220,19 @@ Two nets share a track only when their ends are at least 0.4 um apart now.
 **The top-plate via of each MIM plate sat 1.19 um from the plate** (capm.11 asks for 1.34 um to unrelated
 metal3). The via moved to 1.6 um from the plate's edge.
 
-**LVS refused the wire-load capacitors** of linamp and the one in lvlshift (cw_nb), since ideal elements can't be
+**LVS refused the wire-load capacitors** of linamp and of lvlshift (cw_nb, cw_lost), since ideal elements can't be
 drawn. Both schematics lost them. The undrawn lvlshift at the top (xlsen) and in its own bench now runs without
-its 5 fF estimate.
+those estimates.
 
 **The linamp_bandwidth row was refused while lvlshift had no layout**, although it is drawn inside linamp. The
 script now also writes lvlshift alone, and `signoff/linamp.toml` gives it that layout.
 
-**Iq on the first extracted block sat about ten trim codes above the schematic's.** The trim search ended on codes 0 to 15 in six
-samples at tt, and one sample stayed at 1.31 mA on code 0 (iq bench, extracted). xmabn, xmabp, the floating
-source and the bias mirrors had been drawn as two 10 um fingers where the schematic has one 20 um device, and the
-model bin of a 10 um finger moves the translinear loop. Drawn with the schematic's widths, the block ends on codes
-11 to 31 (0.831 to 1.152 mA).
+**Iq on the first extracted block sat about ten trim codes above the schematic's.** The trim search ended on
+codes 0 to 15 in six samples at tt, and one sample stayed at 1.31 mA on code 0 (iq bench, extracted). xmabn,
+xmabp, the floating source and the bias mirrors had been drawn as two 10 um fingers where the schematic has one
+20 um device, and the model bin of a 10 um finger moves the translinear loop. Drawn with the schematic's widths,
+the block ended on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
+
+**xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The gate spur, strap and poly
+contacts were all in place, and the cause was not found. With 23 fingers of 19 um (437 um, as in the schematic)
+the gate connects, and every finger width is now kept on a 0.01 um grid.
