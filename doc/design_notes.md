@@ -233,6 +233,5 @@ xmabp, the floating source and the bias mirrors had been drawn as two 10 um fing
 20 um device, and the model bin of a 10 um finger moves the translinear loop. Drawn with the schematic's widths,
 the block ended on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
 
-**xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The gate spur, strap and poly
-contacts were all in place, and the cause was not found. With 23 fingers of 19 um (437 um, as in the schematic)
+**xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The cause was not found. With 23 fingers of 19 um (437 um, as in the schematic)
 the gate connects, and every finger width is now kept on a 0.01 um grid.
