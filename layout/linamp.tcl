@@ -303,8 +303,8 @@ proc turned {cell name start gate end} {
 }
 
 # pack the nets on metal4 tracks, run the spurs up, label the ports
-proc channel {ports labels} {
-    global spurs top_edge cursor power_nets subpins
+proc channel {ports labels {anchor ""}} {
+    global spurs top_edge cursor power_nets subpins track_half
     set spans [dict create]
     foreach spur $spurs {
         lassign $spur net x
@@ -347,10 +347,12 @@ proc channel {ports labels} {
     set widths [dict create]
     foreach net $power_nets {
         if {![dict exists $spans $net]} continue
-        set center [expr {$y + 1.0}]
+        set half 1.0
+        if {[info exists track_half($net)]} {set half $track_half($net)}
+        set center [expr {$y + $half}]
         dict set track_y $net $center
-        dict set widths $net 1.0
-        set y [expr {$center + 1.8}]
+        dict set widths $net $half
+        set y [expr {$center + $half + 0.6}]
     }
 
     # tracks, spurs and landing vias
@@ -381,12 +383,14 @@ proc channel {ports labels} {
             continue
         }
         set ty [dict get $track_y $net]
-        set x [expr {[lindex [dict get $spans $net] 1] + 0.3}]
-        if {$net in $ports} {
+        lassign [dict get $spans $net] low high
+        set x [expr {$high + 0.3}]
+        if {$anchor ne "" && $net in $power_nets} {
+            set x [expr {$anchor < $low + 0.6 ? $low + 0.6 : ($anchor > $high ? $high : $anchor)}]
+        } elseif {$net in $ports} {
             set x [expr {$far + $index * 0.8}]
-            set half 0.2
-            if {$net in $power_nets} {set half 1.0}
-            rect metal4 [lindex [dict get $spans $net] 1] [expr {$ty - $half}] [expr {$x + 0.3}] [expr {$ty + $half}]
+            set half [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.2}]
+            rect metal4 $high [expr {$ty - $half}] [expr {$x + 0.3}] [expr {$ty + $half}]
         }
         setbox [expr {$x - 0.3}] [expr {$ty - 0.15}] [expr {$x - 0.1}] [expr {$ty + 0.15}]
         label $net c metal4
@@ -455,29 +459,16 @@ finish_cell lvlshift
 puts "layout: linamp"
 begin_cell linamp
 
-# output PMOS array between dummies, replica beside it
+# PMOS row on VRAIL
 begin_group p VRAIL
-dummy xdpo0 $pfet p 22.5 0.75 2
+
+# trim DAC
+mos xmtrimfix $pfet p 39.6 1 1 dac_sum IBIAS VRAIL
 for {set k 0} {$k < 5} {incr k} {
-    mos xmpo$k $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
+    mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
+    mos xmtrimsw$k $pfet p 1 0.5 1 dac_sum trim_${k}_b dac_$k
 }
-dummy xdpo1 $pfet p 22.5 0.75 2
-mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
-
-# class-AB control, folding cascodes and sources
-mos xmabp $pfet p 20 0.75 1 gate_n bias_fp gate_p
-mos xmfloatp $pfet p 20 0.75 1 mirror_in bias_fp float_top
-mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
-mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
-mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
-mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
-
-# PMOS translinear stack, centred on its diode
-mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
-mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
-mos xmtlpb $pfet p 13 0.75 1 bias_fp bias_fp stack_p
-mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
-mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtrimcasc $pfet p 20 1 1 bias_fn casc_p dac_sum
 
 # bias mirrors and enable
 mos xmbias $pfet p 20 1 1 IBIAS IBIAS VRAIL
@@ -491,14 +482,30 @@ mos xmoffp $pfet p 4 0.5 1 gate_p ENR VRAIL
 mos xmoffcasc $pfet p 1 0.5 1 casc_p ENR VRAIL
 mos xmofffp $pfet p 1 0.5 1 bias_fp ENR VRAIL
 
-# trim DAC
-mos xmtrimfix $pfet p 39.6 1 1 dac_sum IBIAS VRAIL
+# PMOS translinear stack, centred on its diode
+mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpb $pfet p 13 0.75 1 bias_fp bias_fp stack_p
+mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+
+# class-AB control, folding cascodes and sources
+mos xmabp $pfet p 20 0.75 1 gate_n bias_fp gate_p
+mos xmfloatp $pfet p 20 0.75 1 mirror_in bias_fp float_top
+mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
+mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
+mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
+mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
+
+# replica, then the output PMOS array between dummies beside MNO
+mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
+dummy xdpo0 $pfet p 22.5 0.75 2
 for {set k 0} {$k < 5} {incr k} {
-    mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
-    mos xmtrimsw$k $pfet p 1 0.5 1 dac_sum trim_${k}_b dac_$k
+    mos xmpo$k $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
 }
-mos xmtrimcasc $pfet p 20 1 1 bias_fn casc_p dac_sum
+dummy xdpo1 $pfet p 22.5 0.75 2
 end_group
+set output_x $cursor
 
 # output NMOS array between dummies, with MNT in its middle
 begin_group n GND
@@ -569,8 +576,13 @@ mim xccp1 fold_right VOUT
 mim xccn0 mirror_right VOUT
 mim xccn1 mirror_right VOUT
 
+# Give the output current wide tracks, and put the supply and output ports where MPO meets MNO.
+set track_half(VRAIL) 3.0
+set track_half(VOUT) 3.0
+set track_half(GNDO) 2.0
+set track_half(GND) 2.0
 set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO}
-channel $linamp_ports $linamp_ports
+channel $linamp_ports $linamp_ports $output_x
 finish_cell linamp
 
 # write the GDS, with the level shifter alone beside it
