@@ -169,8 +169,9 @@ devices in one n-well on the left and the NMOS devices on the right, followed by
 four MIM plates of the compensation capacitors. Each device has its own guard ring, and the bottom side of every
 ring is strapped to a metal1 rail that carries the body net of its group (VRAIL, GND, or VCCD for the level
 shifter's input PMOS). Sources leave a device on a metal2 bar above it and drains on a bar below it. Each terminal
-then rises on a metal3 spur to the metal4 track of its net in the channel above the row, and the supplies and the
-output have 2 um tracks of their own. The level shifter is drawn the same way and placed as a subcell. Its ten
+then rises on a metal3 spur to the metal4 track of its net in the channel above the row. MPO ends the PMOS row
+and MNO begins the NMOS row, so that the output current flows only between the two arrays. VRAIL and VOUT have
+6 um tracks, GND and GNDO 4 um tracks, and their ports are labelled where the two arrays meet. The level shifter is drawn the same way and placed as a subcell. Its ten
 long-channel PMOS devices of the VCCD-loss chain are drawn as series stacks of three and four fingers, turned
 upright so that the 8 um gates run along the row's height. `doc/linamp_layout.png` is generated from the GDS by
 `make layout-png`.
@@ -193,25 +194,31 @@ GNDO through metal only, with no substrate tap, because extraction joins any two
 |---|---|---|
 | DRC, KLayout and Magic | no violation in linamp or lvlshift | `signoff run signoff/linamp.toml` |
 | LVS | 172 devices and 16 ports match (lvlshift 23 and 6) | same run |
-| Wiring capacitance | 11.4 pF in linamp, 0.44 pF in lvlshift | same run |
-| Area | 1498.8 x 84.8 um, 127,101 um2 (lvlshift 89.9 x 48.5 um) | `make layout` |
-| linamp_bandwidth | 68.8 MHz at tt, 72.9 at ss_cold, 57.1 at ss_hot, 105.7 at ff_cold | linamp_loop, extracted |
+| Wiring capacitance | 11.7 pF in linamp, 0.44 pF in lvlshift | same run |
+| Area | 1498.0 x 95.2 um, 142,613 um2 (lvlshift 89.9 x 48.3 um) | `make layout` |
+| linamp_bandwidth | 69.5 MHz at tt, 74.2 at ss_cold, 52.5 at ss_hot, 105.0 at ff_cold | linamp_loop, extracted |
 | Layout fault gndo_substrate_tap | caught by LVS (GND and GNDO shorted through the substrate) | same run |
-| Loop at 2.5 V into 50 Ohm | bw 68.8 MHz, pm 89.7 deg, gm 15.2 dB | loop bench, tt, extracted |
-| Loop at 2.5 V unloaded | pm 60.3 deg | loop bench, tt, extracted |
-| Trimmed Iq | 0.896 to 1.127 mA, codes 17 to 23 in six samples | iq bench, tt, extracted |
+| Loop at 2.5 V into 50 Ohm | bw 69.4 MHz, pm 86.9 deg, gm 14.9 dB | loop bench, tt, extracted |
+| Loop at 1.5 and 3.5 V into 50 Ohm | pm 85.1 and 85.7 deg | loop bench, tt, extracted |
+| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 59.2, 58.7 and 58.0 deg | loop bench, tt, extracted |
+| Trimmed Iq | 0.911 to 1.151 mA, codes 9 to 25 in six samples | iq bench, tt, extracted |
 
-The same loop bench on the schematic, now without its wire-load estimates, gives at tt 66.4 MHz and 92.1 deg
-loaded, and 69.0 deg unloaded. Without mismatch the trim search ends on code 18 on the extracted block and on
-code 17 on the schematic (iq bench, tt). The iq and loop benches were run at tt only, and the other corners are
-left to the full run.
+The same loop bench on the schematic, now without its wire-load estimates, gives at tt and 2.5 V 66.4 MHz and
+92.1 deg loaded, and 69.0 deg unloaded. Without mismatch the trim search ends on code 19 on the extracted block
+and on code 17 on the schematic (iq bench, tt). The six mismatch samples draw differently on every new
+extraction, because the extracted netlist holds one device for each finger. The iq and loop benches were run at
+tt only, and the other corners are left to the full run.
+
+Note that extraction takes capacitance only, so the resistance of the long metal4 tracks is in no figure above.
+The far ends of MPO and MNO are about 300 um apart on the 6 um VOUT track, roughly 2.4 Ohm of metal4 at 0.047 Ohm
+per square, and the row is 1.5 mm long.
 
 | Step | CPU time |
 |---|---|
-| `make layout` | 3.3 s |
+| `make layout` | 3.5 s |
 | `signoff extract signoff/linamp.toml linamp lvlshift` | 18 s |
-| `signoff run signoff/linamp.toml`, with the fault | 119 s (57 s on the clock) |
-| iq bench at tt, six samples | 202 s |
+| `signoff run signoff/linamp.toml`, with the fault | 120 s (59 s on the clock) |
+| iq bench at tt, six samples | 187 s |
 | loop bench at tt and 2.5 V, two runs | 59 s |
 
 **Metal4 tracks that shared a row were 0.1 um apart** (met4.2, Magic's full rules, run by hand on the first GDS).
