@@ -302,9 +302,8 @@ proc turned {cell name start gate end} {
     set cursor [expr {$cursor + $ury - $lly + 0.6}]
 }
 
-# pack the nets on metal4 tracks, run the spurs up, label the ports
-proc channel {ports labels {anchor ""}} {
-    global spurs top_edge cursor power_nets subpins track_half
+# lowest and highest spur of each net
+proc spans_of {spurs} {
     set spans [dict create]
     foreach spur $spurs {
         lassign $spur net x
@@ -317,18 +316,22 @@ proc channel {ports labels {anchor ""}} {
             dict set spans $net [list $x $x]
         }
     }
+    return $spans
+}
 
-    # left-edge track assignment; supplies get a wide track of their own
+# assign metal4 tracks above y by left-edge packing; nets in own get a track to themselves, supplies come last
+proc pack {spans own y} {
+    global power_nets track_half
     set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-    set y [expr {$top_edge + 1.5}]
     set tracks {}
     set track_y [dict create]
+    set widths [dict create]
     foreach item $order {
         set net [lindex $item 0]
         if {$net in $power_nets} continue
         lassign [dict get $spans $net] low high
         set placed 0
-        set shared [expr {$net in $ports ? 0 : [llength $tracks]}]
+        set shared [expr {$net in $own ? 0 : [llength $tracks]}]
         for {set t 0} {$t < $shared} {incr t} {
             lassign [lindex $tracks $t] ty free
             if {$low - 0.5 > $free} {
@@ -339,12 +342,12 @@ proc channel {ports labels {anchor ""}} {
             }
         }
         if {!$placed} {
-            lappend tracks [list $y [expr {$net in $ports ? 1e9 : $high + 0.5}]]
+            lappend tracks [list $y [expr {$net in $own ? 1e9 : $high + 0.5}]]
             dict set track_y $net $y
             set y [expr {$y + 0.8}]
         }
+        dict set widths $net 0.2
     }
-    set widths [dict create]
     foreach net $power_nets {
         if {![dict exists $spans $net]} continue
         set half 1.0
@@ -354,12 +357,16 @@ proc channel {ports labels {anchor ""}} {
         dict set widths $net $half
         set y [expr {$center + $half + 0.6}]
     }
+    return [list $track_y $widths [expr {$y + 0.5}]]
+}
 
-    # tracks, spurs and landing vias
+# draw the tracks, each run on to its end in ends if it has one, then the spurs and their landing vias
+proc draw_channel {spurs spans packing ends} {
+    lassign $packing track_y widths
     dict for {net ty} $track_y {
         lassign [dict get $spans $net] low high
-        set half 0.2
-        if {[dict exists $widths $net]} {set half [dict get $widths $net]}
+        if {[dict exists $ends $net]} {set high [dict get $ends $net]}
+        set half [dict get $widths $net]
         rect metal4 [expr {$low - 0.3}] [expr {$ty - $half}] [expr {$high + 0.3}] [expr {$ty + $half}]
     }
     foreach spur $spurs {
@@ -368,39 +375,47 @@ proc channel {ports labels {anchor ""}} {
         rect metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $ty
         via3 $x $ty
     }
+}
 
-    # port and net labels on the tracks
-    set pins [dict create]
-    set index 1
+# label a net on metal4, as a port when given an index
+proc tag {net x y {index 0}} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    label $net c metal4
+    if {$index > 0} {port make $index}
+}
+
+# one channel over the whole cell, ports run out to the right end
+proc channel {ports labels} {
+    global spurs top_edge
+    set spans [spans_of $spurs]
+    set packing [pack $spans $ports [expr {$top_edge + 1.5}]]
     set far 0.0
     foreach spur $spurs {
         if {[lindex $spur 1] > $far} {set far [lindex $spur 1]}
     }
-    set far [expr {$far + 1.0}]
-    foreach net $labels {
-        if {![dict exists $track_y $net]} {
-            puts "layout: no track for $net"
-            continue
-        }
-        set ty [dict get $track_y $net]
-        lassign [dict get $spans $net] low high
-        set x [expr {$high + 0.3}]
-        if {$anchor ne "" && $net in $power_nets} {
-            set x [expr {$anchor < $low + 0.6 ? $low + 0.6 : ($anchor > $high ? $high : $anchor)}]
-        } elseif {$net in $ports} {
-            set x [expr {$far + $index * 0.8}]
-            set half [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.2}]
-            rect metal4 $high [expr {$ty - $half}] [expr {$x + 0.3}] [expr {$ty + $half}]
-        }
-        setbox [expr {$x - 0.3}] [expr {$ty - 0.15}] [expr {$x - 0.1}] [expr {$ty + 0.15}]
-        label $net c metal4
-        if {$net in $ports} {
-            port make $index
-            incr index
-        }
-        dict set pins $net [list [expr {$x - 0.2}] $ty]
+    set ends [dict create]
+    set index 0
+    foreach net $ports {
+        incr index
+        dict set ends $net [expr {$far + 1.0 + $index * 0.8}]
     }
-    set top_edge [expr {$y + 0.5}]
+    draw_channel $spurs $spans $packing $ends
+    set track_y [lindex $packing 0]
+    set pins [dict create]
+    set index 0
+    foreach net $labels {
+        set y [dict get $track_y $net]
+        if {$net in $ports} {
+            incr index
+            set x [dict get $ends $net]
+            tag $net $x $y $index
+        } else {
+            set x [expr {[lindex [dict get $spans $net] 1] + 0.1}]
+            tag $net $x $y
+        }
+        dict set pins $net [list $x $y]
+    }
+    set top_edge [lindex $packing 2]
     return $pins
 }
 
@@ -455,9 +470,94 @@ set lvlshift_ports {VCCD VHI GND IN OUT OUTB}
 set subpins(lvlshift) [channel $lvlshift_ports [concat $lvlshift_ports {inb na nb lost}]]
 finish_cell lvlshift
 
+# upper row: output arrays, NMOS devices and three level shifters
+proc upper_row {} {
+    global pfet nfet native lvlshift_ports output_x cursor
+    # replica, then the output PMOS array between dummies beside MNO
+    begin_group p VRAIL
+    mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
+    dummy xdpo0 $pfet p 22.5 0.75 2
+    for {set k 0} {$k < 5} {incr k} {
+        mos xmpo$k $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
+    }
+    dummy xdpo1 $pfet p 22.5 0.75 2
+    end_group
+    set output_x $cursor
+
+    # output NMOS array between dummies, with MNT in its middle
+    begin_group n GND
+    dummy xdno0 $nfet n 12 1 2
+    mos xmno0 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmno1 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmno2 $nfet n 12 1 10 VOUT gate_n GNDO
+    mos xmnt $nfet n 12 1 10 ITRIM gate_n GND
+    mos xmno3 $nfet n 12 1 10 VOUT gate_n GNDO
+    mos xmno4 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmno5 $nfet n 12 1 20 VOUT gate_n GNDO
+    dummy xdno1 $nfet n 12 1 2
+    mos xmns $nfet n 1.2 1 1 ISENSE gate_n GND
+
+    # class-AB control and the low-side mirror
+    mos xmabn $nfet n 20 1 1 gate_p bias_fn gate_n
+    mos xmfloatn $nfet n 20 1 1 float_top bias_fn mirror_in
+    mos xmmircr $nfet n 20 0.5 10 gate_n casc_n mirror_right
+    mos xmmirr $nfet n 12.5 1 4 mirror_right mirror_in GND
+    mos xmmirl $nfet n 12.5 1 4 mirror_left mirror_in GND
+    mos xmmircl $nfet n 20 0.5 10 mirror_in casc_n mirror_left
+
+    # NMOS translinear stacks, common centroid
+    mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
+    set k 0
+    foreach unit {a c c a c a a c} {
+        if {$unit eq "a"} {
+            mos xmtlna$k $nfet n 12 1 1 stack_n stack_n GND
+        } else {
+            mos xmtlca$k $nfet n 12 1 1 stack_copy stack_n GND
+        }
+        incr k
+    }
+    mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
+
+    # native input pair, interdigitated between dummies
+    dummy xdin0 $native n 30 1 1
+    set k 0
+    foreach unit {p n n p p n n p} {
+        if {$unit eq "p"} {
+            mos xminp$k $native n 30 1 1 fold_right ENV tail
+        } else {
+            mos xminn$k $native n 30 1 1 fold_left VSENSE tail
+        }
+        incr k
+    }
+    dummy xdin1 $native n 30 1 1
+
+    # tail, bias and enable
+    mos xmtail $nfet n 19 1 23 tail tail_ref GND
+    mos xmbtailn $nfet n 20 1 2 tail_ref tail_ref GND
+    mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
+    mos xmbcp $nfet n 2 2 1 casc_p casc_n GND
+    mos xmeninn $nfet n 1 0.5 1 enable_b ENR GND
+    mos xmoffn $nfet n 4 0.5 1 gate_n enable_b GND
+    mos xmofftail $nfet n 1 0.5 1 tail_ref enable_b GND
+    mos xmofffn $nfet n 1 0.5 1 bias_fn enable_b GND
+    end_group
+
+    # last three trim level shifters
+    for {set k 2} {$k < 5} {incr k} {
+        subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
+    }
+}
+
+# Place the upper row once in a scratch cell to learn which nets it needs.
+begin_cell scratch
+upper_row
+set upper_nets [dict keys [spans_of $spurs]]
+
 # linear amplifier
 puts "layout: linamp"
 begin_cell linamp
+set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO}
+
 
 # PMOS row on VRAIL
 begin_group p VRAIL
@@ -496,79 +596,7 @@ mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
 mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
 mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
 mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
-
-# replica, then the output PMOS array between dummies beside MNO
-mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
-dummy xdpo0 $pfet p 22.5 0.75 2
-for {set k 0} {$k < 5} {incr k} {
-    mos xmpo$k $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
-}
-dummy xdpo1 $pfet p 22.5 0.75 2
 end_group
-set output_x $cursor
-
-# output NMOS array between dummies, with MNT in its middle
-begin_group n GND
-dummy xdno0 $nfet n 12 1 2
-mos xmno0 $nfet n 12 1 20 VOUT gate_n GNDO
-mos xmno1 $nfet n 12 1 20 VOUT gate_n GNDO
-mos xmno2 $nfet n 12 1 10 VOUT gate_n GNDO
-mos xmnt $nfet n 12 1 10 ITRIM gate_n GND
-mos xmno3 $nfet n 12 1 10 VOUT gate_n GNDO
-mos xmno4 $nfet n 12 1 20 VOUT gate_n GNDO
-mos xmno5 $nfet n 12 1 20 VOUT gate_n GNDO
-dummy xdno1 $nfet n 12 1 2
-mos xmns $nfet n 1.2 1 1 ISENSE gate_n GND
-
-# class-AB control and the low-side mirror
-mos xmabn $nfet n 20 1 1 gate_p bias_fn gate_n
-mos xmfloatn $nfet n 20 1 1 float_top bias_fn mirror_in
-mos xmmircr $nfet n 20 0.5 10 gate_n casc_n mirror_right
-mos xmmirr $nfet n 12.5 1 4 mirror_right mirror_in GND
-mos xmmirl $nfet n 12.5 1 4 mirror_left mirror_in GND
-mos xmmircl $nfet n 20 0.5 10 mirror_in casc_n mirror_left
-
-# NMOS translinear stacks, common centroid
-mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
-set k 0
-foreach unit {a c c a c a a c} {
-    if {$unit eq "a"} {
-        mos xmtlna$k $nfet n 12 1 1 stack_n stack_n GND
-    } else {
-        mos xmtlca$k $nfet n 12 1 1 stack_copy stack_n GND
-    }
-    incr k
-}
-mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
-
-# native input pair, interdigitated between dummies
-dummy xdin0 $native n 30 1 1
-set k 0
-foreach unit {p n n p p n n p} {
-    if {$unit eq "p"} {
-        mos xminp$k $native n 30 1 1 fold_right ENV tail
-    } else {
-        mos xminn$k $native n 30 1 1 fold_left VSENSE tail
-    }
-    incr k
-}
-dummy xdin1 $native n 30 1 1
-
-# tail, bias and enable
-mos xmtail $nfet n 19 1 23 tail tail_ref GND
-mos xmbtailn $nfet n 20 1 2 tail_ref tail_ref GND
-mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
-mos xmbcp $nfet n 2 2 1 casc_p casc_n GND
-mos xmeninn $nfet n 1 0.5 1 enable_b ENR GND
-mos xmoffn $nfet n 4 0.5 1 gate_n enable_b GND
-mos xmofftail $nfet n 1 0.5 1 tail_ref enable_b GND
-mos xmofffn $nfet n 1 0.5 1 bias_fn enable_b GND
-end_group
-
-# trim level shifters
-for {set k 0} {$k < 5} {incr k} {
-    subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
-}
 
 # compensation capacitors, two plates each
 mim xccp0 fold_right VOUT
@@ -576,13 +604,87 @@ mim xccp1 fold_right VOUT
 mim xccn0 mirror_right VOUT
 mim xccn1 mirror_right VOUT
 
+# first two trim level shifters
+for {set k 0} {$k < 2} {incr k} {
+    subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
+}
+
+# lower channel, nets that rise to the upper row on tracks of their own
+set lower_spurs $spurs
+set lower_spans [spans_of $lower_spurs]
+set rising [lmap net [dict keys $lower_spans] {expr {$net in $upper_nets || $net in $linamp_ports ? $net : [continue]}}]
+set track_half(VRAIL) 1.0
+set track_half(GND) 1.0
+set track_half(VOUT) 0.5
+set lower_packing [pack $lower_spans $rising [expr {$top_edge + 1.5}]]
+set lower_width $cursor
+
+# upper row on the lower channel
+set base [expr {[lindex $lower_packing 2] + 1.0}]
+set top_edge $base
+set cursor 0.0
+set spurs {}
+
+upper_row
+
+# risers between the channels in a corridor at the right, ports beside them
+set upper_spurs $spurs
+set upper_spans [spans_of $upper_spurs]
+set corridor [expr {($cursor > $lower_width ? $cursor : $lower_width) + 1.5}]
+set columns [dict create]
+set x $corridor
+foreach net [lsort [dict keys $upper_spans]] {
+    if {!($net in $linamp_ports || [dict exists $lower_spans $net])} continue
+    set half [expr {$net in $power_nets ? 1.0 : 0.15}]
+    set x [expr {$x + $half}]
+    dict set columns $net $x
+    set x [expr {$x + $half + 0.6}]
+}
+foreach net [lsort [dict keys $lower_spans]] {
+    if {[dict exists $columns $net] || $net ni $linamp_ports} continue
+    dict set columns $net [expr {$x + 0.15}]
+    set x [expr {$x + 0.9}]
+}
 # Give the output current wide tracks, and put the supply and output ports where MPO meets MNO.
 set track_half(VRAIL) 3.0
 set track_half(VOUT) 3.0
 set track_half(GNDO) 2.0
 set track_half(GND) 2.0
-set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO}
-channel $linamp_ports $linamp_ports $output_x
+set upper_packing [pack $upper_spans [dict keys $columns] [expr {$top_edge + 1.5}]]
+draw_channel $lower_spurs $lower_spans $lower_packing $columns
+draw_channel $upper_spurs $upper_spans $upper_packing $columns
+
+dict for {net x} $columns {
+    if {!([dict exists $lower_spans $net] && [dict exists $upper_spans $net])} continue
+    set low [dict get [lindex $lower_packing 0] $net]
+    set high [dict get [lindex $upper_packing 0] $net]
+    set half [expr {$net in $power_nets ? 1.0 : 0.15}]
+    rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    foreach y [list $low $high] {
+        set size [expr {$half < 0.16 ? 0.16 : $half - 0.05}]
+        setbox [expr {$x - $size}] [expr {$y - 0.16}] [expr {$x + $size}] [expr {$y + 0.16}]
+        sky130::via3_draw
+    }
+}
+
+# port labels, supplies and output where the arrays meet
+set index 0
+foreach net $linamp_ports {
+    incr index
+    if {[dict exists $upper_spans $net]} {
+        set y [dict get [lindex $upper_packing 0] $net]
+        lassign [dict get $upper_spans $net] low high
+    } else {
+        set y [dict get [lindex $lower_packing 0] $net]
+        lassign [dict get $lower_spans $net] low high
+    }
+    set x [dict get $columns $net]
+    if {$net in $power_nets && [dict exists $upper_spans $net]} {
+        set x [expr {$output_x < $low ? $low : ($output_x > $high ? $high : $output_x)}]
+    }
+    tag $net $x $y $index
+}
+set top_edge [lindex $upper_packing 2]
 finish_cell linamp
 
 # write the GDS, with the level shifter alone beside it

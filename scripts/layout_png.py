@@ -30,20 +30,20 @@ def main():
 
     # put the generated note under the drawing on a spare layer
     note_layer = layout.layer(235, 4)
-    height = bbox.height()
-    text = db.DText(NOTE, db.DTrans(bbox.left, bbox.bottom - 0.25 * height))
-    text.size = 0.12 * height
+    size = bbox.width() / 120
+    text = db.DText(NOTE, db.DTrans(bbox.left, bbox.bottom - 2.0 * size))
+    text.size = size
     top.shapes(note_layer).insert(text)
     view.add_missing_layers()
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", str(0.12 * height))
+    view.set_config("default-text-size", str(size))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("grid-show-ruler", "false")
 
     # render the whole cell
     width = 2400
-    frame = db.DBox(bbox.left, bbox.bottom - 0.35 * height, bbox.right, bbox.top + 0.05 * height)
+    frame = db.DBox(bbox.left, bbox.bottom - 3.0 * size, bbox.right, bbox.top + size)
     pixels = max(1, round(width * frame.height() / frame.width()))
     view.save_image_with_options(str(png), width, pixels, 0, 2, 0, frame, False)
     print(f"layout_png: wrote {png}, {width} x {pixels} pixels, {bbox.width():.1f} x {bbox.height():.1f} um")
