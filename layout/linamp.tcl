@@ -558,7 +558,6 @@ puts "layout: linamp"
 begin_cell linamp
 set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO}
 
-
 # PMOS row on VRAIL
 begin_group p VRAIL
 
