@@ -19,7 +19,7 @@ xmbias IBIAS IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5
 * the class-AB branch current, and Iq moves about 1.5 times as much.
 xmbtail tail_src IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4:1
 xmbtailc tail_ref casc_p tail_src VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, keeps the tail current off the rail
-xmbtailn tail_ref tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ NMOS reference diode, 80 uA
+xmbtailn tail_ref tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ NMOS reference diode, four times IBIAS
 xmbcn casc_n IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
 xmbcnd casc_n casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow diode sets the low-side cascode headroom
 xmbcp casc_p casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with xmbcnd, not from tail_ref, which needs casc_p to start
