@@ -164,14 +164,17 @@ power is now taken at the pin, and the change of the inductor's stored energy is
 ## Layout
 
 linamp is drawn by `layout/linamp.tcl`, which `make layout` runs in Magic to write `build/layout/linamp.gds` and
-`build/layout/lvlshift.gds`. The kit's generated devices stand in one row on a common bottom edge, the PMOS
-devices in one n-well on the left and the NMOS devices on the right, followed by the five level shifters and the
-four MIM plates of the compensation capacitors. Each device has its own guard ring, and the bottom side of every
-ring is strapped to a metal1 rail that carries the body net of its group (VRAIL, GND, or VCCD for the level
-shifter's input PMOS). Sources leave a device on a metal2 bar above it and drains on a bar below it. Each terminal
-then rises on a metal3 spur to the metal4 track of its net in the channel above the row. MPO ends the PMOS row
-and MNO begins the NMOS row, so that the output current flows only between the two arrays. VRAIL and VOUT have
-6 um tracks, GND and GNDO 4 um tracks, and their ports are labelled where the two arrays meet. The level shifter is drawn the same way and placed as a subcell. Its ten
+`build/layout/lvlshift.gds`. The kit's generated devices stand in two rows, each on a common bottom edge and with a
+routing channel above it. The lower row holds the PMOS trim DAC, bias, translinear and folding devices in one
+n-well, the four MIM plates of the compensation capacitors and two level shifters. The upper row holds MPO in its
+own n-well, then MNO and the other NMOS devices, and three level shifters, so that the output current flows only
+between the two output arrays. Each device has its own guard ring, and the bottom side of every ring is strapped to
+a metal1 rail that carries the body net of its group (VRAIL, GND, or VCCD for the level shifter's input PMOS).
+Sources leave a device on a metal2 bar above it and drains on a bar below it. Each terminal then rises on a metal3
+spur to the metal4 track of its net in the channel above its row. A net that both rows use runs out to the right on
+a track of its own in each channel, and a metal3 riser joins the two tracks there. In the upper channel VRAIL and
+VOUT have 6 um tracks and GND and GNDO 4 um tracks, and those ports are labelled where MPO meets MNO. The other
+ports are labelled at the right. The level shifter is drawn the same way and placed as a subcell. Its ten
 long-channel PMOS devices of the VCCD-loss chain are drawn as series stacks of three and four fingers, turned
 upright so that the 8 um gates run along the row's height. `doc/linamp_layout.png` is generated from the GDS by
 `make layout-png`.
@@ -184,48 +187,54 @@ The matched devices are placed as follows:
 - MNO is six blocks of 10 or 20 fingers between dummies, with the ten fingers of MNT in the middle.
 - MPO is five blocks of 20 fingers between dummies.
 
-Every device whose width sets a current ratio or a translinear voltage is drawn with the schematic's finger
-width, because the kit's models are binned by width. The tail mirror (xmbtail, xmbtailc, xmbtailn) uses 20 um
-fingers like xmbias, and the tail uses 19 um fingers. The folding sources, the cascodes and the low-side mirror
-are split into fingers of about 20 um. Finger widths are kept on a 0.01 um grid. MNO's sources reach the port
-GNDO through metal only, with no substrate tap, because extraction joins any two nets that both tap the substrate.
+Every device whose width sets a current ratio or a translinear voltage is drawn with the schematic's finger width,
+because the kit's models are binned by width. The tail mirror (xmbtail, xmbtailc, xmbtailn) uses 20 um fingers like
+xmbias, and the tail uses 19 um fingers. The folding sources, the cascodes and the low-side mirror are split into
+fingers of 12.5 to 20 um. Finger widths are kept on a 0.01 um grid. MNO's sources reach the port GNDO through metal
+only, with no substrate tap, because extraction joins any two nets that both tap the substrate.
 
 | Check or figure | Result | Source |
 |---|---|---|
 | DRC, KLayout and Magic | no violation in linamp or lvlshift | `signoff run signoff/linamp.toml` |
 | LVS | 172 devices and 16 ports match (lvlshift 23 and 6) | same run |
-| Wiring capacitance | 11.7 pF in linamp, 0.44 pF in lvlshift | same run |
-| Area | 1498.0 x 95.2 um, 142,613 um2 (lvlshift 89.9 x 48.3 um) | `make layout` |
-| linamp_bandwidth | 69.5 MHz at tt, 74.2 at ss_cold, 52.5 at ss_hot, 105.0 at ff_cold | linamp_loop, extracted |
+| Wiring capacitance | 11.6 pF in linamp, 0.44 pF in lvlshift | same run |
+| Area | 825.6 x 171.6 um, 141,656 um2 (lvlshift 89.9 x 48.3 um) | `make layout` |
+| linamp_bandwidth | 66.1 MHz at tt, 70.5 at ss_cold, 52.4 at ss_hot, 102.1 at ff_cold | linamp_loop, extracted |
 | Layout fault gndo_substrate_tap | caught by LVS (GND and GNDO shorted through the substrate) | same run |
-| Loop at 2.5 V into 50 Ohm | bw 69.4 MHz, pm 86.9 deg, gm 14.9 dB | loop bench, tt, extracted |
-| Loop at 1.5 and 3.5 V into 50 Ohm | pm 85.1 and 85.7 deg | loop bench, tt, extracted |
-| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 59.2, 58.7 and 58.0 deg | loop bench, tt, extracted |
-| Trimmed Iq | 0.911 to 1.151 mA, codes 9 to 25 in six samples | iq bench, tt, extracted |
+| Loop at 2.5 V into 50 Ohm | bw 66.0 MHz, pm 87.8 deg, gm 15.3 dB | loop bench, tt, extracted |
+| Loop at 1.5 and 3.5 V into 50 Ohm | pm 85.8 and 86.5 deg | loop bench, tt, extracted |
+| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 56.7, 56.2 and 55.5 deg | loop bench, tt, extracted |
+| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 51.3, 50.5 and 49.4 deg | loop bench, ff_cold, extracted |
+| Loop at 3.5 V, loaded and unloaded | pm 92.6 and 66.3 deg | loop bench, ss_hot, extracted |
+| Loop at 3.5 V, loaded and unloaded | pm 86.3 and 57.1 deg | loop bench, ss_cold, extracted |
+| Trimmed Iq | 0.914 to 1.137 mA, codes 13 to 24 in six samples | iq bench, tt, extracted |
 
-The same loop bench on the schematic, now without its wire-load estimates, gives at tt and 2.5 V 66.4 MHz and
-92.1 deg loaded, and 69.0 deg unloaded. Without mismatch the trim search ends on code 19 on the extracted block
-and on code 17 on the schematic (iq bench, tt). The six mismatch samples draw differently on every new
-extraction, because the extracted netlist holds one device for each finger. The iq and loop benches were run at
-tt only, and the other corners are left to the full run.
+The same loop bench on the schematic, now without its wire-load estimates, gives at tt and 2.5 V 66.4 MHz and 92.1
+deg loaded, and 69.0 deg unloaded. The drawn wiring costs the unloaded loop about 13 deg: at ff_cold and 3.5 V it
+has 49.4 deg on the extracted block against 62.5 deg on the schematic, which leaves 4.4 deg above the 45 deg of
+phase_margin_unloaded. The extracted wiring puts 770 fF on gate_p, 660 fF on gate_n and 710 fF on fold_right,
+against the 100, 100 and 20 fF that the schematic estimated. Without mismatch the trim search ends on code 18 on
+the extracted block and on code 17 on the schematic (iq bench, tt). The six mismatch samples draw differently on
+every new extraction, because the extracted netlist holds one device for each finger. The iq bench and the loaded
+loop at 1.5 and 2.5 V were run at tt only, and the other corners are left to the full run.
 
-Note that extraction takes capacitance only, so the resistance of the long metal4 tracks is in no figure above.
-The far ends of MPO and MNO are about 300 um apart on the 6 um VOUT track, roughly 2.4 Ohm of metal4 at 0.047 Ohm
-per square, and the row is 1.5 mm long.
+Note that extraction takes capacitance only, so the resistance of the long metal4 tracks is in no figure above. The
+far ends of MPO and MNO are about 300 um apart on the 6 um VOUT track, roughly 2.4 Ohm of metal4 at 0.047 Ohm per
+square.
 
 | Step | CPU time |
 |---|---|
 | `make layout` | 3.5 s |
 | `signoff extract signoff/linamp.toml linamp lvlshift` | 18 s |
-| `signoff run signoff/linamp.toml`, with the fault | 120 s (59 s on the clock) |
-| iq bench at tt, six samples | 187 s |
+| `signoff run signoff/linamp.toml`, with the fault | 97 s (43 s on the clock) |
+| iq bench at tt, six samples | 179 s |
 | loop bench at tt and 2.5 V, two runs | 59 s |
 
 **Metal4 tracks that shared a row were 0.1 um apart** (met4.2, Magic's full rules, run by hand on the first GDS).
 Two nets share a track only when their ends are at least 0.4 um apart now.
 
-**The top-plate via of each MIM plate sat 1.19 um from the plate** (capm.11 asks for 1.34 um to unrelated
-metal3). The via moved to 1.6 um from the plate's edge.
+**The top-plate via of each MIM plate sat 1.19 um from the plate** (capm.11 asks for 1.34 um to unrelated metal3).
+The via moved to 1.6 um from the plate's edge.
 
 **LVS refused the wire-load capacitors** of linamp and of lvlshift (cw_nb, cw_lost), since ideal elements can't be
 drawn. Both schematics lost them. The undrawn lvlshift at the top (xlsen) and in its own bench now runs without
@@ -234,11 +243,12 @@ those estimates.
 **The linamp_bandwidth row was refused while lvlshift had no layout**, although it is drawn inside linamp. The
 script now also writes lvlshift alone, and `signoff/linamp.toml` gives it that layout.
 
-**Iq on the first extracted block sat about ten trim codes above the schematic's.** The trim search ended on
-codes 0 to 15 in six samples at tt, and one sample stayed at 1.31 mA on code 0 (iq bench, extracted). xmabn,
-xmabp, the floating source and the bias mirrors had been drawn as two 10 um fingers where the schematic has one
-20 um device, and the model bin of a 10 um finger moves the translinear loop. Drawn with the schematic's widths,
-the block ended on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
+**Iq on the first extracted block sat about ten trim codes above the schematic's.** The trim search ended on codes
+0 to 15 in six samples at tt, and one sample stayed at 1.31 mA on code 0 (iq bench, extracted). xmabn, xmabp, the
+floating source and the bias mirrors had been drawn as two 10 um fingers where the schematic has one 20 um device,
+and the model bin of a 10 um finger moves the translinear loop. Drawn with the schematic's widths, the block ended
+on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
 
-**xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The cause was not found. With 23 fingers of 19 um (437 um, as in the schematic)
-the gate connects, and every finger width is now kept on a 0.01 um grid.
+**xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The cause was not found. With 23
+fingers of 19 um (437 um, as in the schematic) the gate connects, and every finger width is now kept on a 0.01 um
+grid.
