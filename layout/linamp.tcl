@@ -344,7 +344,7 @@ proc pack {spans own y} {
         if {!$placed} {
             lappend tracks [list $y [expr {$net in $own ? 1e9 : $high + 0.5}]]
             dict set track_y $net $y
-            set y [expr {$y + 0.8}]
+            set y [expr {$y + 1.0}]
         }
         dict set widths $net 0.2
     }
@@ -365,7 +365,10 @@ proc draw_channel {spurs spans packing ends} {
     lassign $packing track_y widths
     dict for {net ty} $track_y {
         lassign [dict get $spans $net] low high
-        if {[dict exists $ends $net]} {set high [dict get $ends $net]}
+        if {[dict exists $ends $net]} {
+            set end [dict get $ends $net]
+            if {$end < $low} {set low $end} else {set high $end}
+        }
         set half [dict get $widths $net]
         rect metal4 [expr {$low - 0.3}] [expr {$ty - $half}] [expr {$high + 0.3}] [expr {$ty + $half}]
     }
@@ -611,7 +614,7 @@ for {set k 0} {$k < 2} {incr k} {
 # lower channel, nets that rise to the upper row on tracks of their own
 set lower_spurs $spurs
 set lower_spans [spans_of $lower_spurs]
-set rising [lmap net [dict keys $lower_spans] {expr {$net in $upper_nets || $net in $linamp_ports ? $net : [continue]}}]
+set rising [lmap net [dict keys $lower_spans] {expr {$net in $upper_nets ? $net : [continue]}}]
 set track_half(VRAIL) 1.0
 set track_half(GND) 1.0
 set track_half(VOUT) 0.5
@@ -626,23 +629,27 @@ set spurs {}
 
 upper_row
 
-# risers between the channels in a corridor at the right, ports beside them
+# Run each net that both rows use to a riser in a corridor at the left or the right end, whichever is
+# nearer, so that long parallel tracks stay few.
 set upper_spurs $spurs
 set upper_spans [spans_of $upper_spurs]
-set corridor [expr {($cursor > $lower_width ? $cursor : $lower_width) + 1.5}]
+set right_x [expr {($cursor > $lower_width ? $cursor : $lower_width) + 1.5}]
+set left_x -1.5
 set columns [dict create]
-set x $corridor
 foreach net [lsort [dict keys $upper_spans]] {
-    if {!($net in $linamp_ports || [dict exists $lower_spans $net])} continue
+    if {![dict exists $lower_spans $net]} continue
+    lassign [dict get $lower_spans $net] lower_low lower_high
+    lassign [dict get $upper_spans $net] upper_low upper_high
     set half [expr {$net in $power_nets ? 1.0 : 0.15}]
-    set x [expr {$x + $half}]
-    dict set columns $net $x
-    set x [expr {$x + $half + 0.6}]
-}
-foreach net [lsort [dict keys $lower_spans]] {
-    if {[dict exists $columns $net] || $net ni $linamp_ports} continue
-    dict set columns $net [expr {$x + 0.15}]
-    set x [expr {$x + 0.9}]
+    if {$lower_low + $upper_low < 2 * $right_x - $lower_high - $upper_high} {
+        set left_x [expr {$left_x - $half}]
+        dict set columns $net $left_x
+        set left_x [expr {$left_x - $half - 0.6}]
+    } else {
+        set right_x [expr {$right_x + $half}]
+        dict set columns $net $right_x
+        set right_x [expr {$right_x + $half + 0.6}]
+    }
 }
 # Give the output current wide tracks, and put the supply and output ports where MPO meets MNO.
 set track_half(VRAIL) 3.0
@@ -677,7 +684,7 @@ foreach net $linamp_ports {
         set y [dict get [lindex $lower_packing 0] $net]
         lassign [dict get $lower_spans $net] low high
     }
-    set x [dict get $columns $net]
+    set x [expr {[dict exists $columns $net] ? [dict get $columns $net] : $high}]
     if {$net in $power_nets && [dict exists $upper_spans $net]} {
         set x [expr {$output_x < $low ? $low : ($output_x > $high ? $high : $output_x)}]
     }
