@@ -171,13 +171,13 @@ own n-well, then MNO and the other NMOS devices, and three level shifters, so th
 between the two output arrays. Each device has its own guard ring, and the bottom side of every ring is strapped to
 a metal1 rail that carries the body net of its group (VRAIL, GND, or VCCD for the level shifter's input PMOS).
 Sources leave a device on a metal2 bar above it and drains on a bar below it. Each terminal then rises on a metal3
-spur to the metal4 track of its net in the channel above its row. A net that both rows use runs out to the right on
-a track of its own in each channel, and a metal3 riser joins the two tracks there. In the upper channel VRAIL and
-VOUT have 6 um tracks and GND and GNDO 4 um tracks, and those ports are labelled where MPO meets MNO. The other
-ports are labelled at the right. The level shifter is drawn the same way and placed as a subcell. Its ten
-long-channel PMOS devices of the VCCD-loss chain are drawn as series stacks of three and four fingers, turned
-upright so that the 8 um gates run along the row's height. `doc/linamp_layout.png` is generated from the GDS by
-`make layout-png`.
+spur to the metal4 track of its net in the channel above its row. A net that both rows use runs on a track of its
+own in each channel to the nearer end of the block, where a metal3 riser joins the two tracks. In the upper channel
+VRAIL and VOUT have 6 um tracks and GND and GNDO 4 um tracks, and those ports are labelled where MPO meets MNO. The
+other ports are labelled at an end of their tracks. The level shifter is drawn the same way and placed as a
+subcell. Its ten long-channel PMOS devices of the VCCD-loss chain are drawn as series stacks of three and four
+fingers, turned upright so that the 8 um gates run along the row's height. `doc/linamp_layout.png` is generated
+from the GDS by `make layout-png`.
 
 The matched devices are placed as follows:
 
@@ -197,26 +197,26 @@ only, with no substrate tap, because extraction joins any two nets that both tap
 |---|---|---|
 | DRC, KLayout and Magic | no violation in linamp or lvlshift | `signoff run signoff/linamp.toml` |
 | LVS | 172 devices and 16 ports match (lvlshift 23 and 6) | same run |
-| Wiring capacitance | 11.6 pF in linamp, 0.44 pF in lvlshift | same run |
-| Area | 825.6 x 171.6 um, 141,656 um2 (lvlshift 89.9 x 48.3 um) | `make layout` |
-| linamp_bandwidth | 66.1 MHz at tt, 70.5 at ss_cold, 52.4 at ss_hot, 102.1 at ff_cold | linamp_loop, extracted |
+| Wiring capacitance | 10.4 pF in linamp, 0.44 pF in lvlshift | same run |
+| Area | 815.1 x 177.2 um, 144,410 um2 (lvlshift 89.9 x 49.9 um) | `make layout` |
+| linamp_bandwidth | 69.7 MHz at tt, 73.2 at ss_cold, 55.6 at ss_hot, 109.8 at ff_cold | linamp_loop, extracted |
 | Layout fault gndo_substrate_tap | caught by LVS (GND and GNDO shorted through the substrate) | same run |
-| Loop at 2.5 V into 50 Ohm | bw 66.0 MHz, pm 87.8 deg, gm 15.3 dB | loop bench, tt, extracted |
-| Loop at 1.5 and 3.5 V into 50 Ohm | pm 85.8 and 86.5 deg | loop bench, tt, extracted |
-| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 56.7, 56.2 and 55.5 deg | loop bench, tt, extracted |
-| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 51.3, 50.5 and 49.4 deg | loop bench, ff_cold, extracted |
-| Loop at 3.5 V, loaded and unloaded | pm 92.6 and 66.3 deg | loop bench, ss_hot, extracted |
-| Loop at 3.5 V, loaded and unloaded | pm 86.3 and 57.1 deg | loop bench, ss_cold, extracted |
-| Trimmed Iq | 0.914 to 1.137 mA, codes 13 to 24 in six samples | iq bench, tt, extracted |
+| Loop at 2.5 V into 50 Ohm | bw 69.6 MHz, pm 90.2 deg, gm 14.8 dB | loop bench, tt, extracted |
+| Loop at 1.5 and 3.5 V into 50 Ohm | pm 88.2 and 89.0 deg | loop bench, tt, extracted |
+| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 62.5, 62.1 and 61.4 deg | loop bench, tt, extracted |
+| Loop at 1.5, 2.5 and 3.5 V into 50 Ohm | pm 87.7, 89.7 and 89.5 deg | loop bench, ff_cold, extracted |
+| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 57.6, 56.8 and 55.8 deg | loop bench, ff_cold, extracted |
+| Loop at 3.5 V, loaded and unloaded | pm 93.5 and 69.9 deg, bw 48.2 MHz | loop bench, ss_hot, extracted |
+| Loop at 3.5 V, loaded and unloaded | pm 89.6 and 63.8 deg | loop bench, ss_cold, extracted |
+| Trimmed Iq | 0.906 to 1.158 mA, codes 15 to 30 in six samples | iq bench, tt, extracted |
 
 The same loop bench on the schematic, now without its wire-load estimates, gives at tt and 2.5 V 66.4 MHz and 92.1
-deg loaded, and 69.0 deg unloaded. The drawn wiring costs the unloaded loop about 13 deg: at ff_cold and 3.5 V it
-has 49.4 deg on the extracted block against 62.5 deg on the schematic, which leaves 4.4 deg above the 45 deg of
-phase_margin_unloaded. The extracted wiring puts 770 fF on gate_p, 660 fF on gate_n and 710 fF on fold_right,
-against the 100, 100 and 20 fF that the schematic estimated. Without mismatch the trim search ends on code 18 on
-the extracted block and on code 17 on the schematic (iq bench, tt). The six mismatch samples draw differently on
-every new extraction, because the extracted netlist holds one device for each finger. The iq bench and the loaded
-loop at 1.5 and 2.5 V were run at tt only, and the other corners are left to the full run.
+deg loaded, and 69.0 deg unloaded. At ff_cold and 3.5 V the unloaded loop has 55.8 deg on the extracted block
+against 62.5 deg on the schematic. The extracted wiring puts 616 fF on gate_p, 538 fF on gate_n and 645 fF on
+fold_right, against the 100, 100 and 20 fF that the schematic estimated. Without mismatch the trim search ends on
+code 18 on the extracted block and on code 17 on the schematic (iq bench, tt). The six mismatch samples draw
+differently on every new extraction, because the extracted netlist holds one device for each finger. The iq bench
+was run at tt only, the loop bench at the points in the table, and the rest is left to the full run.
 
 Note that extraction takes capacitance only, so the resistance of the long metal4 tracks is in no figure above. The
 far ends of MPO and MNO are about 300 um apart on the 6 um VOUT track, roughly 2.4 Ohm of metal4 at 0.047 Ohm per
@@ -226,8 +226,8 @@ square.
 |---|---|
 | `make layout` | 3.5 s |
 | `signoff extract signoff/linamp.toml linamp lvlshift` | 18 s |
-| `signoff run signoff/linamp.toml`, with the fault | 97 s (43 s on the clock) |
-| iq bench at tt, six samples | 179 s |
+| `signoff run signoff/linamp.toml`, with the fault | 103 s (46 s on the clock) |
+| iq bench at tt, six samples | 223 s |
 | loop bench at tt and 2.5 V, two runs | 59 s |
 
 **Metal4 tracks that shared a row were 0.1 um apart** (met4.2, Magic's full rules, run by hand on the first GDS).
@@ -252,3 +252,9 @@ on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
 **xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The cause was not found. With 23
 fingers of 19 um (437 um, as in the schematic) the gate connects, and every finger width is now kept on a 0.01 um
 grid.
+
+**The first two-row floorplan took 13 deg off the unloaded loop.** Every net that both rows use ran to a riser
+at the right end, so long tracks lay side by side across the block. gate_p carried 770 fF, and the unloaded loop
+at ff_cold and 3.5 V had 49.4 deg against 62.5 deg on the schematic (loop bench, extracted). Each such net now
+goes to the nearer end, and the channel tracks are 1 um apart instead of 0.8 um, which gives 616 fF on gate_p
+and 55.8 deg.
