@@ -29,7 +29,7 @@ build/layout/linamp.gds: layout/linamp.tcl
 	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log; exit 1; fi
 	@test -s $@ && test -s build/layout/lvlshift.gds
 
-# picture of the layout for the documents
+# draw a picture of the layout for the documents
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/linamp.gds doc/linamp_layout.png
 

@@ -6,12 +6,12 @@
 .include ../cells/linamp.sp
 .param vout=2.5
 
-* supplies and reference
+* apply the supplies and reference
 vrail vrail 0 dc {vdd}
 vccdsrc vccd 0 dc {vccd}
 iref 0 iref dc {iref}
 
-* enable and mid-scale trim code through source resistance
+* drive the enable and the mid-scale trim code through source resistance
 ven en_s 0 dc {vccd}
 ren en_s en 1k
 vtest test_s 0 dc 0
@@ -23,23 +23,23 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 
-* the linear stage of the macro, its sense outputs loaded by the comparators
+* place the linear stage of the macro, its sense outputs loaded by the comparators
 xlsen vccd vrail 0 en enr enr_b lvlshift
 xbias vrail 0 iref enr ib_lin ib_hys ib_trim rail_ok bias
 xlin vrail vccd 0 env vsense vout ib_lin enr trim4 trim3 trim2 trim1 trim0 isense itrim 0 linamp
 xhys vrail 0 isense vout ib_hys comp hyscomp
 xtrc vrail vccd 0 itrim ib_trim test trim_cmp trimcomp
 
-* output bus and load
+* load the output bus
 cw_vout vout 0 2p $ wire estimate, output bus to the pad
 cw_isense isense 0 0.2p $ wire estimate, sense line across the macro
 rl vout 0 {rload}
 
-* envelope at the level under test
+* hold the envelope at the level under test
 venv env_s 0 dc {vout} ac 0
 renvr env_s env {renv}
 
-* probe at the sense input
+* inject at the sense input
 vinj vout x dc 0 ac 0
 iinj 0 x dc 0 ac 0
 vsns x vsense dc 0

@@ -1,14 +1,11 @@
 # Linear amplifier layout
 
-# Every device sits in one row on a common bottom edge. Each terminal leaves its device on a vertical metal3
-# spur and lands with a via3 on its net's metal4 track in the channel above the row.
-
 set output build/layout/linamp.gds
 set margin(n) 0.325
 set margin(p) 0.475
 set power_nets {VRAIL GND GNDO VOUT VHI}
 
-# grid and drawing helpers
+# snap and draw on the grid
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
@@ -110,13 +107,13 @@ proc mos {name type kind w l nf drain gate source} {
     set pitch [expr {$l + 0.29}]
     set half [expr {$w / 2.0}]
 
-    # stripe positions
+    # find the stripe positions
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}]
     }
 
-    # source up, drain down on metal2
+    # take sources up and drains down on metal2
     set reach [expr {$half - 0.1}]
     if {$reach < 0.13} {set reach 0.13}
     set source_bar [expr {$ring_top + 0.45}]
@@ -140,12 +137,12 @@ proc mos {name type kind w l nf drain gate source} {
     rect metal2 [expr {[lindex $stripes 0] - 0.14}] [expr {$drain_bar - 0.25}] \
         [expr {$drain_end + 0.14}] [expr {$drain_bar + 0.25}]
 
-    # body contact on the bottom of the guard ring
+    # contact the bottom of the guard ring
     setbox [expr {$left + $margin($kind) + 0.3}] [expr {$ring_bottom - 0.085}] \
         [expr {$right - $margin($kind) - 0.3}] [expr {$ring_bottom + 0.085}]
     sky130::mcon_draw horz
 
-    # gate strap across the top poly contacts
+    # strap the top poly contacts
     set gate_low [expr {$cy + $half + 0.235}]
     set gate_high [expr {$cy + $half + 0.39}]
     set pad [expr {($l - 0.04) / 2.0}]
@@ -159,7 +156,7 @@ proc mos {name type kind w l nf drain gate source} {
     via2 $gate_x $gate_y
     pin $gate $gate_x $gate_y metal3
 
-    # spurs, more than one on long bars
+    # start the spurs, several on long bars
     for {set i 0} {$i <= $nf} {incr i 8} {
         set x [lindex $stripes $i]
         via2 $x $source_bar
@@ -182,14 +179,14 @@ proc mos {name type kind w l nf drain gate source} {
     set cursor [expr {$slot_right + 0.6}]
 }
 
-# a dummy with every terminal on its body net
+# place a dummy with every terminal on its body net
 proc dummy {name type kind w l nf} {
     global group
     set body [lindex $group 1]
     mos $name $type $kind $w $l $nf $body $body $body
 }
 
-# MIM capacitor, bottom plate rising on metal3, top plate taken out on metal4 to its left
+# place a MIM plate, its bottom plate rising on metal3 and its top plate taken out on metal4 to the left
 proc mim {name top bottom} {
     global cursor base top_edge
     set x0 [expr {$cursor + 2.0}]
@@ -212,7 +209,7 @@ proc mim {name top bottom} {
     set cursor [expr {$right + 0.6}]
 }
 
-# a subcell whose pins end on metal4
+# place a subcell whose pins end on metal4
 proc subcell {cell name pins nets} {
     global cursor base top_edge subpins subsize
     lassign $subsize($cell) llx lly width height
@@ -232,7 +229,7 @@ proc subcell {cell name pins nets} {
     set cursor [expr {$cursor + $width + 1.0}]
 }
 
-# a series stack in a cell of its own, ends and gate brought up to metal3 pads
+# draw a series stack in a cell of its own, with its ends and gate on metal3 pads
 proc stack_cell {cell type w l nf} {
     global margin stack_pads stack_box
     load $cell -force
@@ -254,7 +251,7 @@ proc stack_cell {cell type w l nf} {
     set reach [expr {$half - 0.1}]
     if {$reach < 0.13} {set reach 0.13}
 
-    # first stripe down, last stripe up
+    # take the first stripe down and the last one up
     set low [expr {$ring_bottom - 1.0}]
     set high [expr {$ring_top + 1.0}]
     setbox [expr {$first - 0.13}] [expr {$cy - $reach}] [expr {$first + 0.13}] [expr {$cy + $reach}]
@@ -266,7 +263,7 @@ proc stack_cell {cell type w l nf} {
     rect metal2 [expr {$last - 0.14}] [expr {$cy - $reach}] [expr {$last + 0.14}] [expr {$high + 0.19}]
     via2 $last $high
 
-    # gate strap, taken up over the first finger
+    # strap the gates and take them up over the first finger
     set gate_low [expr {$cy + $half + 0.235}]
     set pad [expr {($l - 0.04) / 2.0}]
     set gate_x [expr {$first + $pitch / 2.0}]
@@ -275,7 +272,7 @@ proc stack_cell {cell type w l nf} {
     via1 $gate_x $gate_y
     via2 $gate_x $gate_y
 
-    # body contacts on both long sides of the ring
+    # contact both long sides of the ring
     foreach side [list [expr {$left + $margin(p)}] [expr {$right - $margin(p)}]] {
         setbox [expr {$side - 0.085}] [expr {$ring_bottom + 0.3}] [expr {$side + 0.085}] [expr {$ring_top - 0.3}]
         sky130::mcon_draw vert
@@ -302,7 +299,7 @@ proc turned {cell name start gate end} {
     set cursor [expr {$cursor + $ury - $lly + 0.6}]
 }
 
-# lowest and highest spur of each net
+# find the lowest and highest spur of each net
 proc spans_of {spurs} {
     set spans [dict create]
     foreach spur $spurs {
@@ -387,7 +384,7 @@ proc tag {net x y {index 0}} {
     if {$index > 0} {port make $index}
 }
 
-# one channel over the whole cell, ports run out to the right end
+# route one channel over the whole cell, with the ports run out to the right end
 proc channel {ports labels} {
     global spurs top_edge
     set spans [spans_of $spurs]
@@ -437,7 +434,7 @@ set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
 set native sky130_fd_pr__nfet_05v0_nvt
 
-# level shifter and its long-channel stacks
+# draw the level shifter and its long-channel stacks
 puts "layout: lvlshift"
 stack_cell lvlshift_stack4 $pfet 0.42 8 4
 stack_cell lvlshift_stack3 $pfet 0.42 8 3
@@ -473,10 +470,10 @@ set lvlshift_ports {VCCD VHI GND IN OUT OUTB}
 set subpins(lvlshift) [channel $lvlshift_ports [concat $lvlshift_ports {inb na nb lost}]]
 finish_cell lvlshift
 
-# upper row: output arrays, NMOS devices and three level shifters
+# place the upper row with the output arrays, NMOS devices and three level shifters
 proc upper_row {} {
     global pfet nfet native lvlshift_ports output_x cursor
-    # replica, then the output PMOS array between dummies beside MNO
+    # place the replica, then MPO between dummies beside MNO
     begin_group p VRAIL
     mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
     dummy xdpo0 $pfet p 22.5 0.75 2
@@ -487,7 +484,7 @@ proc upper_row {} {
     end_group
     set output_x $cursor
 
-    # output NMOS array between dummies, with MNT in its middle
+    # place MNO between dummies, with MNT in its middle
     begin_group n GND
     dummy xdno0 $nfet n 12 1 2
     mos xmno0 $nfet n 12 1 20 VOUT gate_n GNDO
@@ -500,7 +497,7 @@ proc upper_row {} {
     dummy xdno1 $nfet n 12 1 2
     mos xmns $nfet n 1.2 1 1 ISENSE gate_n GND
 
-    # class-AB control and the low-side mirror
+    # place the class-AB control and the low-side mirror
     mos xmabn $nfet n 20 1 1 gate_p bias_fn gate_n
     mos xmfloatn $nfet n 20 1 1 float_top bias_fn mirror_in
     mos xmmircr $nfet n 20 0.5 10 gate_n casc_n mirror_right
@@ -508,7 +505,7 @@ proc upper_row {} {
     mos xmmirl $nfet n 12.5 1 4 mirror_left mirror_in GND
     mos xmmircl $nfet n 20 0.5 10 mirror_in casc_n mirror_left
 
-    # NMOS translinear stacks, common centroid
+    # interleave the NMOS translinear stacks about a common centre
     mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
     set k 0
     foreach unit {a c c a c a a c} {
@@ -521,7 +518,7 @@ proc upper_row {} {
     }
     mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
 
-    # native input pair, interdigitated between dummies
+    # interdigitate the native input pair between dummies
     dummy xdin0 $native n 30 1 1
     set k 0
     foreach unit {p n n p p n n p} {
@@ -534,7 +531,7 @@ proc upper_row {} {
     }
     dummy xdin1 $native n 30 1 1
 
-    # tail, bias and enable
+    # place the tail, bias and enable devices
     mos xmtail $nfet n 19 1 23 tail tail_ref GND
     mos xmbtailn $nfet n 20 1 2 tail_ref tail_ref GND
     mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
@@ -545,7 +542,7 @@ proc upper_row {} {
     mos xmofffn $nfet n 1 0.5 1 bias_fn enable_b GND
     end_group
 
-    # last three trim level shifters
+    # place the last three trim level shifters
     for {set k 2} {$k < 5} {incr k} {
         subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
     }
@@ -556,15 +553,15 @@ begin_cell scratch
 upper_row
 set upper_nets [dict keys [spans_of $spurs]]
 
-# linear amplifier
+# draw the linear amplifier
 puts "layout: linamp"
 begin_cell linamp
 set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO}
 
-# PMOS row on VRAIL
+# start the lower PMOS row on VRAIL
 begin_group p VRAIL
 
-# trim DAC
+# place the trim DAC
 mos xmtrimfix $pfet p 39.6 1 1 dac_sum IBIAS VRAIL
 for {set k 0} {$k < 5} {incr k} {
     mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
@@ -572,7 +569,7 @@ for {set k 0} {$k < 5} {incr k} {
 }
 mos xmtrimcasc $pfet p 20 1 1 bias_fn casc_p dac_sum
 
-# bias mirrors and enable
+# place the bias mirrors and enable devices
 mos xmbias $pfet p 20 1 1 IBIAS IBIAS VRAIL
 mos xmbtail $pfet p 20 1 4 tail_src IBIAS VRAIL
 mos xmbtailc $pfet p 20 1 4 tail_ref casc_p tail_src
@@ -584,14 +581,14 @@ mos xmoffp $pfet p 4 0.5 1 gate_p ENR VRAIL
 mos xmoffcasc $pfet p 1 0.5 1 casc_p ENR VRAIL
 mos xmofffp $pfet p 1 0.5 1 bias_fp ENR VRAIL
 
-# PMOS translinear stack, centred on its diode
+# centre the PMOS translinear stack on its diode
 mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
 mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
 mos xmtlpb $pfet p 13 0.75 1 bias_fp bias_fp stack_p
 mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
 mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
 
-# class-AB control, folding cascodes and sources
+# place the class-AB control, folding cascodes and sources
 mos xmabp $pfet p 20 0.75 1 gate_n bias_fp gate_p
 mos xmfloatp $pfet p 20 0.75 1 mirror_in bias_fp float_top
 mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
@@ -600,18 +597,18 @@ mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
 mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
 end_group
 
-# compensation capacitors, two plates each
+# place the compensation capacitors, two plates each
 mim xccp0 fold_right VOUT
 mim xccp1 fold_right VOUT
 mim xccn0 mirror_right VOUT
 mim xccn1 mirror_right VOUT
 
-# first two trim level shifters
+# place the first two trim level shifters
 for {set k 0} {$k < 2} {incr k} {
     subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
 }
 
-# lower channel, nets that rise to the upper row on tracks of their own
+# pack the lower channel, with the nets that rise to the upper row on tracks of their own
 set lower_spurs $spurs
 set lower_spans [spans_of $lower_spurs]
 set rising [lmap net [dict keys $lower_spans] {expr {$net in $upper_nets ? $net : [continue]}}]
@@ -621,7 +618,7 @@ set track_half(VOUT) 0.5
 set lower_packing [pack $lower_spans $rising [expr {$top_edge + 1.5}]]
 set lower_width $cursor
 
-# upper row on the lower channel
+# stack the upper row on the lower channel
 set base [expr {[lindex $lower_packing 2] + 1.0}]
 set top_edge $base
 set cursor 0.0
@@ -673,7 +670,7 @@ dict for {net x} $columns {
     }
 }
 
-# port labels, supplies and output where the arrays meet
+# label the ports, with the supplies and output where the arrays meet
 set index 0
 foreach net $linamp_ports {
     incr index
