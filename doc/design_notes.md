@@ -209,6 +209,7 @@ only, with no substrate tap, because extraction joins any two nets that both tap
 | Loop at 3.5 V, loaded and unloaded | pm 93.5 and 69.9 deg, bw 48.2 MHz | loop bench, ss_hot, extracted |
 | Loop at 3.5 V, loaded and unloaded | pm 89.6 and 63.8 deg | loop bench, ss_cold, extracted |
 | Trimmed Iq | 0.906 to 1.158 mA, codes 15 to 30 in six samples | iq bench, tt, extracted |
+| Rail current | 2.51 mA | idle bench, tt, extracted |
 
 The same loop bench on the schematic, now without its wire-load estimates, gives at tt and 2.5 V 66.4 MHz and 92.1
 deg loaded, and 69.0 deg unloaded. At ff_cold and 3.5 V the unloaded loop has 55.8 deg on the extracted block
@@ -226,9 +227,10 @@ square.
 |---|---|
 | `make layout` | 3.5 s |
 | `signoff extract signoff/linamp.toml linamp lvlshift` | 18 s |
-| `signoff run signoff/linamp.toml`, with the fault | 103 s (46 s on the clock) |
+| `signoff run signoff/linamp.toml`, with the fault | 117 s (53 s on the clock) |
 | iq bench at tt, six samples | 223 s |
 | loop bench at tt and 2.5 V, two runs | 59 s |
+| idle bench at tt, analysis alone | 33 s |
 
 **Metal4 tracks that shared a row were 0.1 um apart** (met4.2, Magic's full rules, run by hand on the first GDS).
 Two nets share a track only when their ends are at least 0.4 um apart now.
