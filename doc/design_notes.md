@@ -248,8 +248,8 @@ script now also writes lvlshift alone, and `signoff/linamp.toml` gives it that l
 **Iq on the first extracted block sat about ten trim codes above the schematic's.** The trim search ended on codes
 0 to 15 in six samples at tt, and one sample stayed at 1.31 mA on code 0 (iq bench, extracted). xmabn, xmabp, the
 floating source and the bias mirrors had been drawn as two 10 um fingers where the schematic has one 20 um device,
-and the model bin of a 10 um finger moves the translinear loop. Drawn with the schematic's widths, the block ended
-on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
+and the kit's width-binned models do not make two 10 um fingers equal to one of 20 um. Drawn with the schematic's
+widths, the block ended on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
 
 **xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The cause was not found. With 23
 fingers of 19 um (437 um, as in the schematic) the gate connects, and every finger width is now kept on a 0.01 um
