@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
 BLOCK_BENCHES := lvlshift linamp_block hyscomp_block drivers trimcomp_block rail_monitor
 
-.PHONY: all build sim test measures signoff crossed clean
+.PHONY: all build layout layout-png sim test measures signoff crossed clean
 
 all: build
 
@@ -16,18 +16,36 @@ build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# draw linamp in Magic
+layout: build/layout/linamp.gds
+
+build/layout/linamp.gds: layout/linamp.tcl
+	@echo "layout: linamp in Magic, log in build/layout/magic.log"
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/lvlshift.gds
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linamp.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+# Magic exits 0 after a script error, so look for one in the log.
+	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log; exit 1; fi
+	@test -s $@ && test -s build/layout/lvlshift.gds
+
+# draw a picture of the layout for the documents
+layout-png: layout
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/linamp.gds doc/linamp_layout.png
+
 # every bench at the typical corner
-sim: build
+sim: build layout
 	signoff sim signoff/sante.toml $(BENCHES) --corner tt
 
 # what CI runs
-test: build measures signoff
+test: build layout measures signoff
 
 measures:
 	@echo "test: bench measures against known answers"
 	python3 -m pytest -v tests
 
-signoff: build
+signoff: build layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
@@ -36,7 +54,7 @@ signoff: build
 	done; exit $$status
 
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
-crossed: build
+crossed: build layout
 	python3 scripts/crossed.py $(BLOCK_BENCHES)
 
 clean:

@@ -87,12 +87,6 @@ xmno VOUT gate_n GNDO GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=100 mult=100 a
 xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=2 mult=2 $ 3.5 pF in two plates, sets the loop bandwidth
 xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=2 mult=2 $ same as xccp
 
-* wire estimates
-cw_gate_p gate_p GND 100f $ wire estimate, gate run across the MPO array
-cw_gate_n gate_n GND 100f $ wire estimate, gate run across the MNO array
-cw_fold_left fold_left GND 20f $ wire estimate
-cw_fold_right fold_right GND 20f $ wire estimate
-
 * replica and Iq sense
 xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=2.25 l=0.75 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 1/1000 of MPO
 xmns ISENSE gate_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1/1000 of MNO

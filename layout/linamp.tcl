@@ -1,0 +1,700 @@
+# Linear amplifier layout
+
+set output build/layout/linamp.gds
+set margin(n) 0.325
+set margin(p) 0.475
+set power_nets {VRAIL GND GNDO VOUT VHI}
+
+# snap and draw on the grid
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    setbox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# start a cell
+proc begin_cell {name} {
+    global cursor base spurs rails top_edge
+    load $name -force
+    set cursor 0.0
+    set base 0.0
+    set spurs {}
+    set rails {}
+    set top_edge 0.0
+}
+
+# record a terminal that needs a spur
+proc pin {net x y layer} {
+    global spurs
+    lappend spurs [list $net [grid $x] [grid $y] $layer]
+}
+
+proc raise_top {y} {
+    global top_edge
+    if {$y > $top_edge} {set top_edge $y}
+}
+
+# open and close a well group with its body rail
+proc begin_group {kind body} {
+    global cursor group
+    set group [list $kind $body $cursor]
+    tie
+}
+
+proc end_group {} {
+    global cursor group rails base margin top_edge
+    tie
+    lassign $group kind body start
+    set rail [expr {$base + $margin($kind)}]
+    rect metal1 $start [expr {$rail - 0.115}] $cursor [expr {$rail + 0.115}]
+    if {$kind eq "p"} {
+        rect nwell $start $base $cursor $top_edge
+    }
+    set cursor [expr {$cursor + 3.0}]
+}
+
+# tie the body rail of the open group to its net
+proc tie {} {
+    global cursor group base margin
+    lassign $group kind body
+    set x [expr {$cursor + 0.6}]
+    set rail [expr {$base + $margin($kind)}]
+    via1 $x $rail
+    via2 $x $rail
+    pin $body $x $rail metal3
+    set cursor [expr {$cursor + 1.2}]
+}
+
+# place one generated MOSFET and strap its terminals
+proc mos {name type kind w l nf drain gate source} {
+    global cursor base margin group
+    set x0 [expr {$cursor + $margin($kind)}]
+    set y0 [expr {$base + $margin($kind)}]
+    setbox $x0 $y0 $x0 $y0
+    magic::gencell sky130::$type $name w $w l $l nf $nf m 1 guard 1
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    set left [magic::i2u $llx]
+    set right [magic::i2u $urx]
+    set top [magic::i2u $ury]
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {([magic::i2u $lly] + $top) / 2.0}]
+    set ring_top [expr {$top - $margin($kind)}]
+    set ring_bottom [expr {$base + $margin($kind)}]
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$w / 2.0}]
+
+    # find the stripe positions
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+
+    # take sources up and drains down on metal2
+    set reach [expr {$half - 0.1}]
+    if {$reach < 0.13} {set reach 0.13}
+    set source_bar [expr {$ring_top + 0.45}]
+    set drain_bar [expr {$ring_bottom - 0.45}]
+    set last [lindex $stripes end]
+    set drain_end $last
+    if {$nf == 1} {set drain_end [expr {$last + 0.95}]}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [lindex $stripes $i]
+        setbox [expr {$x - 0.13}] [expr {$cy - $reach}] [expr {$x + 0.13}] [expr {$cy + $reach}]
+        sky130::via1_draw
+        if {$i % 2 == 0} {
+            rect metal2 [expr {$x - 0.13}] [expr {$cy - $reach}] [expr {$x + 0.13}] [expr {$source_bar + 0.25}]
+        } else {
+            rect metal2 [expr {$x - 0.13}] [expr {$drain_bar - 0.25}] [expr {$x + 0.13}] [expr {$cy + $reach}]
+        }
+    }
+    rect metal2 [expr {[lindex $stripes 0] - 0.14}] [expr {$source_bar - 0.25}] \
+        [expr {$last + 0.14}] [expr {$source_bar + 0.25}]
+    if {$drain_end < $last} {set drain_end $last}
+    rect metal2 [expr {[lindex $stripes 0] - 0.14}] [expr {$drain_bar - 0.25}] \
+        [expr {$drain_end + 0.14}] [expr {$drain_bar + 0.25}]
+
+    # contact the bottom of the guard ring
+    setbox [expr {$left + $margin($kind) + 0.3}] [expr {$ring_bottom - 0.085}] \
+        [expr {$right - $margin($kind) - 0.3}] [expr {$ring_bottom + 0.085}]
+    sky130::mcon_draw horz
+
+    # strap the top poly contacts
+    set gate_low [expr {$cy + $half + 0.235}]
+    set gate_high [expr {$cy + $half + 0.39}]
+    set pad [expr {($l - 0.04) / 2.0}]
+    set gate_left [expr {[lindex $stripes 0] + $pitch / 2.0 - $pad}]
+    set gate_right [expr {$last - $pitch / 2.0 + $pad}]
+    set gate_x [lindex $stripes 1]
+    if {$gate_x + 0.18 > $gate_right} {set gate_right [expr {$gate_x + 0.18}]}
+    rect metal1 $gate_left $gate_low $gate_right $gate_high
+    set gate_y [expr {$gate_low + 0.13}]
+    via1 $gate_x $gate_y
+    via2 $gate_x $gate_y
+    pin $gate $gate_x $gate_y metal3
+
+    # start the spurs, several on long bars
+    for {set i 0} {$i <= $nf} {incr i 8} {
+        set x [lindex $stripes $i]
+        via2 $x $source_bar
+        pin $source $x $source_bar metal3
+    }
+    if {$nf == 1} {
+        via2 $drain_end $drain_bar
+        pin $drain $drain_end $drain_bar metal3
+    } else {
+        for {set i 2} {$i <= $nf} {incr i 8} {
+            set x [lindex $stripes $i]
+            via2 $x $drain_bar
+            pin $drain $x $drain_bar metal3
+        }
+    }
+
+    raise_top [expr {$source_bar + 0.25}]
+    set slot_right $right
+    if {$drain_end + 0.6 > $slot_right} {set slot_right [expr {$drain_end + 0.6}]}
+    set cursor [expr {$slot_right + 0.6}]
+}
+
+# place a dummy with every terminal on its body net
+proc dummy {name type kind w l nf} {
+    global group
+    set body [lindex $group 1]
+    mos $name $type $kind $w $l $nf $body $body $body
+}
+
+# place a MIM plate, its bottom plate rising on metal3 and its top plate taken out on metal4 to the left
+proc mim {name top bottom} {
+    global cursor base top_edge
+    set x0 [expr {$cursor + 2.0}]
+    setbox $x0 $base $x0 $base
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 29
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    set left [magic::i2u $llx]
+    set right [magic::i2u $urx]
+    set high [magic::i2u $ury]
+    set cy [expr {([magic::i2u $lly] + $high) / 2.0}]
+    set plate_left [expr {$left + 0.2}]
+    rect metal4 [expr {$left - 2.0}] [expr {$cy - 1.0}] [expr {$plate_left + 1.0}] [expr {$cy + 1.0}]
+    via3 [expr {$left - 1.6}] $cy
+    pin $top [expr {$left - 1.6}] $cy metal3
+    rect metal3 [expr {$right - 3.0}] $high [expr {$right - 2.6}] [expr {$high + 0.4}]
+    pin $bottom [expr {$right - 2.8}] [expr {$high + 0.2}] metal3
+    raise_top [expr {$high + 0.4}]
+    set cursor [expr {$right + 0.6}]
+}
+
+# place a subcell whose pins end on metal4
+proc subcell {cell name pins nets} {
+    global cursor base top_edge subpins subsize
+    lassign $subsize($cell) llx lly width height
+    setbox $cursor $base $cursor $base
+    getcell $cell
+    identify $name
+    select clear
+    foreach port $pins net $nets {
+        if {$net eq ""} continue
+        lassign [dict get $subpins($cell) $port] x y
+        set x [expr {$cursor + $x - $llx}]
+        set y [expr {$base + $y - $lly}]
+        via3 $x $y
+        pin $net $x $y metal3
+    }
+    raise_top [expr {$base + $height}]
+    set cursor [expr {$cursor + $width + 1.0}]
+}
+
+# draw a series stack in a cell of its own, with its ends and gate on metal3 pads
+proc stack_cell {cell type w l nf} {
+    global margin stack_pads stack_box
+    load $cell -force
+    setbox 0 0 0 0
+    magic::gencell sky130::$type device w $w l $l nf $nf m 1 guard 1
+    select cell device
+    lassign [box values] llx lly urx ury
+    select clear
+    set left [magic::i2u $llx]
+    set right [magic::i2u $urx]
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {([magic::i2u $lly] + [magic::i2u $ury]) / 2.0}]
+    set ring_top [expr {[magic::i2u $ury] - $margin(p)}]
+    set ring_bottom [expr {[magic::i2u $lly] + $margin(p)}]
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$w / 2.0}]
+    set first [expr {$cx - $nf / 2.0 * $pitch}]
+    set last [expr {$cx + $nf / 2.0 * $pitch}]
+    set reach [expr {$half - 0.1}]
+    if {$reach < 0.13} {set reach 0.13}
+
+    # take the first stripe down and the last one up
+    set low [expr {$ring_bottom - 1.0}]
+    set high [expr {$ring_top + 1.0}]
+    setbox [expr {$first - 0.13}] [expr {$cy - $reach}] [expr {$first + 0.13}] [expr {$cy + $reach}]
+    sky130::via1_draw
+    rect metal2 [expr {$first - 0.14}] [expr {$low - 0.19}] [expr {$first + 0.14}] [expr {$cy + $reach}]
+    via2 $first $low
+    setbox [expr {$last - 0.13}] [expr {$cy - $reach}] [expr {$last + 0.13}] [expr {$cy + $reach}]
+    sky130::via1_draw
+    rect metal2 [expr {$last - 0.14}] [expr {$cy - $reach}] [expr {$last + 0.14}] [expr {$high + 0.19}]
+    via2 $last $high
+
+    # strap the gates and take them up over the first finger
+    set gate_low [expr {$cy + $half + 0.235}]
+    set pad [expr {($l - 0.04) / 2.0}]
+    set gate_x [expr {$first + $pitch / 2.0}]
+    rect metal1 [expr {$gate_x - $pad}] $gate_low [expr {$last - $pitch / 2.0 + $pad}] [expr {$cy + $half + 0.39}]
+    set gate_y [expr {$gate_low + 0.13}]
+    via1 $gate_x $gate_y
+    via2 $gate_x $gate_y
+
+    # contact both long sides of the ring
+    foreach side [list [expr {$left + $margin(p)}] [expr {$right - $margin(p)}]] {
+        setbox [expr {$side - 0.085}] [expr {$ring_bottom + 0.3}] [expr {$side + 0.085}] [expr {$ring_top - 0.3}]
+        sky130::mcon_draw vert
+    }
+
+    select top cell
+    set stack_box($cell) [lmap value [box values] {magic::i2u $value}]
+    set stack_pads($cell) [list start [list $first $low] end [list $last $high] gate [list $gate_x $gate_y]]
+}
+
+# place a stack turned a quarter clockwise, so that its long fingers stand upright
+proc turned {cell name start gate end} {
+    global cursor base stack_pads stack_box
+    lassign $stack_box($cell) llx lly urx ury
+    setbox $cursor $base $cursor $base
+    getcell $cell 90
+    identify $name
+    select clear
+    foreach pad {start gate end} net [list $start $gate $end] {
+        lassign [dict get $stack_pads($cell) $pad] x y
+        pin $net [expr {$cursor + $y - $lly}] [expr {$base + $urx - $x}] metal3
+    }
+    raise_top [expr {$base + $urx - $llx}]
+    set cursor [expr {$cursor + $ury - $lly + 0.6}]
+}
+
+# find the lowest and highest spur of each net
+proc spans_of {spurs} {
+    set spans [dict create]
+    foreach spur $spurs {
+        lassign $spur net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            if {$x < $low} {set low $x}
+            if {$x > $high} {set high $x}
+            dict set spans $net [list $low $high]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    return $spans
+}
+
+# assign metal4 tracks above y by left-edge packing; nets in own get a track to themselves, supplies come last
+proc pack {spans own y} {
+    global power_nets track_half
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    set tracks {}
+    set track_y [dict create]
+    set widths [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        if {$net in $power_nets} continue
+        lassign [dict get $spans $net] low high
+        set placed 0
+        set shared [expr {$net in $own ? 0 : [llength $tracks]}]
+        for {set t 0} {$t < $shared} {incr t} {
+            lassign [lindex $tracks $t] ty free
+            if {$low - 0.5 > $free} {
+                lset tracks $t [list $ty [expr {$high + 0.5}]]
+                dict set track_y $net $ty
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend tracks [list $y [expr {$net in $own ? 1e9 : $high + 0.5}]]
+            dict set track_y $net $y
+            set y [expr {$y + 1.0}]
+        }
+        dict set widths $net 0.2
+    }
+    foreach net $power_nets {
+        if {![dict exists $spans $net]} continue
+        set half 1.0
+        if {[info exists track_half($net)]} {set half $track_half($net)}
+        set center [expr {$y + $half}]
+        dict set track_y $net $center
+        dict set widths $net $half
+        set y [expr {$center + $half + 0.6}]
+    }
+    return [list $track_y $widths [expr {$y + 0.5}]]
+}
+
+# draw the tracks, each run on to its end in ends if it has one, then the spurs and their landing vias
+proc draw_channel {spurs spans packing ends} {
+    lassign $packing track_y widths
+    dict for {net ty} $track_y {
+        lassign [dict get $spans $net] low high
+        if {[dict exists $ends $net]} {
+            set end [dict get $ends $net]
+            if {$end < $low} {set low $end} else {set high $end}
+        }
+        set half [dict get $widths $net]
+        rect metal4 [expr {$low - 0.3}] [expr {$ty - $half}] [expr {$high + 0.3}] [expr {$ty + $half}]
+    }
+    foreach spur $spurs {
+        lassign $spur net x y0
+        set ty [dict get $track_y $net]
+        rect metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $ty
+        via3 $x $ty
+    }
+}
+
+# label a net on metal4, as a port when given an index
+proc tag {net x y {index 0}} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    label $net c metal4
+    if {$index > 0} {port make $index}
+}
+
+# route one channel over the whole cell, with the ports run out to the right end
+proc channel {ports labels} {
+    global spurs top_edge
+    set spans [spans_of $spurs]
+    set packing [pack $spans $ports [expr {$top_edge + 1.5}]]
+    set far 0.0
+    foreach spur $spurs {
+        if {[lindex $spur 1] > $far} {set far [lindex $spur 1]}
+    }
+    set ends [dict create]
+    set index 0
+    foreach net $ports {
+        incr index
+        dict set ends $net [expr {$far + 1.0 + $index * 0.8}]
+    }
+    draw_channel $spurs $spans $packing $ends
+    set track_y [lindex $packing 0]
+    set pins [dict create]
+    set index 0
+    foreach net $labels {
+        set y [dict get $track_y $net]
+        if {$net in $ports} {
+            incr index
+            set x [dict get $ends $net]
+            tag $net $x $y $index
+        } else {
+            set x [expr {[lindex [dict get $spans $net] 1] + 0.1}]
+            tag $net $x $y
+        }
+        dict set pins $net [list $x $y]
+    }
+    set top_edge [lindex $packing 2]
+    return $pins
+}
+
+# report a cell's size
+proc finish_cell {name} {
+    global cursor top_edge subsize subpins
+    select top cell
+    lassign [box values] llx lly urx ury
+    set width [expr {[magic::i2u $urx] - [magic::i2u $llx]}]
+    set height [expr {[magic::i2u $ury] - [magic::i2u $lly]}]
+    set subsize($name) [list [magic::i2u $llx] [magic::i2u $lly] $width $height]
+    puts [format "layout: %s is %.1f x %.1f um, %.0f um2" $name $width $height [expr {$width * $height}]]
+}
+
+set nfet sky130_fd_pr__nfet_g5v0d10v5
+set pfet sky130_fd_pr__pfet_g5v0d10v5
+set native sky130_fd_pr__nfet_05v0_nvt
+
+# draw the level shifter and its long-channel stacks
+puts "layout: lvlshift"
+stack_cell lvlshift_stack4 $pfet 0.42 8 4
+stack_cell lvlshift_stack3 $pfet 0.42 8 3
+stack_cell lvlshift_stack1 $pfet 0.42 8 1
+begin_cell lvlshift
+
+begin_group p VCCD
+mos xmip $pfet p 4 0.5 1 inb IN VCCD
+end_group
+
+begin_group p VHI
+mos xmp1 $pfet p 0.84 1 1 na nb VHI
+mos xmp2 $pfet p 0.42 1 1 nb na VHI
+mos xmop $pfet p 2 0.5 1 OUT na VHI
+mos xmobp $pfet p 2 0.5 1 OUTB nb VHI
+turned lvlshift_stack1 xmld VHI chain0 chain0
+turned lvlshift_stack4 xml1 chain0 VCCD chain4
+turned lvlshift_stack3 xml5 chain4 VCCD chain7
+turned lvlshift_stack3 xml8 chain7 VCCD lost
+end_group
+
+begin_group n GND
+mos xmin $nfet n 1 0.5 1 inb IN GND
+mos xmn1 $nfet n 8 0.5 1 na IN GND
+mos xmn2 $nfet n 8 0.5 1 nb inb GND
+mos xmon $nfet n 1 0.5 1 OUT na GND
+mos xmobn $nfet n 1 0.5 1 OUTB nb GND
+mos xmlv $nfet n 0.42 1 1 lost VCCD GND
+mos xmlr $nfet n 1 0.5 1 nb lost GND
+end_group
+
+set lvlshift_ports {VCCD VHI GND IN OUT OUTB}
+set subpins(lvlshift) [channel $lvlshift_ports [concat $lvlshift_ports {inb na nb lost}]]
+finish_cell lvlshift
+
+# place the upper row with the output arrays, NMOS devices and three level shifters
+proc upper_row {} {
+    global pfet nfet native lvlshift_ports output_x cursor
+    # place the replica, then MPO between dummies beside MNO
+    begin_group p VRAIL
+    mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
+    dummy xdpo0 $pfet p 22.5 0.75 2
+    for {set k 0} {$k < 5} {incr k} {
+        mos xmpo$k $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
+    }
+    dummy xdpo1 $pfet p 22.5 0.75 2
+    end_group
+    set output_x $cursor
+
+    # place MNO between dummies, with MNT in its middle
+    begin_group n GND
+    dummy xdno0 $nfet n 12 1 2
+    mos xmno0 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmno1 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmno2 $nfet n 12 1 10 VOUT gate_n GNDO
+    mos xmnt $nfet n 12 1 10 ITRIM gate_n GND
+    mos xmno3 $nfet n 12 1 10 VOUT gate_n GNDO
+    mos xmno4 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmno5 $nfet n 12 1 20 VOUT gate_n GNDO
+    dummy xdno1 $nfet n 12 1 2
+    mos xmns $nfet n 1.2 1 1 ISENSE gate_n GND
+
+    # place the class-AB control and the low-side mirror
+    mos xmabn $nfet n 20 1 1 gate_p bias_fn gate_n
+    mos xmfloatn $nfet n 20 1 1 float_top bias_fn mirror_in
+    mos xmmircr $nfet n 20 0.5 10 gate_n casc_n mirror_right
+    mos xmmirr $nfet n 12.5 1 4 mirror_right mirror_in GND
+    mos xmmirl $nfet n 12.5 1 4 mirror_left mirror_in GND
+    mos xmmircl $nfet n 20 0.5 10 mirror_in casc_n mirror_left
+
+    # interleave the NMOS translinear stacks about a common centre
+    mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
+    set k 0
+    foreach unit {a c c a c a a c} {
+        if {$unit eq "a"} {
+            mos xmtlna$k $nfet n 12 1 1 stack_n stack_n GND
+        } else {
+            mos xmtlca$k $nfet n 12 1 1 stack_copy stack_n GND
+        }
+        incr k
+    }
+    mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
+
+    # interdigitate the native input pair between dummies
+    dummy xdin0 $native n 30 1 1
+    set k 0
+    foreach unit {p n n p p n n p} {
+        if {$unit eq "p"} {
+            mos xminp$k $native n 30 1 1 fold_right ENV tail
+        } else {
+            mos xminn$k $native n 30 1 1 fold_left VSENSE tail
+        }
+        incr k
+    }
+    dummy xdin1 $native n 30 1 1
+
+    # place the tail, bias and enable devices
+    mos xmtail $nfet n 19 1 23 tail tail_ref GND
+    mos xmbtailn $nfet n 20 1 2 tail_ref tail_ref GND
+    mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
+    mos xmbcp $nfet n 2 2 1 casc_p casc_n GND
+    mos xmeninn $nfet n 1 0.5 1 enable_b ENR GND
+    mos xmoffn $nfet n 4 0.5 1 gate_n enable_b GND
+    mos xmofftail $nfet n 1 0.5 1 tail_ref enable_b GND
+    mos xmofffn $nfet n 1 0.5 1 bias_fn enable_b GND
+    end_group
+
+    # place the last three trim level shifters
+    for {set k 2} {$k < 5} {incr k} {
+        subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
+    }
+}
+
+# Place the upper row once in a scratch cell to learn which nets it needs.
+begin_cell scratch
+upper_row
+set upper_nets [dict keys [spans_of $spurs]]
+
+# draw the linear amplifier
+puts "layout: linamp"
+begin_cell linamp
+set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ISENSE ITRIM GNDO}
+
+# start the lower PMOS row on VRAIL
+begin_group p VRAIL
+
+# place the trim DAC
+mos xmtrimfix $pfet p 39.6 1 1 dac_sum IBIAS VRAIL
+for {set k 0} {$k < 5} {incr k} {
+    mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
+    mos xmtrimsw$k $pfet p 1 0.5 1 dac_sum trim_${k}_b dac_$k
+}
+mos xmtrimcasc $pfet p 20 1 1 bias_fn casc_p dac_sum
+
+# place the bias mirrors and enable devices
+mos xmbias $pfet p 20 1 1 IBIAS IBIAS VRAIL
+mos xmbtail $pfet p 20 1 4 tail_src IBIAS VRAIL
+mos xmbtailc $pfet p 20 1 4 tail_ref casc_p tail_src
+mos xmbcn $pfet p 20 1 1 casc_n IBIAS VRAIL
+mos xmbcpd $pfet p 4 2 1 casc_p casc_p VRAIL
+mos xmeninp $pfet p 1 0.5 1 enable_b ENR VRAIL
+mos xmoffbias $pfet p 1 0.5 1 IBIAS ENR VRAIL
+mos xmoffp $pfet p 4 0.5 1 gate_p ENR VRAIL
+mos xmoffcasc $pfet p 1 0.5 1 casc_p ENR VRAIL
+mos xmofffp $pfet p 1 0.5 1 bias_fp ENR VRAIL
+
+# centre the PMOS translinear stack on its diode
+mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpb $pfet p 13 0.75 1 bias_fp bias_fp stack_p
+mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+
+# place the class-AB control, folding cascodes and sources
+mos xmabp $pfet p 20 0.75 1 gate_n bias_fp gate_p
+mos xmfloatp $pfet p 20 0.75 1 mirror_in bias_fp float_top
+mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
+mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
+mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
+mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
+end_group
+
+# place the compensation capacitors, two plates each
+mim xccp0 fold_right VOUT
+mim xccp1 fold_right VOUT
+mim xccn0 mirror_right VOUT
+mim xccn1 mirror_right VOUT
+
+# place the first two trim level shifters
+for {set k 0} {$k < 2} {incr k} {
+    subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
+}
+
+# pack the lower channel, with the nets that rise to the upper row on tracks of their own
+set lower_spurs $spurs
+set lower_spans [spans_of $lower_spurs]
+set rising [lmap net [dict keys $lower_spans] {expr {$net in $upper_nets ? $net : [continue]}}]
+set track_half(VRAIL) 1.0
+set track_half(GND) 1.0
+set track_half(VOUT) 0.5
+set lower_packing [pack $lower_spans $rising [expr {$top_edge + 1.5}]]
+set lower_width $cursor
+
+# stack the upper row on the lower channel
+set base [expr {[lindex $lower_packing 2] + 1.0}]
+set top_edge $base
+set cursor 0.0
+set spurs {}
+
+upper_row
+
+# Run each net that both rows use to a riser in a corridor at the left or the right end, whichever is
+# nearer, so that long parallel tracks stay few.
+set upper_spurs $spurs
+set upper_spans [spans_of $upper_spurs]
+set right_x [expr {($cursor > $lower_width ? $cursor : $lower_width) + 1.5}]
+set left_x -1.5
+set columns [dict create]
+foreach net [lsort [dict keys $upper_spans]] {
+    if {![dict exists $lower_spans $net]} continue
+    lassign [dict get $lower_spans $net] lower_low lower_high
+    lassign [dict get $upper_spans $net] upper_low upper_high
+    set half [expr {$net in $power_nets ? 1.0 : 0.15}]
+    if {$lower_low + $upper_low < 2 * $right_x - $lower_high - $upper_high} {
+        set left_x [expr {$left_x - $half}]
+        dict set columns $net $left_x
+        set left_x [expr {$left_x - $half - 0.6}]
+    } else {
+        set right_x [expr {$right_x + $half}]
+        dict set columns $net $right_x
+        set right_x [expr {$right_x + $half + 0.6}]
+    }
+}
+# Give the output current wide tracks, and put the supply and output ports where MPO meets MNO.
+set track_half(VRAIL) 3.0
+set track_half(VOUT) 3.0
+set track_half(GNDO) 2.0
+set track_half(GND) 2.0
+set upper_packing [pack $upper_spans [dict keys $columns] [expr {$top_edge + 1.5}]]
+draw_channel $lower_spurs $lower_spans $lower_packing $columns
+draw_channel $upper_spurs $upper_spans $upper_packing $columns
+
+dict for {net x} $columns {
+    if {!([dict exists $lower_spans $net] && [dict exists $upper_spans $net])} continue
+    set low [dict get [lindex $lower_packing 0] $net]
+    set high [dict get [lindex $upper_packing 0] $net]
+    set half [expr {$net in $power_nets ? 1.0 : 0.15}]
+    rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    foreach y [list $low $high] {
+        set size [expr {$half < 0.16 ? 0.16 : $half - 0.05}]
+        setbox [expr {$x - $size}] [expr {$y - 0.16}] [expr {$x + $size}] [expr {$y + 0.16}]
+        sky130::via3_draw
+    }
+}
+
+# label the ports, with the supplies and output where the arrays meet
+set index 0
+foreach net $linamp_ports {
+    incr index
+    if {[dict exists $upper_spans $net]} {
+        set y [dict get [lindex $upper_packing 0] $net]
+        lassign [dict get $upper_spans $net] low high
+    } else {
+        set y [dict get [lindex $lower_packing 0] $net]
+        lassign [dict get $lower_spans $net] low high
+    }
+    set x [expr {[dict exists $columns $net] ? [dict get $columns $net] : $high}]
+    if {$net in $power_nets && [dict exists $upper_spans $net]} {
+        set x [expr {$output_x < $low ? $low : ($output_x > $high ? $high : $output_x)}]
+    }
+    tag $net $x $y $index
+}
+set top_edge [lindex $upper_packing 2]
+finish_cell linamp
+
+# write the GDS, with the level shifter alone beside it
+file mkdir [file dirname $output]
+gds write $output
+puts "layout: wrote $output"
+load lvlshift
+gds write [file join [file dirname $output] lvlshift.gds]
+puts "layout: wrote [file join [file dirname $output] lvlshift.gds]"
+quit -noprompt

@@ -379,3 +379,103 @@ pair sit in the same well, so the sense device's source junction on LX never for
 The same bench now reads, at tt, ss_cold, ss_hot and ff_cold, -2 to -15 nA for a flat battery (a leak out of the
 pin) and -0.042 to -0.057 mA for a 2.0 V battery (the drivers' own draw), with 51.2 mA and 71.2 to 71.3 mA from the
 rail, which is the load plus the quiescent current.
+
+## Layout
+
+linamp is drawn by `layout/linamp.tcl`, which `make layout` runs in Magic to write `build/layout/linamp.gds` and
+`build/layout/lvlshift.gds`. The kit's generated devices stand in two rows, each on a common bottom edge and with a
+routing channel above it. The lower row holds the PMOS trim DAC, bias, translinear and folding devices in one
+n-well, the four MIM plates of the compensation capacitors and two level shifters. The upper row holds MPO in its
+own n-well, then MNO and the other NMOS devices, and three level shifters, so that the output current flows only
+between the two output arrays. Each device has its own guard ring, and the bottom side of every ring is strapped to
+a metal1 rail that carries the body net of its group (VRAIL, GND, or VCCD for the level shifter's input PMOS).
+Sources leave a device on a metal2 bar above it and drains on a bar below it. Each terminal then rises on a metal3
+spur to the metal4 track of its net in the channel above its row. A net that both rows use runs on a track of its
+own in each channel to the nearer end of the block, where a metal3 riser joins the two tracks. In the upper channel
+VRAIL and VOUT have 6 um tracks and GND and GNDO 4 um tracks, and those ports are labelled where MPO meets MNO. The
+other ports are labelled at an end of their tracks. The level shifter is drawn the same way and placed as a
+subcell. Its ten long-channel PMOS devices of the VCCD-loss chain are drawn as series stacks of three and four
+fingers, turned upright so that the 8 um gates run along the row's height. `doc/linamp_layout.png` is generated
+from the GDS by `make layout-png`.
+
+The matched devices are placed as follows:
+
+- The native input pair is eight 30 um fingers in the order p n n p p n n p, between two dummies.
+- The NMOS translinear units run a c c a c a a c (xmtlna, xmtlca) between xmtlnb and xmtlcb. xmtlpb stands
+  between two pairs of xmtlpa units.
+- MNO is six blocks of 10 or 20 fingers between dummies, with the ten fingers of MNT in the middle.
+- MPO is five blocks of 20 fingers between dummies.
+
+Every device whose width sets a current ratio or a translinear voltage is drawn with the schematic's finger width,
+because the kit's models are binned by width. The tail mirror (xmbtail, xmbtailc, xmbtailn) uses 20 um fingers like
+xmbias, and the tail uses 19 um fingers. The folding sources, the cascodes and the low-side mirror are split into
+fingers of 12.5 to 20 um. Finger widths are kept on a 0.01 um grid. MNO's sources reach the port GNDO through metal
+only, with no substrate tap, because extraction joins any two nets that both tap the substrate.
+
+| Check or figure | Result | Source |
+|---|---|---|
+| DRC, KLayout and Magic | no violation in linamp or lvlshift | `signoff run signoff/linamp.toml` |
+| LVS | 172 devices and 16 ports match (lvlshift 23 and 6) | same run |
+| Wiring capacitance | 10.4 pF in linamp, 0.44 pF in lvlshift | same run |
+| Area | 815.1 x 177.2 um, 144,410 um2 (lvlshift 89.9 x 49.9 um) | `make layout` |
+| linamp_bandwidth | 69.7 MHz at tt, 73.2 at ss_cold, 55.6 at ss_hot, 109.8 at ff_cold | linamp_loop, extracted |
+| Layout fault gndo_substrate_tap | caught by LVS (GND and GNDO shorted through the substrate) | same run |
+| Loop at 2.5 V into 50 Ohm | bw 69.6 MHz, pm 90.2 deg, gm 14.8 dB | loop bench, tt, extracted |
+| Loop at 1.5 and 3.5 V into 50 Ohm | pm 88.2 and 89.0 deg | loop bench, tt, extracted |
+| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 62.5, 62.1 and 61.4 deg | loop bench, tt, extracted |
+| Loop at 1.5, 2.5 and 3.5 V into 50 Ohm | pm 87.7, 89.7 and 89.5 deg | loop bench, ff_cold, extracted |
+| Loop unloaded at 1.5, 2.5 and 3.5 V | pm 57.6, 56.8 and 55.8 deg | loop bench, ff_cold, extracted |
+| Loop at 3.5 V, loaded and unloaded | pm 93.5 and 69.9 deg, bw 48.2 MHz | loop bench, ss_hot, extracted |
+| Loop at 3.5 V, loaded and unloaded | pm 89.6 and 63.8 deg | loop bench, ss_cold, extracted |
+| Trimmed Iq | 0.906 to 1.158 mA, codes 15 to 30 in six samples | iq bench, tt, extracted |
+| Rail current | 2.51 mA | idle bench, tt, extracted |
+
+The same loop bench on the schematic, now without its wire-load estimates, gives at tt and 2.5 V 66.4 MHz and 92.1
+deg loaded, and 69.0 deg unloaded. At ff_cold and 3.5 V the unloaded loop has 55.8 deg on the extracted block
+against 62.5 deg on the schematic. The extracted wiring puts 616 fF on gate_p, 538 fF on gate_n and 645 fF on
+fold_right, against the 100, 100 and 20 fF that the schematic estimated. Without mismatch the trim search ends on
+code 18 on the extracted block and on code 17 on the schematic (iq bench, tt). The six mismatch samples draw
+differently on every new extraction, because the extracted netlist holds one device for each finger. The iq bench
+was run at tt only, the loop bench at the points in the table, and the rest is left to the full run.
+
+Note that extraction takes capacitance only, so the resistance of the long metal4 tracks is in no figure above. The
+far ends of MPO and MNO are about 300 um apart on the 6 um VOUT track, roughly 2.4 Ohm of metal4 at 0.047 Ohm per
+square.
+
+| Step | CPU time |
+|---|---|
+| `make layout` | 3.5 s |
+| `signoff extract signoff/linamp.toml linamp lvlshift` | 18 s |
+| `signoff run signoff/linamp.toml`, with the fault | 117 s (53 s on the clock) |
+| iq bench at tt, six samples | 223 s |
+| loop bench at tt and 2.5 V, two runs | 59 s |
+| idle bench at tt, analysis alone | 33 s |
+
+**Metal4 tracks that shared a row were 0.1 um apart** (met4.2, Magic's full rules, run by hand on the first GDS).
+Two nets share a track only when their ends are at least 0.4 um apart now.
+
+**The top-plate via of each MIM plate sat 1.19 um from the plate** (capm.11 asks for 1.34 um to unrelated metal3).
+The via moved to 1.6 um from the plate's edge.
+
+**LVS refused the wire-load capacitors** of linamp and of lvlshift (cw_nb, cw_lost), since ideal elements can't be
+drawn. Both schematics lost them. The undrawn lvlshift at the top (xlsen) and in its own bench now runs without
+those estimates.
+
+**The linamp_bandwidth row was refused while lvlshift had no layout**, although it is drawn inside linamp. The
+script now also writes lvlshift alone, and `signoff/linamp.toml` gives it that layout.
+
+**Iq on the first extracted block sat about ten trim codes above the schematic's.** The trim search ended on codes
+0 to 15 in six samples at tt, and one sample stayed at 1.31 mA on code 0 (iq bench, extracted). xmabn, xmabp, the
+floating source and the bias mirrors had been drawn as two 10 um fingers where the schematic has one 20 um device,
+and the kit's width-binned models do not make two 10 um fingers equal to one of 20 um. Drawn with the schematic's
+widths, the block ended on codes 11 to 31, and on 17 to 23 after the wider tail reference was taken in.
+
+**xmtail drawn as 22 fingers of 19.865 um came out with its gate open in LVS.** The cause was not found. With 23
+fingers of 19 um (437 um, as in the schematic) the gate connects, and every finger width is now kept on a 0.01 um
+grid.
+
+**The first two-row floorplan took 13 deg off the unloaded loop.** Every net that both rows use ran to a riser
+at the right end, so long tracks lay side by side across the block. gate_p carried 770 fF, and the unloaded loop
+at ff_cold and 3.5 V had 49.4 deg against 62.5 deg on the schematic (loop bench, extracted). Each such net now
+goes to the nearer end, and the channel tracks are 1 um apart instead of 0.8 um, which gives 616 fF on gate_p
+and 55.8 deg.
