@@ -80,15 +80,20 @@ A start-up figure of 0 us means that the output was already inside the band when
 
 ## Getting started
 
-You need ngspice 45, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`,
+You need ngspice 45, Icarus Verilog, Yosys, Magic, the SKY130 PDK under `$PDK_ROOT`,
 Python 3 with pytest and NumPy, and `signoff`, the project's sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
 ```
 make sim     # the whole circuit at tt: every bench of a transistor row, printing its figures
-make test    # what CI runs: build, measure tests, then signoff run on each configuration in signoff/
+make test    # what CI runs: build, layout, measure tests, then signoff run on each configuration in signoff/
+make layout  # draw linamp in Magic into build/layout/ (make layout-png redraws doc/linamp_layout.png)
+make crossed # every block bench at the crossed corners, outside CI, into doc/crossed_corners.md
 ```
+
+`signoff/sante.toml` judges the whole macro, with linamp extracted from its layout and the other blocks as
+schematics. `signoff/linamp.toml` judges the drawn linamp alone: DRC, LVS, extraction and its bandwidth row.
 
 `.ci/run` installs what the project takes from the package registries, checks the tools and runs `make test`.
 While designing, run one bench at one corner, for example
@@ -96,22 +101,31 @@ While designing, run one bench at one corner, for example
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` that includes the top `cells/sante.sp` and the test rig
-`benches/rig.sp` (supplies, battery wiring with its decoupling, IREF, logic inputs through 1 kOhm, the inductor of
-Q 30). The block bench `linamp_block` places its blocks by name and needs no rig. The measures they share are in
-`benches/measure/` and are tested against known answers in `tests/test_measures.py`. The whole-circuit benches hold TRIM at the mid-scale code 16, untrimmed, at every corner.
+Every bench is a plain ngspice deck in `benches/`. The whole-circuit benches include the top `cells/sante.sp` and
+the test rig `benches/rig.sp` (supplies, battery wiring with its decoupling, IREF, logic inputs through 1 kOhm, the
+inductor of Q 30), hold TRIM at the mid-scale code 16, untrimmed, and enable the buck 20 ns after the operating
+point, so that the inductor starts with no current. The block benches place their blocks by name, each loaded with
+its next stage. The measures they share are in `benches/measure/` and are tested against known answers in
+`tests/test_measures.py`. Every deck ends with `benches/end.inc`.
 
-| Bench | Conditions | Prints |
-|---|---|---|
-| sine | 1 MHz sine 1.5 to 3.5 V into 50 Ohm, two whole cycles after three of settling | eff_pct, err_pct, ripple_mv, fsw_mhz |
-| loop | buck disabled, inductor and LX in place, loop broken at VSENSE, 1000 points a decade from 100 kHz to 1 GHz | bw_mhz, ugf_mhz, pm_deg, gm_db |
-| ripple | envelope held, one run with the rail ripple and one without, Hann-windowed DFT of the difference at 680 kHz over four periods | psrr_db |
-| idle | load off, envelope at 2.5 V, buck enabled | irail_ma, edges |
-| startup | rail ramping from 0 in 2 us, buck enabled from the start | settle_us, vout_peak_v |
-| resume | battery 3.0 V, envelope at 3.5 V for 3 us, then 2.5 V | il_high_ma, il_low_ma, edges |
-| iq | linamp, bias and trimcomp with trim_ctrl in Icarus: trim at 27 C and 5.0 V, then six points | iq_ma, code |
-| lvlshift | level shifter alone, VCCD rising after its 5 V domain | out_high_pct, out_unpowered_v |
-| linamp_block | linamp with bias, hyscomp and trimcomp, follower at Iq with no load, then a 1.5 to 3.5 V step into 50 Ohm and the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
+| Bench | Circuit | Conditions | Prints |
+|---|---|---|---|
+| sine | whole | 1 MHz sine 1.5 to 3.5 V into 50 Ohm, two whole cycles after three of settling | eff_pct, err_pct, ripple_mv, fsw_mhz, lx_over_vbat_v |
+| loop | whole | buck disabled, inductor and LX in place, loop broken at VSENSE, 1000 points a decade from 100 kHz to 1 GHz | bw_mhz, ugf_mhz, pm_deg, gm_db |
+| ripple | whole | envelope held, one run with the rail ripple and one without, Hann-windowed DFT of the difference at 680 kHz over four periods | psrr_db |
+| idle | whole | load off, envelope at 2.5 V, buck enabled | irail_ma, edges |
+| startup | whole | rail ramping from 0 in 2 us, buck enabled from the start | settle_us, vout_peak_v |
+| resume | whole | battery 3.0 V, envelope 2.5 V, 3.5 V from 1 to 3 us, then 2.5 V | il_high_ma, il_low_ma, lx_over_vbat_v, edges |
+| backfeed | whole | battery at 0 V with the envelope at 2.5 V, or at 2.0 V with 3.5 V, everything else powered | ibat_charge_ma, irail_ma |
+| buck_off | whole | BUCK_EN falling while the low side carries current | lx_min_v |
+| iq | linamp, bias, trimcomp, trim_ctrl in Icarus | trim at 27 C and 5.0 V, then six points | iq_ma, code |
+| linamp_block | linamp with bias, hyscomp and trimcomp | follower at Iq with no load, a 1.5 to 3.5 V step into 50 Ohm, the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
+| linamp_loop | linamp with bias (`signoff/linamp.toml`) | follower at 2.5 V into 50 Ohm | bw_mhz, pm_deg |
+| drivers | gatedrv and pswitch, LX driven through a source | switching, detector trips, battery swept down and up | dead_ns, zcd_trip_mv, zcd_left_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm, uvlo_rise_v, uvlo_fall_v |
+| hyscomp_block | hyscomp with bias | current step into the sense input at VOUT 1.5, 2.5 and 3.5 V | ih_rise_ma, ih_fall_ma, delay_ns |
+| trimcomp_block | trimcomp with bias | ITRIM ramped through the target, then stepped | trip_ua, decide_ns |
+| rail_monitor | bias | VRAIL ramped slowly through the trip with its ripple | rail_ok_rise_v, rail_ok_fall_v, ramp_edges |
+| lvlshift | level shifter | VCCD rising after its 5 V domain, then VCCD and the input removed while high | out_high_pct, out_unpowered_v, out_lost_v |
 
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
@@ -152,5 +166,6 @@ each bit while TRIM_CMP is low ends on the code nearest the target.
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review and the bench or test that covers each.
-- `doc/design_notes.md`: design failures met, with cause and fix, and attempts at missed limits.
+- `doc/design_notes.md`: design failures met, with cause and fix, attempts at missed limits, and the layout.
+- `doc/crossed_corners.md`: the block benches at the crossed corners, generated by `make crossed`.
 - `signoff/pending`: every row, block and fault not met or not built yet, with its reason.
