@@ -13,7 +13,7 @@ gives it a layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `driver
 | ff_hot_low | ff | 125 C | 4.75 V | 3.0 V | 1.6 V | low R, low C | rows missed or not measured |
 | sf_cold | sf | -40 C | 5.0 V | 3.6 V | 1.8 V | nominal R, nominal C | rows missed or not measured |
 | sf_hot | sf | 125 C | 5.0 V | 3.6 V | 1.8 V | nominal R, nominal C | rows missed or not measured |
-| fs_cold | fs | -40 C | 5.0 V | 3.6 V | 1.8 V | nominal R, nominal C | rows missed or not measured |
+| fs_cold | fs | -40 C | 5.0 V | 3.6 V | 1.8 V | nominal R, nominal C | every row met |
 | fs_hot | fs | 125 C | 5.0 V | 3.6 V | 1.8 V | nominal R, nominal C | rows missed or not measured |
 | ss_hot_rc_low | ss | 125 C | 4.75 V | 3.0 V | 1.6 V | low R, low C | rows missed or not measured |
 | ff_cold_rc_high | ff | -40 C | 5.25 V | 4.2 V | 1.95 V | high R, high C | rows missed or not measured |
@@ -22,57 +22,57 @@ gives it a layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `driver
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ss_cold_high | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 8.8744e-09 | V | ss_cold_high | 8.8744e-09 | 8.8744e-09 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.045947 | uH | ss_cold_high | 0.045947 | 0.045947 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.045947 | uH | ss_cold_high | 0.045947 | 0.045947 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 78.947 | V/us | ss_cold_high | 78.947 | 98.643 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 8.8745e-09 | V | ss_cold_high | 8.8745e-09 | 8.8745e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ss_cold_high | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 147.41 | mV | ss_cold_high | 147.41 | 147.41 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 |  | mV |  |  |  | not measured |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 |  | mA |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.2266 | ns | ss_cold_high | 2.2266 | 2.3376 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | -2.114 | mV | ss_cold_high sample 1 | -2.114 | 3.128 | missed on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -23.653 | mA | ss_cold_high sample 6 | -23.653 | -13.406 | missed on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.152 | mA | ss_cold_high vout=1.5 sample 8 | 9.8464 | 11.152 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.589 | mA | ss_cold_high vout=3.5 sample 2 | -11.589 | -10.16 | met on the schematic |
-| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 |  | uA |  |  |  | not measured |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 |  | ns |  |  |  | not measured |
+| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.63 | uA | ss_cold_high temp=27 vdd=5.0 | 101.63 | 101.63 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 47.25 | ns | ss_cold_high temp=27 vdd=5.0 | 47.25 | 47.25 | met on the schematic |
 
 ## ff_hot_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ff_hot_low | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 1.7127e-07 | V | ff_hot_low | 1.7127e-07 | 1.7127e-07 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.13504 | uH | ff_hot_low | 0.13504 | 0.13504 | missed on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.13504 | uH | ff_hot_low | 0.13504 | 0.13504 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 85.538 | V/us | ff_hot_low | 85.538 | 88.337 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 1.7127e-07 | V | ff_hot_low | 1.7127e-07 | 1.7127e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 |  | edges |  |  |  | not measured |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 |  | mV |  |  |  | not measured |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 |  | mV |  |  |  | not measured |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 |  | mA |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.1439 | ns | ff_hot_low | 3.8902 | 4.1439 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 5.621 | mV | ff_hot_low sample 1 | 5.621 | 11.181 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -3.8981 | mA | ff_hot_low sample 8 | -9.8266 | -3.8981 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.917 | mA | ff_hot_low vout=1.5 sample 3 | 9.5042 | 10.917 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.484 | mA | ff_hot_low vout=3.5 sample 2 | -11.484 | -9.9856 | met on the schematic |
-| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 |  | uA |  |  |  | not measured |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 |  | ns |  |  |  | not measured |
+| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.71 | uA | ff_hot_low temp=27 vdd=5.0 | 101.71 | 101.71 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 35.337 | ns | ff_hot_low temp=27 vdd=5.0 | 35.337 | 35.337 | met on the schematic |
 
 ## sf_cold
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | sf_cold | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.2107e-09 | V | sf_cold | 7.2107e-09 | 7.2107e-09 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.046538 | uH | sf_cold | 0.046538 | 0.046538 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.046538 | uH | sf_cold | 0.046538 | 0.046538 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 82.505 | V/us | sf_cold | 82.505 | 107.21 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.2107e-09 | V | sf_cold | 7.2107e-09 | 7.2107e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_cold | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 147.78 | mV | sf_cold | 147.78 | 147.78 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 |  | mV |  |  |  | not measured |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 |  | mA |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.3721 | ns | sf_cold | 2.3721 | 2.5076 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.246 | mV | sf_cold sample 1 | 3.246 | 8.881 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -1.9692 | mA | sf_cold sample 8 | -12.064 | -1.9692 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.963 | mA | sf_cold vout=1.5 sample 8 | 9.5739 | 10.963 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.439 | mA | sf_cold vout=3.5 sample 2 | -11.439 | -9.9306 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 |  | uA |  |  |  | not measured |
@@ -82,12 +82,12 @@ gives it a layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `driver
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | sf_hot | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 3.211e-08 | V | sf_hot | 3.211e-08 | 3.211e-08 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.12443 | uH | sf_hot | 0.12443 | 0.12443 | missed on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.12443 | uH | sf_hot | 0.12443 | 0.12443 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 82.736 | V/us | sf_hot | 82.736 | 82.968 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 3.211e-08 | V | sf_hot | 3.211e-08 | 3.211e-08 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_hot | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 145.83 | mV | sf_hot | 145.83 | 145.83 | met on the schematic |
 | Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
@@ -102,78 +102,78 @@ gives it a layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `driver
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | fs_cold | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.5947e-09 | V | fs_cold | 7.5947e-09 | 7.5947e-09 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.047223 | uH | fs_cold | 0.047223 | 0.047223 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.047223 | uH | fs_cold | 0.047223 | 0.047223 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 83.612 | V/us | fs_cold | 83.612 | 109.92 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.5947e-09 | V | fs_cold | 7.5947e-09 | 7.5947e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_cold | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 145.49 | mV | fs_cold | 145.49 | 145.49 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 |  | mV |  |  |  | not measured |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 |  | mA |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.3872 | ns | fs_cold | 2.3872 | 2.7376 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.112 | mV | fs_cold sample 1 | 3.112 | 8.719 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -12.955 | mA | fs_cold sample 6 | -12.955 | -3.3394 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.175 | mA | fs_cold vout=1.5 sample 8 | 9.7788 | 11.175 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.588 | mA | fs_cold vout=3.5 sample 2 | -11.588 | -10.095 | met on the schematic |
-| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 |  | uA |  |  |  | not measured |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 |  | ns |  |  |  | not measured |
+| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.73 | uA | fs_cold temp=27 vdd=5.0 | 101.73 | 101.73 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.972 | ns | fs_cold temp=27 vdd=5.0 | 40.972 | 40.972 | met on the schematic |
 
 ## fs_hot
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | fs_hot | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.14183 | uH | fs_hot | 0.14183 | 0.14183 | missed on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.14183 | uH | fs_hot | 0.14183 | 0.14183 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 79.891 | V/us | fs_hot | 79.891 | 83.969 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_hot | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 118.92 | mV | fs_hot | 118.92 | 118.92 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 |  | mV |  |  |  | not measured |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 |  | mA |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.761 | ns | fs_hot | 3.543 | 3.761 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 4.789 | mV | fs_hot sample 1 | 4.789 | 10.382 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -11.797 | mA | fs_hot sample 6 | -11.797 | -5.545 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.04 | mA | fs_hot vout=1.5 sample 8 | 9.797 | 11.04 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.548 | mA | fs_hot vout=3.5 sample 2 | -11.548 | -10.199 | met on the schematic |
-| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 |  | uA |  |  |  | not measured |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 |  | ns |  |  |  | not measured |
+| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.73 | uA | fs_hot temp=27 vdd=5.0 | 101.73 | 101.73 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.972 | ns | fs_hot temp=27 vdd=5.0 | 40.972 | 40.972 | met on the schematic |
 
 ## ss_hot_rc_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ss_hot_rc_low | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 5.2025e-08 | V | ss_hot_rc_low | 5.2025e-08 | 5.2025e-08 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.11783 | uH | ss_hot_rc_low | 0.11783 | 0.11783 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.11783 | uH | ss_hot_rc_low | 0.11783 | 0.11783 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 86.485 | V/us | ss_hot_rc_low | 86.485 | 89.676 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 5.2023e-08 | V | ss_hot_rc_low | 5.2023e-08 | 5.2023e-08 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ss_hot_rc_low | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 115.84 | mV | ss_hot_rc_low | 115.84 | 115.84 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 |  | mV |  |  |  | not measured |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 |  | mA |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.6387 | ns | ss_hot_rc_low | 4.3608 | 4.6387 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 4.734 | mV | ss_hot_rc_low sample 1 | 4.734 | 10.138 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -4.7752 | mA | ss_hot_rc_low sample 8 | -9.9338 | -4.7752 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.994 | mA | ss_hot_rc_low vout=1.5 sample 3 | 9.5686 | 10.994 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.559 | mA | ss_hot_rc_low vout=3.5 sample 2 | -11.559 | -10.06 | met on the schematic |
-| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 |  | uA |  |  |  | not measured |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 |  | ns |  |  |  | not measured |
+| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.62 | uA | ss_hot_rc_low temp=27 vdd=5.0 | 101.62 | 101.62 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 38.539 | ns | ss_hot_rc_low temp=27 vdd=5.0 | 38.539 | 38.539 | met on the schematic |
 
 ## ff_cold_rc_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 |  | % |  |  |  | not measured |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 |  | V |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 |  | uH |  |  |  | not measured |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 |  | uH |  |  |  | not measured |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 |  | V/us |  |  |  | not measured |
-| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 |  | V |  |  |  | not measured |
+| Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ff_cold_rc_high | 100 | 100 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.044558 | uH | ff_cold_rc_high | 0.044558 | 0.044558 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.044558 | uH | ff_cold_rc_high | 0.044558 | 0.044558 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 80.06 | V/us | ff_cold_rc_high | 80.06 | 98.223 | met on the schematic |
+| Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ff_cold_rc_high | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 160.63 | mV | ff_cold_rc_high | 160.63 | 160.63 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 |  | ns |  |  |  | not measured |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 |  | mV |  |  |  | not measured |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 |  | mA |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.0637 | ns | ff_cold_rc_high | 2.0637 | 2.1558 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 1.714 | mV | ff_cold_rc_high sample 1 | 1.714 | 7.345 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -15.169 | mA | ff_cold_rc_high sample 6 | -15.169 | -4.0738 | missed on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.079 | mA | ff_cold_rc_high vout=1.5 sample 8 | 9.7776 | 11.079 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.502 | mA | ff_cold_rc_high vout=3.5 sample 2 | -11.502 | -10.074 | met on the schematic |
-| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 |  | uA |  |  |  | not measured |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 |  | ns |  |  |  | not measured |
+| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.7 | uA | ff_cold_rc_high temp=27 vdd=5.0 | 101.7 | 101.7 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 42.609 | ns | ff_cold_rc_high temp=27 vdd=5.0 | 42.609 | 42.609 | met on the schematic |
