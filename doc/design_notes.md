@@ -380,6 +380,24 @@ The same bench now reads, at tt, ss_cold, ss_hot and ff_cold, -2 to -15 nA for a
 pin) and -0.042 to -0.057 mA for a 2.0 V battery (the drivers' own draw), with 51.2 mA and 71.2 to 71.3 mA from the
 rail, which is the load plus the quiescent current.
 
+## Crossed corners
+
+`make crossed` runs every block bench once at eight crossed corners and writes `doc/crossed_corners.md`. The
+cases that fail there are open and stand in `signoff/pending`:
+
+- The detectors at ss, -40 C and a 4.2 V battery (drivers bench, eight samples). The reverse-current trip falls
+  below VBAT in five samples, down to -2.1 mV, which is the chatter case of the first landing, and the
+  zero-current stop leaves up to -23.7 mA. The detector pairs were sized at the locked corners, where the slow
+  corner is cold at a 3.0 V battery.
+- trimcomp at sf, 27 C and 5.0 V (trimcomp_block). TRIM_CMP is already high at the ramp's 90 uA start, and the
+  voltage at ITRIM puts the target source near 85 uA. The cause in the source's mirrors was not found yet.
+- linamp's output inductance at the hot corners with nominal or low supplies (linamp_block on the extracted
+  linamp): 0.124 uH at sf_hot, 0.142 uH at fs_hot and 0.135 uH at ff_hot_low, against the 0.12 uH that the Loop
+  budget sets at ss_hot. The start-up row itself held at fs_hot and sf_hot (startup bench on the schematic linamp,
+  0 us).
+- Two bench windows: the rail_monitor ramp at ff 125 C starts above RAIL_OK's falling trip (it rises at 3.92 V
+  there), and the drivers' battery sweep at sf 125 C does not reach the lockout trips.
+
 ## Layout
 
 linamp is drawn by `layout/linamp.tcl`, which `make layout` runs in Magic to write `build/layout/linamp.gds` and
