@@ -11,8 +11,8 @@ xhys VRAIL GND isense VOUT ib_hys comp hyscomp
 xtrc VRAIL VCCD GND itrim ib_trim TEST TRIM_CMP trimcomp
 
 * buck on the battery
-xdrv VBAT VCCD GND EN BUCK_EN rail_ok comp LX gp gn gd gdb well gatedrv
-xsw VBAT GND LX VOUT gp gn gd gdb well pswitch
+xdrv VBAT VCCD GND EN BUCK_EN rail_ok comp LX gp gn gd gdb well gc gatedrv
+xsw VBAT GND LX VOUT gp gn gd gdb well gc pswitch
 
 * wire estimates
 cw_vout VOUT GND 2p $ wire estimate, output bus from the output stage and switches to the pad
