@@ -217,20 +217,21 @@ xmn_gd GD GDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xmp_gd GD GDB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
 
 * drive clamp after a reverse-current stop
-* Close the clamp as soon as the block is set, ahead of MPH opening, because both go from LX to VBAT. Take the
-* low-side term from the first delay stage, so the clamp opens two stages before MNL can close, and hold it open
-* while the battery is locked out.
+* Close the clamp one stage after GP rises, from the same chain, so MPH hands the residual current over to it.
+* Closing it earlier, with MPH still on, pulled VOUT down through the clamp and MPH into the battery. Take the
+* low-side term from the first delay stage, so the clamp opens two stages before MNL can close.
 xmn_clamp0 clamp_s0 high_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked three high, four times minimum
-xmn_clamp1 clamp_s1 uv_ok clamp_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked three high, four times minimum
+xmn_clamp1 clamp_s1 GP clamp_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked three high, four times minimum
 xmn_clamp2 clamp_b gn_delay1 clamp_s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked three high, four times minimum
 xmp_clamp0 clamp_b high_block VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=7.58 ps=7.58 $ as an inverter PMOS
-xmp_clamp1 clamp_b uv_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=7.58 ps=7.58 $ as an inverter PMOS
+xmp_clamp1 clamp_b GP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=7.58 ps=7.58 $ as an inverter PMOS
 xmp_clamp2 clamp_b gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=7.58 ps=7.58 $ as an inverter PMOS
 xmn_gc2 gc2 clamp_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper step of about four
 xmp_gc2 gc2 clamp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
-
-* Return the last stage to the switched well, as GP's, so the clamp stays open with the battery flat.
-xmn_gc3 GC gc2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ about 2 ns edges on the clamp switch
-xmp_gc3 GC gc2 WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=60.87 ps=60.87 $ twice the NMOS for mobility
+* Return the last stage to VBAT, not to the switched well. GP's rising edge draws the well down while LX sits at
+* VBAT, and a clamp gate on the well then closed the clamp with MPH still on. A clamp that leaks with LX more
+* than a threshold above VBAT only helps.
+xmn_gc3 GC gc2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ about 2 ns edges on the clamp gate
+xmp_gc3 GC gc2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=60.87 ps=60.87 $ twice the NMOS for mobility
 
 .ends gatedrv
