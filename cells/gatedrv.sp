@@ -217,8 +217,8 @@ xmn_gd GD GDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xmp_gd GD GDB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for mobility
 
 * drive clamp after a reverse-current stop
-* Close the clamp one stage after GP rises, from the same chain, so MPH hands the residual current over to it.
-* Closing it earlier, with MPH still on, pulled VOUT down through the clamp and MPH into the battery. Take the
+* Close the clamp only once GP has risen past about half the battery, so MPH hands the residual current over
+* to it. Closing it with MPH still on pulled VOUT down through the clamp and MPH into the battery. Take the
 * low-side term from the first delay stage, so the clamp opens two stages before MNL can close.
 xmn_clamp0 clamp_s0 high_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked three high, four times minimum
 xmn_clamp1 clamp_s1 GP clamp_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked three high, four times minimum

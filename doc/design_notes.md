@@ -379,3 +379,42 @@ pair sit in the same well, so the sense device's source junction on LX never for
 The same bench now reads, at tt, ss_cold, ss_hot and ff_cold, -2 to -15 nA for a flat battery (a leak out of the
 pin) and -0.042 to -0.057 mA for a 2.0 V battery (the drivers' own draw), with 51.2 mA and 71.2 to 71.3 mA from the
 rail, which is the load plus the quiescent current.
+
+**LX rang up to 3.73 V above the battery after a reverse-current stop** (resume bench at tt, battery 3.0 V,
+envelope stepped to 3.5 V). MPH opened with about -7.5 mA in the inductor, and only the 1 kOhm damping path took
+that current. A clamp PMOS of 2400 um (xmclamp in pswitch, about 4 Ohm at ss_hot) now joins LX to VOUT after a
+reverse-current stop. The residual current circulates through the inductor and the clamp, and it decays with a
+time constant of a few us (il_high_ma reads -5.9 mA at tt against -0.02 mA before). The clamp has its own well,
+switched to the higher of LX and VOUT. gatedrv drives its gate (GC) from a NAND of the high-side block, GP and the
+first low-side delay stage, so the clamp closes once GP has risen and opens two stages before MNL can close.
+
+The row lx_overshoot (at most 0.6 V) is still missed. When MPH hands the residual current over to the clamp, the
+current that the linear stage was sourcing into the inductor returns into VOUT at once. VOUT steps up by about
+0.17 V until the linear stage follows, and LX follows VOUT. The attempts below were all run on the resume bench
+with the battery at 3.0 V.
+
+| Attempt | Change | lx_over_vbat_v |
+|---|---|---|
+| 1 | Clamp from LX to VOUT, closed from the block's set side, gate driver returned to the switched well | 1.06 V at tt |
+| 2 | Clamp closed from the GP chain (gp2, then GP itself) | 0.775 V, then 0.750 V at tt |
+| 3 | Clamp gate driver returned to VBAT (the design now) | 0.691 V at tt, 0.671 V at ss_cold, 0.661 V at ss_hot, 0.648 V at ff_cold |
+| 4 | Switch and replica-biased clamp from LX into VBAT (4800 um, gate one replica Vsg below VOUT, 10 pF to VOUT), gated by the battery lockout | 0.589 V at tt, 0.633 V at ss_cold, 0.675 V at ss_hot, 0.547 V at ff_cold |
+
+In attempt 1 the clamp closed while MPH was still on, so VOUT fell to 3.13 V through the clamp and MPH into the
+battery and then overshot to 4.07 V. In attempt 2 the clamp's gate still fell early, because its off level came
+from the switched well, which GP's rising edge draws down while LX sits at VBAT. In attempt 4 the inductor keeps
+drawing from VOUT as it did through MPH, so VOUT saw no step, but the clamp was too weak at the slow corners. It
+also failed buck_off_lx at tt (-0.681 V against at least -0.3 V). With VOUT below the battery the clamp's gate sits
+near 0.5 V, so once closed it acted as a second high side, and opening it with 30 mA in the inductor dropped LX to
+MNL's body diode. Gating it by the detector's output instead of the block gave 0.591 V on resume and -0.582 V on
+buck_off at tt. Attempt 4 was withdrawn and attempt 3 kept.
+
+Attempt 3 keeps the other rows, as run on this design:
+
+| Row | Bench, condition | Figure |
+|---|---|---|
+| resume_switching | resume, tt, ss_cold, ss_hot, ff_cold | 47.9, 48.9, 48.2, 47.7 mA |
+| backfeed_flat | backfeed, battery 0 V, tt, ss_cold, ss_hot, ff_cold | 0.26 uA at most |
+| backfeed_low | backfeed, battery 2.0 V, every corner above | -0.042 to -0.057 mA |
+| backfeed_flat_rail, backfeed_low_rail | backfeed, every corner above | 51.7 mA and 71.8 mA at most |
+| buck_off_lx | buck_off, tt, ss_cold, ss_hot, ff_cold | -0.014, -0.031, -0.017, -0.070 V |
