@@ -418,3 +418,12 @@ Attempt 3 keeps the other rows, as run on this design:
 | backfeed_low | backfeed, battery 2.0 V, every corner above | -0.042 to -0.057 mA |
 | backfeed_flat_rail, backfeed_low_rail | backfeed, every corner above | 51.7 mA and 71.8 mA at most |
 | buck_off_lx | buck_off, tt, ss_cold, ss_hot, ff_cold | -0.014, -0.031, -0.017, -0.070 V |
+| efficiency, tracking | sine, ss_hot, battery 3.0 V, rail 5.25 V | 63.8 %, 0.78 % (63.5 % and 0.81 % worst of 4 mismatch samples) |
+| lx_overshoot_sine | sine, same point | -0.016 V |
+| dead_time | drivers, tt | 2.8 to 3.2 ns |
+| reverse_current_trip | drivers, tt, 8 samples | 4.1 to 9.7 mV |
+| zero_current_left | drivers, tt, 8 samples | -12.0 to -3.7 mA |
+
+The drivers bench was not rerun at ss_cold, ss_hot and ff_cold, and the loop bench was not rerun, because the
+damping switch itself is unchanged. Note that the clamp is a new path from LX to VOUT, so the loop rows must be
+rerun with the clamp in place before they are read as met.
