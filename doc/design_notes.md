@@ -420,10 +420,12 @@ Attempt 3 keeps the other rows, as run on this design:
 | buck_off_lx | buck_off, tt, ss_cold, ss_hot, ff_cold | -0.014, -0.031, -0.017, -0.070 V |
 | efficiency, tracking | sine, ss_hot, battery 3.0 V, rail 5.25 V | 63.8 %, 0.78 % (63.5 % and 0.81 % worst of 4 mismatch samples) |
 | lx_overshoot_sine | sine, same point | -0.016 V |
-| dead_time | drivers, tt | 2.8 to 3.2 ns |
-| reverse_current_trip | drivers, tt, 8 samples | 4.1 to 9.7 mV |
-| zero_current_left | drivers, tt, 8 samples | -12.0 to -3.7 mA |
+| dead_time | drivers, tt and ss_hot | 2.8 to 3.2 ns and 4.3 to 4.9 ns |
+| reverse_current_trip | drivers, tt and ss_hot, 8 samples | 4.1 to 9.7 mV |
+| zero_current_left | drivers, tt and ss_hot, 8 samples | -12.0 to -3.7 mA |
+| bandwidth, phase_margin, phase_margin_unloaded | loop, tt, 2.5 V | 66.9 MHz, 92.0 deg, 66.3 deg |
 
-The drivers bench was not rerun at ss_cold, ss_hot and ff_cold, and the loop bench was not rerun, because the
-damping switch itself is unchanged. Note that the clamp is a new path from LX to VOUT, so the loop rows must be
-rerun with the clamp in place before they are read as met.
+Dead time at ss_hot rose from 4.6 ns to 4.9 ns against the 5 ns limit, because the clamp's NAND loads the first
+low-side delay stage (a 1 um, L = 2 um inverter) with 7 um of gate. A buffer or a later tap is needed before any
+further load goes on that node. The drivers bench was not rerun at ss_cold and ff_cold, and the loop bench only at
+tt and 2.5 V.
