@@ -425,7 +425,7 @@ Attempt 3 keeps the other rows, as run on this design:
 | zero_current_left | drivers, tt and ss_hot, 8 samples | -12.0 to -3.7 mA |
 | bandwidth, phase_margin, phase_margin_unloaded | loop, tt, 2.5 V | 66.9 MHz, 92.0 deg, 66.3 deg |
 
-Dead time at ss_hot rose from 4.6 ns to 4.9 ns against the 5 ns limit, because the clamp's NAND loads the first
+Dead time at ss_hot now reaches 4.9 ns against the 5 ns limit (earlier notes give 2.1 to 4.6 ns over the corners), likely because the clamp's NAND loads the first
 low-side delay stage (a 1 um, L = 2 um inverter) with 7 um of gate. A buffer or a later tap is needed before any
 further load goes on that node. The drivers bench was not rerun at ss_cold and ff_cold, and the loop bench only at
 tt and 2.5 V.
