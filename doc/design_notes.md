@@ -137,7 +137,8 @@ the buck off on the resume bench (il_low_ma 0 at tt), because the linear stage k
 request never ended. The timed release gives 45.3 mA there, against the row's 25 mA, and -0.03 mA over the 3.5 V
 interval.
 
-The residual reverse current at a stop is still not clamped. In a copy of the resume deck run outside the
+The residual reverse current at a stop was then still not clamped (a clamp to VOUT now takes it, under
+"Power-up"). In a copy of the resume deck run outside the
 project (tt, battery 3.0 V, envelope stepped from 2.5 to 3.5 V at 2 us) MPH stopped at -8.4 mA and LX peaked at
 7.22 V. That is within the 10.5 V drain rating of the switches but puts about 6 V across the zero-current sense
 device's gate, so the item stays open.
@@ -154,7 +155,7 @@ when the reverse-current detector stops it. The peak of LX above the battery the
 ss_hot, 2.42 V at ss_cold and 1.96 V at ff_cold (resume bench, battery 3.0 V) against 0.5 V while the envelope is
 held above the battery. The residual current at the stop charges LX with nothing to clamp it, because the
 damping path is about 1 kOhm and the high side's body diode goes to the switched well. The row lx_overshoot
-(at most 0.6 V) is missed and stands in the open items.
+(at most 0.6 V) was missed by those figures; the clamp attempts are under "Power-up".
 
 **trimcomp does not trip at -40 C and 4.75 V** (trimcomp_block at ss_cold). Its target source delivers about
 49 uA of its 101.5 uA there. The trim runs at 27 C and 5.0 V only, so the rows trim_threshold and trim_decision
@@ -497,3 +498,53 @@ at the right end, so long tracks lay side by side across the block. gate_p carri
 at ff_cold and 3.5 V had 49.4 deg against 62.5 deg on the schematic (loop bench, extracted). Each such net now
 goes to the nearer end, and the channel tracks are 1 um apart instead of 0.8 um, which gives 616 fF on gate_p
 and 55.8 deg.
+
+**LX rang up to 3.73 V above the battery after a reverse-current stop** (resume bench at tt, battery 3.0 V,
+envelope stepped to 3.5 V). MPH opened with about -7.5 mA in the inductor, and only the 1 kOhm damping path took
+that current. A clamp PMOS of 2400 um (xmclamp in pswitch, about 4 Ohm at ss_hot) now joins LX to VOUT after a
+reverse-current stop. The residual current circulates through the inductor and the clamp, and it decays with a
+time constant of a few us (il_high_ma reads -5.9 mA at tt against -0.02 mA before). The clamp has its own well,
+switched to the higher of LX and VOUT. gatedrv drives its gate (GC) from a NAND of the high-side block, GP and the
+first low-side delay stage, so the clamp closes once GP has risen and opens two stages before MNL can close.
+
+The row lx_overshoot (at most 0.6 V) is still missed. When MPH hands the residual current over to the clamp, the
+current that the linear stage was sourcing into the inductor returns into VOUT at once. VOUT steps up by about
+0.17 V until the linear stage follows, and LX follows VOUT. The attempts below were all run on the resume bench
+with the battery at 3.0 V.
+
+| Attempt | Change | lx_over_vbat_v |
+|---|---|---|
+| 1 | Clamp from LX to VOUT, closed from the block's set side, gate driver returned to the switched well | 1.06 V at tt |
+| 2 | Clamp closed from the GP chain (gp2, then GP itself) | 0.775 V, then 0.750 V at tt |
+| 3 | Clamp gate driver returned to VBAT (the design now) | 0.691 V at tt, 0.671 V at ss_cold, 0.661 V at ss_hot, 0.648 V at ff_cold |
+| 4 | Switch and replica-biased clamp from LX into VBAT (4800 um, gate one replica Vsg below VOUT, 10 pF to VOUT), gated by the battery lockout | 0.589 V at tt, 0.633 V at ss_cold, 0.675 V at ss_hot, 0.547 V at ff_cold |
+
+In attempt 1 the clamp closed while MPH was still on, so VOUT fell to 3.13 V through the clamp and MPH into the
+battery and then overshot to 4.07 V. In attempt 2 the clamp's gate still fell early, because its off level came
+from the switched well, which GP's rising edge draws down while LX sits at VBAT. In attempt 4 the inductor keeps
+drawing from VOUT as it did through MPH, so VOUT saw no step, but the clamp was too weak at the slow corners. It
+also failed buck_off_lx at tt (-0.681 V against at least -0.3 V). With VOUT below the battery the clamp's gate sits
+near 0.5 V, so once closed it acted as a second high side, and opening it with 30 mA in the inductor dropped LX to
+MNL's body diode. Gating it by the detector's output instead of the block gave 0.591 V on resume and -0.582 V on
+buck_off at tt. Attempt 4 was withdrawn and attempt 3 kept.
+
+Attempt 3 keeps the other rows, as run on this design:
+
+| Row | Bench, condition | Figure |
+|---|---|---|
+| resume_switching | resume, tt, ss_cold, ss_hot, ff_cold | 47.9, 48.9, 48.2, 47.7 mA |
+| backfeed_flat | backfeed, battery 0 V, tt, ss_cold, ss_hot, ff_cold | 0.26 uA at most |
+| backfeed_low | backfeed, battery 2.0 V, every corner above | -0.042 to -0.057 mA |
+| backfeed_flat_rail, backfeed_low_rail | backfeed, every corner above | 51.7 mA and 71.8 mA at most |
+| buck_off_lx | buck_off, tt, ss_cold, ss_hot, ff_cold | -0.014, -0.031, -0.017, -0.070 V |
+| efficiency, tracking | sine, ss_hot, battery 3.0 V, rail 5.25 V | 63.8 %, 0.78 % (63.5 % and 0.81 % worst of 4 mismatch samples) |
+| lx_overshoot_sine | sine, same point | -0.016 V |
+| dead_time | drivers, tt and ss_hot | 2.8 to 3.2 ns and 4.3 to 4.9 ns |
+| reverse_current_trip | drivers, tt and ss_hot, 8 samples | 4.1 to 9.7 mV |
+| zero_current_left | drivers, tt and ss_hot, 8 samples | -12.0 to -3.7 mA |
+| bandwidth, phase_margin, phase_margin_unloaded | loop, tt, 2.5 V | 66.9 MHz, 92.0 deg, 66.3 deg |
+
+Dead time at ss_hot now reaches 4.9 ns against the 5 ns limit (earlier notes give 2.1 to 4.6 ns over the corners), likely because the clamp's NAND loads the first
+low-side delay stage (a 1 um, L = 2 um inverter) with 7 um of gate. A buffer or a later tap is needed before any
+further load goes on that node. The drivers bench was not rerun at ss_cold and ff_cold, and the loop bench only at
+tt and 2.5 V.
