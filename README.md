@@ -49,34 +49,54 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from the full `signoff run signoff/sante.toml` of this version (`make test`), on the
-schematics with junction areas and estimated wire loads, at the corners tt, ss_cold, ss_hot and ff_cold of
-`signoff/sante.limits.toml`. Each figure is the worst over the corners and conditions of its row. No figure comes
-from the model or from an extracted layout yet, and the loop rows, which the specification holds on the extracted
-layout, are judged on the schematic until linamp is drawn.
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of this version, at the
+corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst over the corners
+and conditions of its row. Every bench that contains linamp (the whole-circuit benches, linamp_block, linamp_loop
+and iq) simulates linamp as extracted from its layout, with wiring capacitance and no wiring resistance. The other
+blocks are schematics with junction areas and estimated wire loads. No figure comes from the model yet.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| efficiency | at least 55 % | 64.4 % | ss_hot, VBAT 3.0 V, VRAIL 5.25 V | met |
-| bandwidth | at least 15 MHz | 23.3 MHz | ss_hot, 2.5 V | met |
-| phase_margin | at least 50 deg | 82.5 deg | ff_cold, 1.5 V | met |
-| psrr | at least 26 dB | 37.9 dB | ss_hot, 3.5 V | met |
-| iq_trimmed | 0.75 to 1.25 mA | 0.894 to 1.129 mA | 24 mismatch samples, six points each | met |
-| rail_current | at most 4 mA | 2.03 mA | tt | met |
-| tracking_tt | at most 6 % | 0.90 % | tt, VBAT 3.6 V | met |
-| tracking | at most 6 % | 1.52 % | ss_hot, VBAT 3.0 V, VRAIL 4.75 V | met |
-| startup | at most 10 us | 0 us at tt, ss_cold and ff_cold, no value at ss_hot | ss_hot | missed at ss_hot |
+| efficiency | at least 55 % | 63.5 % | ss_hot, VBAT 3.0 V, VRAIL 5.25 V | met |
+| bandwidth | at least 15 MHz | 56.2 MHz | ss_hot, 2.5 V | met, extracted linamp |
+| phase_margin | at least 50 deg | 87.5 deg | ff_cold, 1.5 V | met, extracted linamp |
+| psrr | at least 26 dB | 38.0 dB | ff_cold, 2.5 V | met |
+| iq_trimmed | 0.75 to 1.25 mA | 0.893 to 1.150 mA | 24 mismatch samples, six points each | met |
+| rail_current | at most 4 mA | 2.51 mA | tt | met |
+| tracking_tt | at most 6 % | 0.53 % | tt, VBAT 3.6 V | met |
+| tracking | at most 6 % | 0.86 % | ss_hot, VBAT 3.0 V, VRAIL 4.75 V | met |
+| startup | at most 10 us | no value at any corner | tt: the output last leaves the band at 12.88 us | missed, in `signoff/pending` |
 | tracking_error | at most 6 % | none | | the model is not built |
 | model_agreement | at most 3 pp | none | | the model is not built |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | none | | the logic's bench and flow are not built |
-| efficiency_3v6 (stretch) | at least 70 % | 79.3 % | tt, VBAT 3.6 V | met |
-| startup_peak (project) | at most 3 V | 2.55 V | ff_cold | met |
-| resume_switching (project) | at least 25 mA | 48.3 mA | tt, VBAT 3.0 V | met |
-| phase_margin_unloaded (project) | at least 45 deg | 77.0 deg | ff_cold, 3.5 V, no load | met |
-| shifter_high (project) | at least 90 % | 100 % | every corner | met |
-| shifter_unpowered (project) | at most 0.5 V | 0.05 uV | ss_hot | met |
+| efficiency_3v6 (stretch) | at least 70 % | 77.0 % | tt, VBAT 3.6 V | met |
+| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 55.6 MHz | ss_hot, linamp alone | met, extracted; DRC clean, LVS matched |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| phase_margin_unloaded | at least 45 deg | 50.1 deg | ss_cold, 3.5 V, no load | met |
+| startup_peak | at most 3 V | 2.67 V | ff_cold | met |
+| resume_switching | at least 25 mA | 47.7 mA | VBAT 3.0 V | met |
+| lx_overshoot | at most 0.6 V | 0.694 V | tt, VBAT 3.0 V | missed, in `signoff/pending` |
+| lx_overshoot_sine | at most 0.6 V | -0.016 V | ss_hot, VBAT 3.0 V | met |
+| efficiency_mismatch, tracking_mismatch | 55 %, 6 % | 76.6 %, 0.55 % | tt, four samples | met |
+| lout_slow, lout_fast | 0.12 uH at ss_hot, 0.08 uH at ff_cold | 0.120 uH, 0.044 uH | | met |
+| slew | at least 30 V/us | 76.3 V/us | ss_hot | met |
+| shifter_high, shifter_unpowered, shifter_lost | 90 %, 0.5 V, 0.5 V | 100 %, 52 nV, 52 nV | every corner | met |
+| backfeed_flat, backfeed_low | -0.1 to 0.1 mA | 0.25 uA, -0.057 mA | VBAT 0 V and 2.0 V | met |
+| backfeed_flat_rail, backfeed_low_rail | at most 83 mA | 51.7 mA, 71.7 mA | ss_hot | met |
+| rail_ok_edges, rail_ok_hysteresis | exactly 1, 100 to 200 mV | 1, 132 to 147 mV | every corner | met |
+| buck_off_lx | at least -0.3 V | -0.236 V | ff_cold | met |
+| dead_time | 1 to 5 ns | 2.06 to 4.90 ns | ss_hot highest | met |
+| reverse_current_trip | at least 0 mV | 4.1 mV | tt, eight samples; 5.1 mV over the corners | met |
+| zero_current_left | -15 to 0 mA | -12.0 mA | tt, eight samples; -7.2 mA over the corners | met |
+| hyscomp_rise, hyscomp_fall | 5 to 15 mA, -15 to -5 mA | 9.7 to 11.0 mA, -11.5 to -10.1 mA | tt, eight samples | met |
+| trim_threshold, trim_decision | 100.5 to 102.5 uA, 200 ns | 101.6 to 101.7 uA, 47 ns | 27 C and 5.0 V at each process | met |
 
 A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %.
+`doc/crossed_corners.md` gives the block benches at the crossed corners, which CI does not run.
 
 ## Getting started
 

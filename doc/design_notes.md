@@ -349,6 +349,14 @@ energy also differs between the ends of the window, because the buck is not lock
 power is now taken at the pin, and the change of the inductor's stored energy is taken off the input
 (`tests/cases/power_known.sp` checks both). The same design then reads 79.3 % at tt.
 
+**The start-up row was lost again with the buck-side repairs.** In the full run on the extracted linamp the
+startup bench gives no value at any corner. At tt the output steps by -57 and +88 mV at the buck's switch changes
+and last leaves the 50 mV band at 12.88 us of the 13 us run. The startup bench at tt on the schematic linamp reads
+the same (settle_t 12.59 us) both on the design with the repairs of the design review's R9 to R11 and before the
+LX clamp was added, while the fifth attempt above met the row at every corner before those repairs. The repairs
+changed the detectors, the dead time and the damping switch's timing; which of them enlarged the steps is not
+found yet, so the row stands in the open items.
+
 ## Power-up
 
 **The level shifters held their last state when VCCD was lost** (design review R10). With the input high and then
