@@ -43,7 +43,7 @@ last minor findings.
      - Serious
      - A damping switch of about 1 kOhm from LX to VOUT closed while both switches are open, and a loop bench
        of the whole circuit with the inductor and LX parasitics, 1000 points a decade.
-     - ``loop`` bench, rows ``bandwidth`` and ``phase_margin``
+     - ``loop`` bench on the extracted linamp, rows ``bandwidth`` and ``phase_margin``
    * - R5
      - VRAIL ramping from zero with BUCK_EN high and a 4.2 V battery: a non-overlap gate always closes one
        switch, and MPO's drain diode feeds the rail from the battery.
@@ -64,7 +64,8 @@ last minor findings.
      - Serious
      - Loop budgeted at the in-service point, for at most 60 mV peak to peak. As built, cascoded compensation
        and a doubled input pair bring the output inductance near Iq to 0.061 uH at tt, 0.106 uH at ss_hot and
-       0.039 uH at ff_cold.
+       0.039 uH at ff_cold on the schematic, and 0.120 uH at ss_hot on the extracted linamp. The start-up row is
+       missed again since the buck-side repairs of R9 to R11 (``signoff/pending``).
      - ``linamp_block`` (rows ``lout_slow``, ``lout_fast``), ``startup`` (row ``startup``), ``sine``
        (``ripple_mv``, rows ``tracking``)
    * - R8

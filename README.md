@@ -92,7 +92,7 @@ The project's own rows, from the same run:
 | dead_time | 1 to 5 ns | 2.06 to 4.90 ns | ss_hot highest | met |
 | reverse_current_trip | at least 0 mV | 4.1 mV | tt, eight samples; 5.1 mV over the corners | met |
 | zero_current_left | -15 to 0 mA | -12.0 mA | tt, eight samples; -7.2 mA over the corners | met |
-| hyscomp_rise, hyscomp_fall | 5 to 15 mA, -15 to -5 mA | 9.7 to 11.0 mA, -11.5 to -10.1 mA | tt, eight samples | met |
+| hyscomp_rise, hyscomp_fall | 5 to 15 mA, -15 to -5 mA | 9.7 to 11.0 mA, -11.5 to -10.1 mA | tt, eight samples; 10.4 to 10.8 mA, -11.0 to -10.6 mA over the corners | met |
 | trim_threshold, trim_decision | 100.5 to 102.5 uA, 200 ns | 101.6 to 101.7 uA, 47 ns | 27 C and 5.0 V at each process | met |
 
 A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %.
@@ -152,23 +152,32 @@ stays within 50 mV for the last 1 us of the run.
 
 The CPU time of each bench at each corner, from the ngspice logs of the same run (`scripts/cpu_times.py
 build/signoff/sante/spec tt ss_cold ss_hot ff_cold`), counts analysis alone. Each run also spends about 10 s
-loading the models. The whole `make test` took 92 CPU minutes (13.5 minutes on 8 cores) in that run, and 124
-CPU minutes (17.8 minutes) in a run of `.ci/run` from a fresh clone of the same circuits on a busier machine, so
-it sits near the 100 CPU minutes of the design review's R8 and above it on a loaded machine.
+loading the models. That `.ci/run` took 25.9 minutes on the 8 cores of its machine, and the drawn linamp's own
+configuration (DRC, LVS, extraction, its fault and linamp_loop) took under 3 minutes of it. CPU time differs by up
+to seven times between machines.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| idle | 39 s, 1 run |  |  |  |
-| iq | 35 s, 6 runs | 35 s, 6 runs | 33 s, 6 runs | 35 s, 6 runs |
-| loop | 108 s, 6 runs | 109 s, 6 runs | 94 s, 6 runs | 110 s, 6 runs |
-| lvlshift | 1 s, 1 run | 1 s, 1 run | 0 s, 1 run | 0 s, 1 run |
-| resume | 61 s, 1 run | 58 s, 1 run | 51 s, 1 run | 56 s, 1 run |
-| ripple | 305 s, 3 runs | 253 s, 3 runs | 241 s, 3 runs | 324 s, 3 runs |
-| sine | 323 s, 5 runs | 252 s, 4 runs | 197 s, 4 runs | 249 s, 4 runs |
-| startup | 211 s, 1 run | 152 s, 1 run | 167 s, 1 run | 289 s, 1 run |
+| backfeed | 58 s, 2 runs | 60 s, 2 runs | 62 s, 2 runs | 63 s, 2 runs |
+| buck_off | 106 s, 1 run | 86 s, 1 run | 81 s, 1 run | 140 s, 1 run |
+| drivers | 306 s, 9 runs | 34 s, 1 run | 32 s, 1 run | 42 s, 1 run |
+| hyscomp_block | 62 s, 27 runs | 6 s, 3 runs | 6 s, 3 runs | 7 s, 3 runs |
+| idle | 32 s, 1 run |  |  |  |
+| iq | 85 s, 6 runs | 95 s, 6 runs | 85 s, 6 runs | 84 s, 6 runs |
+| linamp_block | 36 s, 1 run | 32 s, 1 run | 31 s, 1 run | 33 s, 1 run |
+| loop | 208 s, 6 runs | 218 s, 6 runs | 230 s, 6 runs | 216 s, 6 runs |
+| lvlshift | 3 s, 1 run | 2 s, 1 run | 2 s, 1 run | 2 s, 1 run |
+| rail_monitor | 3 s, 1 run | 3 s, 1 run | 4 s, 1 run | 3 s, 1 run |
+| resume | 85 s, 1 run | 89 s, 1 run | 97 s, 1 run | 92 s, 1 run |
+| ripple | 414 s, 3 runs | 361 s, 3 runs | 347 s, 3 runs | 518 s, 3 runs |
+| sine | 1013 s, 9 runs | 505 s, 4 runs | 647 s, 5 runs | 647 s, 4 runs |
+| startup | 303 s, 1 run | 222 s, 1 run | 220 s, 1 run | 388 s, 1 run |
+| trimcomp_block | 6 s, 1 run | 6 s, 1 run | 6 s, 1 run | 5 s, 1 run |
 
-Total: 63.1 CPU minutes of analysis in 90 ngspice runs. The slowest whole-circuit run, startup at ff_cold, takes
-22 CPU seconds per simulated us against the 10 s of the design review's R8.
+Total: 142.2 CPU minutes of analysis in 167 ngspice runs.
+
+The slowest whole-circuit run, startup at ff_cold, takes 30 CPU seconds per simulated us against the 10 s of the
+design review's R8, and the analysis alone is 142 CPU minutes against R8's 100 for the whole run.
 
 ## Trim procedure
 
