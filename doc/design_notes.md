@@ -403,7 +403,7 @@ cases that fail there are open and stand in `signoff/pending`:
 - linamp's output inductance at the hot corners with nominal or low supplies (linamp_block on the extracted
   linamp): 0.124 uH at sf_hot, 0.142 uH at fs_hot and 0.135 uH at ff_hot_low, against the 0.12 uH that the Loop
   budget sets at ss_hot. The start-up row itself held at fs_hot and sf_hot (startup bench on the schematic linamp,
-  0 us).
+  0 us) before the buck-side repairs, which lost it at every corner.
 - Two bench windows: the rail_monitor ramp at ff 125 C starts above RAIL_OK's falling trip (it rises at 3.92 V
   there), and the drivers' battery sweep at sf 125 C does not reach the lockout trips.
 
