@@ -179,6 +179,17 @@ proc mos {name type kind w l nf drain gate source} {
     set cursor [expr {$slot_right + 0.6}]
 }
 
+# place two matched devices unit by unit in the given order
+# Each unit is named by its device and its position in the order, and the tag picks the first device.
+proc interleave {order tag first second} {
+    set position 0
+    foreach unit $order {
+        set device [expr {$unit eq $tag ? $first : $second}]
+        mos [lindex $device 0]$position {*}[lrange $device 1 end]
+        incr position
+    }
+}
+
 # place a dummy with every terminal on its body net
 proc dummy {name type kind w l nf} {
     global group
@@ -507,28 +518,14 @@ proc upper_row {} {
 
     # interleave the NMOS translinear stacks about a common centre
     mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
-    set k 0
-    foreach unit {a c c a c a a c} {
-        if {$unit eq "a"} {
-            mos xmtlna$k $nfet n 12 1 1 stack_n stack_n GND
-        } else {
-            mos xmtlca$k $nfet n 12 1 1 stack_copy stack_n GND
-        }
-        incr k
-    }
+    interleave {a c c a c a a c} a [list xmtlna $nfet n 12 1 1 stack_n stack_n GND] \
+        [list xmtlca $nfet n 12 1 1 stack_copy stack_n GND]
     mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
 
     # interdigitate the native input pair between dummies
     dummy xdin0 $native n 30 1 1
-    set k 0
-    foreach unit {p n n p p n n p} {
-        if {$unit eq "p"} {
-            mos xminp$k $native n 30 1 1 fold_right ENV tail
-        } else {
-            mos xminn$k $native n 30 1 1 fold_left VSENSE tail
-        }
-        incr k
-    }
+    interleave {p n n p p n n p} p [list xminp $native n 30 1 1 fold_right ENV tail] \
+        [list xminn $native n 30 1 1 fold_left VSENSE tail]
     dummy xdin1 $native n 30 1 1
 
     # place the tail, bias and enable devices
