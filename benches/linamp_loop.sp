@@ -59,8 +59,5 @@ let tian_cl = v(vout) / v(env_s)
 .endc
 .include measure/tian.inc
 
-.control
-rusage time
-quit
-.endc
+.include end.inc
 .end
