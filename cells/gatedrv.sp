@@ -204,10 +204,15 @@ xmn_damp1 damp gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 xmp_damp0 damp_s0 gp_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
 xmp_damp1 damp gn_high damp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, long L for the delay
 * Close it at once after a zero-current or reverse-current stop, where LX would ring for the whole delay.
+* Take the reverse-current term from the latch, not from the detector. The detector can trip for a few ns
+* while GP rises and draws the switched well down, and the damping switch then closed in the dead time and put
+* 60 to 90 mV steps on VOUT.
+xmn_hold_b high_hold_b high_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_hold_b high_hold_b high_block VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 xmp_dampz0 dampz_s0 low_block_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
 xmp_dampz1 dampz_s1 gn_high dampz_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
 xmp_dampz2 damp gp_low dampz_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
-xmp_damph0 damph_s0 high_block_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
+xmp_damph0 damph_s0 high_hold_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
 xmp_damph1 damph_s1 gn_high damph_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
 xmp_damph2 damp gp_low damph_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, closes the damping switch within a few ns
 xcdamp damp GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, about 20 ns with the pull-up at tt

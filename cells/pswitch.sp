@@ -20,7 +20,7 @@ xmdp damp GDB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 
 * Clamp LX to VOUT while the high side is held open after a reverse-current stop. The residual current then
 * circulates through the inductor and the clamp, and LX stays within I*R of VOUT instead of ringing above it.
 * The clamp has its own well, switched to the higher of LX and VOUT, because VOUT can sit above VBAT.
-xmclamp LX GC VOUT CWELL sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=103 ps=103 m=24 $ about 4 ohm at ss_hot, so 10 mA of residual current moves LX by 40 mV
+xmclamp LX GC VOUT CWELL sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=103 ps=103 m=6 $ about 16 ohm at ss_hot, so 10 mA of residual current moves LX by 160 mV; wider couples LX's hard-switched rising edge into VOUT
 xmcwl CWELL VOUT LX CWELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ charges the clamp's well from LX
 xmcwo CWELL LX VOUT CWELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ same as xmcwl, from VOUT
 
