@@ -114,7 +114,8 @@ Attempts at the buck_off_lx row (at least -0.3 V), at tt with BUCK_EN falling 10
 2. A 10.4:10 um reference, tripping with LX 1.1 mV above GND (drivers bench at tt): -0.107 V.
 3. The detector pair at 20.4:20 um and L = 2 um, a quarter of the mismatch, tripping 1.8 to 4.5 mV above GND over
    the corners: -0.016 V at tt, -0.035 V at ss_cold, -0.018 V at ss_hot and -0.082 V at ff_cold with BUCK_EN falling
-   250 ns after the step (the 100 ns point fell in a high-side phase at ss_hot). This is the design now.
+   250 ns after the step (the 100 ns point fell in a high-side phase at ss_hot). The replica readout under
+   "Crossed corners" has since replaced this pair.
 
 **The battery lockout had almost no hysteresis** (design review, second minor list). Its PMOS across the middle
 resistor had about 1 V of gate drive against a body-raised threshold. The hysteresis resistor is now at the bottom
@@ -394,10 +395,6 @@ rail, which is the load plus the quiescent current.
 `make crossed` runs every block bench once at eight crossed corners and writes `doc/crossed_corners.md`. The
 cases that fail there are open and stand in `signoff/pending`:
 
-- The detectors at ss, -40 C and a 4.2 V battery (drivers bench, eight samples). The reverse-current trip falls
-  below VBAT in five samples, down to -2.1 mV, which is the chatter case of the first landing, and the
-  zero-current stop leaves up to -23.7 mA. The detector pairs were sized at the locked corners, where the slow
-  corner is cold at a 3.0 V battery.
 - trimcomp at sf, 27 C and 5.0 V (trimcomp_block). TRIM_CMP is already high at the ramp's 90 uA start, and the
   voltage at ITRIM puts the target source near 85 uA. The cause in the source's mirrors was not found yet.
 - linamp's output inductance at the hot corners with nominal or low supplies (linamp_block on the extracted
@@ -406,6 +403,80 @@ cases that fail there are open and stand in `signoff/pending`:
   0 us) before the buck-side repairs, which lost it at every corner.
 - Two bench windows: the rail_monitor ramp at ff 125 C starts above RAIL_OK's falling trip (it rises at 3.92 V
   there), and the drivers' battery sweep at sf 125 C does not reach the lockout trips.
+
+**The detectors missed their rows at ss, -40 C and a 4.2 V battery** (drivers bench at ss_cold_high, eight
+samples). The reverse-current trip fell below VBAT in five samples (-2.11 to 3.13 mV, nominal 0.36 mV), which is
+the chatter case of the first landing, and the zero-current stop left -13.4 to -23.7 mA (nominal -16.4 mA, with LX
+at 5.56 mV when zpos rose). Each detector was a common-gate stage on a 25 uA mirror load, read by a logic
+inverter. The stage balances with its sense node at the reference diode's voltage, but the inverter switches near
+half the battery, so LX had to pull the sense node across that gap through the stage's finite gain. The gap, and
+with it the offset, grows with the battery. A DC sweep of the detector sections alone (nominal, LX in 50 uV steps,
+a deck outside the project) showed it at ss_cold_high. The inverter switched with zsense at 1.94 V against zref
+at 1.10 V and LX at 4.82 mV, and the reverse-current trip sat at -0.57 mV. The same sweep gave 0.14 mV and
+4.34 mV at tt. The width offsets of both pairs had been set against this error at 3.0 and 3.6 V.
+
+Each sense node is now read by a scaled copy of its own reference branch instead of an inverter. xmn_zpos_b has
+the W/L of an eighth of xmnzref and takes an eighth of the bias current from pbias, so it pulls zpos_b down once
+zsense passes zref. xmp_rpos_b does the same for rsense against rref. At the trip both branches of a pair then
+sit at the same drain voltages, and the width offset alone sets the trip. Note that this turns the sign of the
+zero-current offset round. The wider reference device had cancelled part of the inverter's error, and alone it
+gives a negative trip, so the sense device is now the wider one (40.8 against 40 um). The zero-current pair and
+its loads were made larger against mismatch. The reverse-current pair keeps its 37:40 um widths.
+
+Static trips from the same DC sweep, nominal, with the sigma of 16 mismatch draws of that deck in parentheses
+(its draws are not the bench's samples):
+
+| Static trip, mV | tt | ss_cold_high | ff_cold_rc_high |
+|---|---|---|---|
+| zero-current, inverter readout | 0.14 (1.46) | 4.82 (1.39) | 0.61 (1.42) |
+| zero-current, replica readout | 1.17 (0.76) | 1.03 (0.75) | 0.93 (0.75) |
+| reverse-current, inverter readout | 4.34 (1.77) | -0.57 (1.79) | 2.76 (1.80) |
+| reverse-current, replica readout | 9.01 (1.77) | 8.69 (1.80) | 8.30 (1.80) |
+
+Attempts, on the switching part of the drivers deck run outside the project with the bench's corner and mismatch
+settings (nominal and its eight samples) unless a `signoff sim` run is named:
+1. Replica readers at L = 2 um with the old pairs. The static zero-current trip went to -1.5 mV at ss_cold_high
+   (DC sweep), the sign turn described above.
+2. The zero-current pair turned round (20.6 against 20 um, loads 8/2 um). At ss_cold_high LX read 3.67 mV
+   nominal and the stop left -8.1 to -18.6 mA. The DC draws gave a sigma of 1.55 mV, to which the loads and the
+   pair contribute about equally.
+3. The pair at 41.2 against 40 um and L = 2 um, loads 16/4 um. The DC sigma fell to 0.87 mV, but the stop left
+   -11.2 to -15.9 mA at ss_cold_high and -11.0 to -12.9 mA nominal over all twelve corners. zsense lagged LX by
+   about 50 ns, because the larger devices and the 10 um2 replica input load the node.
+4. The pair at 40.4 against 40 um. Every row was met (`signoff sim` of drivers at tt, ss_cold_high and
+   ff_cold_rc_high with samples and at the other corners without). The stop left -8.8 to -13.5 mA at
+   ss_cold_high and -8.7 to -13.7 mA at ff_cold_rc_high, -9.6 to -10.9 mA nominal elsewhere.
+5. Replica inputs of 1.25/0.5 um cut the lag by about a quarter (-10.27 to -8.08 mA at tt, nominal), with the
+   static trip within 0.1 mV of attempt 4. The pair went to a 2 % offset to bring the static trip back to about
+   1 mV. This is the design now. Loads of 8/2 um cut the lag further (-7.23 mA at tt) but raised the DC sigma to
+   1.07 mV, so they stay at 16/4 um.
+
+Figures of the design now (`signoff sim` of drivers, eight samples in parentheses where run):
+
+| Corner | zcd_trip_mv | zcd_left_ma | rcd_trip_mv | dead_ns |
+|---|---|---|---|---|
+| tt | 3.89 (3.43 to 5.07) | -9.4 (-11.9 to -8.4) | 11.61 (9.02 to 14.46) | 2.83 to 3.19 |
+| ss_cold | 4.05 | -10.1 | 9.14 | 2.97 to 3.55 |
+| ss_hot | 6.40 | -9.5 | 12.86 | 4.36 to 4.90 |
+| ff_cold | 2.64 | -8.7 | 10.82 | 2.06 to 2.24 |
+| ss_cold_high | 3.18 (2.69 to 4.31) | -9.8 (-13.0 to -8.5) | 10.08 (7.70 to 12.87) | 2.23 to 2.43 |
+| ff_cold_rc_high | 2.78 (2.29 to 3.92) | -9.2 (-12.5 to -7.7) | 9.95 (7.39 to 12.85) | 2.06 to 2.24 |
+| ff_hot_low | 4.96 | -8.3 | 13.23 | 3.90 to 4.37 |
+| sf_cold | 2.79 | -8.6 | 9.91 | 2.38 to 2.61 |
+| sf_hot | 4.16 | -8.1 | 13.75 | 3.51 to 3.70 |
+| fs_cold | 3.56 | -10.1 | 9.80 | 2.39 to 2.86 |
+| fs_hot | 5.61 | -9.7 | 13.46 | 3.54 to 3.95 |
+| ss_hot_rc_low | 5.89 | -8.9 | 13.30 | 4.36 to 4.90 |
+
+The crossed run (`signoff sim` of drivers at the eight crossed corners, without samples) reports the three rows as
+not measured, because the battery sweep at sf_hot finds no lockout trip (the bench window listed above). The
+detector figures at sf_hot are in the table. The planted fault (the reverse-current pair's widths swapped) still
+fails reverse_current_trip at tt, with -6.91 to -1.55 mV over the samples and -4.31 mV nominal.
+
+The reverse-current trip now sits higher than with the inverter readout (11.61 mV nominal at tt against 6.85 mV),
+because the inverter's error no longer takes about 4.7 mV off the 37:40 um width offset (static 9.01 against
+4.34 mV at tt). Its lag on the bench's ramp is unchanged at about 2.6 mV. MPH therefore opens on a larger residual
+reverse current. The resume bench, which judges the LX overshoot after such a stop, was not rerun with this design.
 
 ## Layout
 
