@@ -444,8 +444,8 @@ settings (nominal and its eight samples) unless a `signoff sim` run is named:
    -11.2 to -15.9 mA at ss_cold_high and -11.0 to -12.9 mA nominal over all twelve corners. zsense lagged LX by
    about 50 ns, because the larger devices and the 10 um2 replica input load the node.
 4. The pair at 40.4 against 40 um. Every row was met (`signoff sim` of drivers at tt, ss_cold_high and
-   ff_cold_rc_high with samples and at the other corners without). The stop left -8.8 to -13.5 mA at
-   ss_cold_high and -8.7 to -13.7 mA at ff_cold_rc_high, -9.6 to -10.9 mA nominal elsewhere.
+   ff_cold_rc_high with samples and at the other corners without). The stop left -9.2 to -12.8 mA at tt,
+   -8.8 to -13.5 mA at ss_cold_high and -8.7 to -13.7 mA at ff_cold_rc_high, -9.6 to -10.9 mA nominal elsewhere.
 5. Replica inputs of 1.25/0.5 um cut the lag by about a quarter (-10.27 to -8.08 mA at tt, nominal), with the
    static trip within 0.1 mV of attempt 4. The pair went to a 2 % offset to bring the static trip back to about
    1 mV. This is the design now. Loads of 8/2 um cut the lag further (-7.23 mA at tt) but raised the DC sigma to
