@@ -181,14 +181,15 @@ between the two gates' mid-battery crossings at both edges.
 | dead_ns | 2.82 to 3.05 | 2.97 to 3.40 | 4.36 to 4.64 | 2.07 to 2.16 |
 | ron_high, Ohm | 0.763 | 0.660 | 1.148 | 0.537 |
 | ron_low, Ohm | 0.456 | 0.426 | 0.724 | 0.334 |
-| zcd_trip_mv | 2.39 (1.21 to 5.12) | 1.88 (0.76 to 4.49) | 4.53 (3.28 to 7.44) | 1.84 (0.71 to 4.47) |
-| zcd_left_ma | -6.2 (-11.9 to -3.7) | -5.3 (-11.1 to -2.8) | -7.1 (-10.8 to -5.5) | -6.4 (-14.1 to -3.1) |
-| rcd_trip_mv | 6.85 (4.13 to 9.76) | 5.50 (3.00 to 8.40) | 6.93 (4.31 to 9.72) | 5.12 (2.40 to 8.06) |
+| zcd_trip_mv | 3.89 (3.43 to 5.07) | 4.05 | 6.40 | 2.64 |
+| zcd_left_ma | -9.4 (-11.9 to -8.4) | -10.1 | -9.5 | -8.7 |
+| rcd_trip_mv | 11.61 (9.02 to 14.46) | 9.14 | 12.86 | 10.82 |
 | damp_kohm | 0.93 | 0.99 | 1.12 | 0.68 |
 | uvlo_rise_v | 2.485 | 2.787 | 2.165 | 2.659 |
 | uvlo_fall_v | 2.318 | 2.612 | 2.008 | 2.490 |
 
-The ron_high figure at ss_cold came out 0.718 Ohm in an earlier run of the same bench and its samples spread to
+The three detector rows are from the replica readout described under "Crossed corners" (`signoff sim` of drivers,
+with samples at tt only). The ron_high figure at ss_cold came out 0.718 Ohm in an earlier run of the same bench and its samples spread to
 0.78 Ohm, so that reading is not yet understood. The lockout still rises at 2.17 to 2.79 V against about 2.7 V in
 the plan.
 
@@ -476,7 +477,15 @@ fails reverse_current_trip at tt, with -6.91 to -1.55 mV over the samples and -4
 The reverse-current trip now sits higher than with the inverter readout (11.61 mV nominal at tt against 6.85 mV),
 because the inverter's error no longer takes about 4.7 mV off the 37:40 um width offset (static 9.01 against
 4.34 mV at tt). Its lag on the bench's ramp is unchanged at about 2.6 mV. MPH therefore opens on a larger residual
-reverse current. The resume bench, which judges the LX overshoot after such a stop, was not rerun with this design.
+reverse current. On the resume bench at tt (`signoff sim --schematic`, battery 3.0 V) LX rose 0.680 V above the
+battery against 0.635 V with the inverter readout, and the inductor held -7.05 mA against -4.30 mA when the high
+side stopped (il_high_ma). The lx_overshoot row, already missed, is therefore further off. A 38.5:40 um pair
+(3.75 %) brings the trip back to 7.51 mV at tt, 6.17 mV at ss_cold and 6.36 mV at ss_cold_high (nominal, switching
+part of the drivers deck) and resume to 0.634 V at tt (`signoff sim --schematic`). It has not been through the
+drivers rows with samples or the planted fault yet, so the pair stays at 37:40 um for now.
+
+The zero-current change keeps the disable case of the design review (R11) in hand. buck_off_lx reads -0.012 V at
+tt and -0.017 V at ss_hot (`signoff sim` of buck_off on the schematic linamp), against the row's -0.3 V.
 
 ## Layout
 
