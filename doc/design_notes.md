@@ -481,8 +481,10 @@ reverse current. On the resume bench at tt (`signoff sim --schematic`, battery 3
 battery against 0.635 V with the inverter readout, and the inductor held -7.05 mA against -4.30 mA when the high
 side stopped (il_high_ma). The lx_overshoot row, already missed, is therefore further off. A 38.5:40 um pair
 (3.75 %) brings the trip back to 7.51 mV at tt, 6.17 mV at ss_cold and 6.36 mV at ss_cold_high (nominal, switching
-part of the drivers deck) and resume to 0.634 V at tt (`signoff sim --schematic`). It has not been through the
-drivers rows with samples or the planted fault yet, so the pair stays at 37:40 um for now.
+part of the drivers deck) and resume to 0.634 V at tt (`signoff sim --schematic`). Over the eight samples of the
+same deck it reads 4.94 to 10.31 mV at tt and 3.98 to 9.11 mV at ss_cold_high, and the zero-current figures do not
+move. It has not been through `signoff sim` of the drivers rows at every corner or the planted fault yet, so the
+pair stays at 37:40 um for now.
 
 The zero-current change keeps the disable case of the design review (R11) in hand. buck_off_lx reads -0.012 V at
 tt and -0.017 V at ss_hot (`signoff sim` of buck_off on the schematic linamp), against the row's -0.3 V.
