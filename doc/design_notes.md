@@ -350,12 +350,23 @@ power is now taken at the pin, and the change of the inductor's stored energy is
 (`tests/cases/power_known.sp` checks both). The same design then reads 79.3 % at tt.
 
 **The start-up row was lost again with the buck-side repairs.** In the full run on the extracted linamp the
-startup bench gives no value at any corner. At tt the output steps by -57 and +88 mV at the buck's switch changes
-and last leaves the 50 mV band at 12.88 us of the 13 us run. The startup bench at tt on the schematic linamp reads
-the same (settle_t 12.59 us) both on the design with the repairs of the design review's R9 to R11 and before the
-LX clamp was added, while the fifth attempt above met the row at every corner before those repairs. The repairs
-changed the detectors, the dead time and the damping switch's timing; which of them enlarged the steps is not
-found yet, so the row stands in the open items.
+startup bench gave no value at any corner. At tt the output stepped by -57 and +88 mV at the buck's switch changes
+and last left the 50 mV band at 12.88 us of the 13 us run. The same bench at tt, on the schematic linamp, met the
+row with the driver and switches of the fifth attempt swapped back in, and missed it with those of the repairs,
+so the cause was in gatedrv or pswitch. Two faults were found in the waveforms of that run.
+
+- The reverse-current detector tripped for about 4 ns at every high-to-low transition, while GP rose and drew the
+  switched well down. The raw detector output also closed the damping switch at once, so the damping switch
+  closed in the dead time with LX halfway down and put a -60 mV step on VOUT. The damping switch now takes its
+  reverse-current term from the high-side block latch, which sets only while the comparator still requests the
+  high side, so a trip after the request has ended no longer reaches it.
+- With that fixed, the LX clamp of 2400 um coupled LX's hard-switched rising edge (4 V in 0.4 ns at the
+  low-to-high transition) into VOUT through its gate and well, a +100 mV then -60 mV step. Without the clamp the
+  output stayed within 2.4835 to 2.5058 V after 3 us, with a 600 um clamp within 2.4835 to 2.5178 V. The clamp
+  is now 600 um.
+
+The startup bench on the extracted linamp then reads 0 us at tt, ss_cold, ss_hot and ff_cold, with peaks of
+2.531, 2.524, 2.525 and 2.556 V (`signoff sim` of that bench at each corner, one at a time).
 
 ## Power-up
 
