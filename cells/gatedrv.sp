@@ -236,7 +236,7 @@ xmp_gc2 gc2 clamp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as
 * Return the last stage to VBAT, not to the switched well. GP's rising edge draws the well down while LX sits at
 * VBAT, and a clamp gate on the well then closed the clamp with MPH still on. A clamp that leaks with LX more
 * than a threshold above VBAT only helps.
-xmn_gc3 GC gc2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ about 2 ns edges on the clamp gate
+xmn_gc3 GC gc2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ holds GC against LX edges coupled through the clamp's gate overlap
 xmp_gc3 GC gc2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=60.87 ps=60.87 $ twice the NMOS for mobility
 
 .ends gatedrv
