@@ -535,8 +535,9 @@ with the battery at 3.0 V.
 |---|---|---|
 | 1 | Clamp from LX to VOUT, closed from the block's set side, gate driver returned to the switched well | 1.06 V at tt |
 | 2 | Clamp closed from the GP chain (gp2, then GP itself) | 0.775 V, then 0.750 V at tt |
-| 3 | Clamp gate driver returned to VBAT (the design now) | 0.691 V at tt, 0.671 V at ss_cold, 0.661 V at ss_hot, 0.648 V at ff_cold |
+| 3 | Clamp gate driver returned to VBAT | 0.691 V at tt, 0.671 V at ss_cold, 0.661 V at ss_hot, 0.648 V at ff_cold |
 | 4 | Switch and replica-biased clamp from LX into VBAT (4800 um, gate one replica Vsg below VOUT, 10 pF to VOUT), gated by the battery lockout | 0.589 V at tt, 0.633 V at ss_cold, 0.675 V at ss_hot, 0.547 V at ff_cold |
+| 5 | Attempt 3 with the clamp narrowed from 2400 to 600 um (the design now) | 0.648 V at tt, 0.620 V at ss_cold, 0.653 V at ss_hot, 0.573 V at ff_cold |
 
 In attempt 1 the clamp closed while MPH was still on, so VOUT fell to 3.13 V through the clamp and MPH into the
 battery and then overshot to 4.07 V. In attempt 2 the clamp's gate still fell early, because its off level came
@@ -545,9 +546,17 @@ drawing from VOUT as it did through MPH, so VOUT saw no step, but the clamp was 
 also failed buck_off_lx at tt (-0.681 V against at least -0.3 V). With VOUT below the battery the clamp's gate sits
 near 0.5 V, so once closed it acted as a second high side, and opening it with 30 mA in the inductor dropped LX to
 MNL's body diode. Gating it by the detector's output instead of the block gave 0.591 V on resume and -0.582 V on
-buck_off at tt. Attempt 4 was withdrawn and attempt 3 kept.
+buck_off at tt. Attempt 4 was withdrawn and attempt 3 kept. Attempt 5 narrowed the clamp because the 2400 um
+device coupled LX's hard-switched edges into VOUT and lost the start-up row (see "Start-up row"). The residual
+current now leaves the clamp about 0.1 V above VOUT instead of 30 mV, but VOUT's step is smaller too, and the
+row reads lower than with attempt 3 (resume bench at each corner, `signoff sim`).
 
-Attempt 3 keeps the other rows, as run on this design:
+The row is near its limit by construction. With the envelope at 3.5 V and the battery at 3.0 V, LX settles at
+VOUT through the damping switch or the clamp once both switches are open, which is already 0.5 V above the
+battery. Any clamp to VOUT leaves 0.1 V for its own drop and VOUT's step. A clamp into the battery avoids the step
+but becomes a second high side (attempt 4).
+
+Attempt 3 kept the other rows, as run on that design. The README gives the same rows from the full run of the design now.
 
 | Row | Bench, condition | Figure |
 |---|---|---|
