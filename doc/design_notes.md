@@ -556,7 +556,8 @@ VOUT through the damping switch or the clamp once both switches are open, which 
 battery. Any clamp to VOUT leaves 0.1 V for its own drop and VOUT's step. A clamp into the battery avoids the step
 but becomes a second high side (attempt 4).
 
-Attempt 3 kept the other rows, as run on that design. The README gives the same rows from the full run of the design now.
+Attempt 3 kept the other rows, as run on that design. The README gives the same rows from the full run of the
+design now.
 
 | Row | Bench, condition | Figure |
 |---|---|---|
