@@ -7,7 +7,9 @@ xshift VCCD VRAIL GND TEST en enb lvlshift
 * Pass 10 uA to the bias sink
 xmd1 g1 g1 VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=28 l=12 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ mirror reference, L for 0.3 % sigma and a 2 us start
 xmd2 g2 g2 g1 VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode diode, sets the output's drain
-xmsw IBIAS enb g2 VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the bias sink's path when off
+* Break the sink's path with an NMOS. A PMOS here sits two diode drops below the rail with its body on VRAIL,
+* and at sf its 1.59 V threshold leaves it nearly off, so bias's IB_TRIM cascode falls into triode.
+xmsw g2 en IBIAS GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 V of gate drive at every corner
 xmu1 g1 en VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirrors off
 xmu2 g2 en VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascodes off
 
