@@ -4,9 +4,10 @@
 .include ../cells/lvlshift.sp
 .param vdd=5.0 vbat=3.6 vccd=1.8
 
-* battery through its wiring, held during the switching part, then swept down to 1.8 V in 22 us and up to 3.2 V
-* in 12 us
-vbatsrc vbats 0 pwl 0 {vbat} 5u {vbat} 27u 1.8 39u 3.2
+* battery through its wiring, held during the switching part, then swept down to 1.6 V in 24.5 us and up to
+* 3.2 V in 14 us
+* Hold the floor below the lockout's lowest fall, 1.76 V at sf and 125 C.
+vbatsrc vbats 0 pwl 0 {vbat} 5u {vbat} 29.5u 1.6 43.5u 3.2
 rbat vbats vbat 0.1
 cbat vbat 0 100n
 vccdsrc vccd 0 dc {vccd}
@@ -86,9 +87,9 @@ let damp_kohm = (vlx_damp - vout_damp) / (-ilx_damp) / 1000
 echo "damp_kohm = $&damp_kohm"
 
 * battery sweep at a coarse step
-tran 10n 39u 0 10n
+tran 10n 43.5u 0 10n
 meas tran uvlo_fall_v find v(vbat) when v(xdrv.uv_ok)=1.0 fall=1 td=5u
-meas tran uvlo_rise_v find v(vbat) when v(xdrv.uv_ok)=1.0 rise=1 td=27u
+meas tran uvlo_rise_v find v(vbat) when v(xdrv.uv_ok)=1.0 rise=1 td=29.5u
 let uvlo_hys_mv = (uvlo_rise_v - uvlo_fall_v) * 1000
 echo "uvlo_fall_v = $&uvlo_fall_v"
 echo "uvlo_rise_v = $&uvlo_rise_v"

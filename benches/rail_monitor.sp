@@ -1,10 +1,11 @@
 * Rail monitor with a slow rail ramp and its ripple
 .include ../cells/bias.sp
 .param vdd=5.0 iref=10e-6 vripple=0.02 fripple=680e3
-.param t_up=2u t_top=122u t_down=242u
+.param t_up=2u t_top=142u t_down=282u
 
-* rail: fast to 3.8 V, then 10 mV/us up to 5.0 V and back, ripple at the pin
-vramp rail_mean 0 pwl 0 0 {t_up} 3.8 {t_top} 5.0 {t_down} 3.8
+* rail: fast to 3.6 V, then 10 mV/us up to 5.0 V and back, ripple at the pin
+* Start the slow ramp at 3.6 V, because RAIL_OK falls at 3.79 V at ff, 125 C and low resistors.
+vramp rail_mean 0 pwl 0 0 {t_up} 3.6 {t_top} 5.0 {t_down} 3.6
 vripple rail_src rail_mean sin(0 {vripple} {fripple})
 rrail rail_src vrail 0.1
 iref 0 iref dc {iref}
@@ -35,7 +36,7 @@ run
 let ok = v(rail_ok) gt 2.2
 let n = length(ok)
 let change = abs(ok[1,n-1] - ok[0,n-2])
-let in_ramp = (time[1,n-1] gt 2u) and (time[1,n-1] le 122u)
+let in_ramp = (time[1,n-1] gt 2u) and (time[1,n-1] le 142u)
 let ramp_edges = mean(change * in_ramp) * length(change)
 echo "ramp_edges = $&ramp_edges"
 .endc

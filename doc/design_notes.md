@@ -44,7 +44,7 @@ ff_cold. It now compares a divider of the rail with a PMOS diode and resistor hu
 power-down short of the lower reference diode hold it low.
 
 **RAIL_OK chattered while the rail ramped through its trip** (design review R11). The rail_monitor bench ramps
-VRAIL at 10 mV/us from 3.8 to 5.0 V and back with its 20 mV ripple at 680 kHz, and counts RAIL_OK edges on the way
+VRAIL at 10 mV/us from 3.6 to 5.0 V and back with its 20 mV ripple at 680 kHz, and counts RAIL_OK edges on the way
 up. The first cell gave 5 edges at tt (4.343 V up, 4.345 V down) and 5 at ss_cold (4.693 V, 4.699 V). The bottom of
 the rail divider now carries a 9-square resistor that an NMOS shorts once RAIL_OK is high, so the divided rail drops
 and the rail must fall further before RAIL_OK falls. The first try gated the NMOS with RAIL_OK's complement, which
@@ -53,13 +53,14 @@ gives the figures below, one edge at every corner.
 
 | Corner | rail_ok_rise_v | rail_ok_fall_v | rail_ok_hys_mv | ramp_edges |
 |---|---|---|---|---|
-| tt | 4.358 | 4.224 | 134 | 1 |
-| ss_cold | 4.708 | 4.561 | 147 | 1 |
-| ss_hot | 4.473 | 4.341 | 133 | 1 |
-| ff_cold | 4.180 | 4.048 | 132 | 1 |
+| tt | 4.363 | 4.219 | 143 | 1 |
+| ss_cold | 4.701 | 4.557 | 144 | 1 |
+| ss_hot | 4.466 | 4.336 | 129 | 1 |
+| ff_cold | 4.185 | 4.043 | 142 | 1 |
 
-Note that the rising trip at ss_cold is 42 mV below the lowest rail of that corner (4.75 V), about twice the
-ripple's amplitude. It was 4.69 V before the change, so the spread of the trip is the landed design's.
+Note that the rising trip at ss_cold is 49 mV below the lowest rail of that corner (4.75 V), about twice the
+ripple's amplitude. The figures move by up to 10 mV with the ripple's phase at the trip, so they changed by that
+much when the ramp's floor moved from 3.8 to 3.6 V (see Crossed corners). It was 4.69 V before the change, so the spread of the trip is the landed design's.
 
 ## Buck
 
@@ -119,7 +120,7 @@ Attempts at the buck_off_lx row (at least -0.3 V), at tt with BUCK_EN falling 10
 **The battery lockout had almost no hysteresis** (design review, second minor list). Its PMOS across the middle
 resistor had about 1 V of gate drive against a body-raised threshold. The hysteresis resistor is now at the bottom
 of the divider and an NMOS shorts it while the battery is low. The drivers bench sweeps VBAT from the corner's
-level down to 1.8 V and up to 3.2 V and reads 157 to 176 mV of hysteresis (table below).
+level down to 1.6 V and up to 3.2 V and reads 157 to 176 mV of hysteresis (table below).
 
 **The high side's gate held MPH on from the rail when the battery was low or absent** (design review R9). See
 Power-up.
@@ -159,7 +160,10 @@ damping path is about 1 kOhm and the high side's body diode goes to the switched
 
 **trimcomp does not trip at -40 C and 4.75 V** (trimcomp_block at ss_cold). Its target source delivers about
 49 uA of its 101.5 uA there. The trim runs at 27 C and 5.0 V only, so the rows trim_threshold and trim_decision
-judge the comparator at that condition at every process corner (101.6 to 101.7 uA, 35 to 47 ns).
+judge the comparator at that condition at every process corner (101.6 to 101.7 uA, 35 to 47 ns). The cause was
+the bias-sink switch found at sf (see Crossed corners). With the NMOS switch, trimcomp_block at ss_cold with
+-40 C and 4.75 V reads 101.62 uA and 57.7 ns, and at tt, ss_hot and ff_cold over -40 and 125 C and 4.75 and
+5.25 V it reads 101.62 to 101.72 uA and 34 to 58 ns.
 
 **Dead time reached 5.3 ns at ss_hot** (drivers bench, with the dead time taken between the two gates' mid-battery
 crossings). The four delay inverters are L = 2 um instead of 2.5 um, which gives 2.1 to 4.6 ns.
@@ -409,14 +413,85 @@ cases that fail there are open and stand in `signoff/pending`:
   below VBAT in five samples, down to -2.1 mV, which is the chatter case of the first landing, and the
   zero-current stop leaves up to -23.7 mA. The detector pairs were sized at the locked corners, where the slow
   corner is cold at a 3.0 V battery.
-- trimcomp at sf, 27 C and 5.0 V (trimcomp_block). TRIM_CMP is already high at the ramp's 90 uA start, and the
-  voltage at ITRIM puts the target source near 85 uA. The cause in the source's mirrors was not found yet.
 - linamp's output inductance at the hot corners with nominal or low supplies (linamp_block on the extracted
   linamp): 0.124 uH at sf_hot, 0.142 uH at fs_hot and 0.135 uH at ff_hot_low, against the 0.12 uH that the Loop
   budget sets at ss_hot. The start-up row itself held at fs_hot and sf_hot (startup bench on the schematic linamp,
   0 us) before the buck-side repairs, which lost it at every corner.
-- Two bench windows: the rail_monitor ramp at ff 125 C starts above RAIL_OK's falling trip (it rises at 3.92 V
-  there), and the drivers' battery sweep at sf 125 C does not reach the lockout trips.
+
+Three other cases were repaired as follows.
+
+**trimcomp's target source gave 87 uA at sf** (trimcomp_block at sf_cold and sf_hot, which run at 27 C and 5.0 V).
+TRIM_CMP was high from the ramp's 90 uA start. The PMOS switch that passed bias's IB_TRIM sink into the reference
+diodes (xmsw) had its source two PMOS diode drops below the rail, at 1.77 V, and its body on VRAIL. At sf its
+threshold rose to 1.59 V, so the switch was nearly off and dropped 1.6 V. IB_TRIM sat at 0.16 V, bias's cascode
+and mirror (xmtrimc, xmtrim) ran in triode, and the reference leg carried 8.59 uA instead of 10 uA. Every copy fell
+by the same 14 %, to 85.9 uA from xmo1 and 1.30 uA from xmh. These are operating points of a copy of the bench's
+circuit at sf, 27 C and 5.0 V, with 90 uA sunk and TEST held high. At ss the switch already dropped 0.46 V and left the cascode
+0.33 V of drain voltage. The switch is now an NMOS gated by en, with about 3 V of gate drive at every corner, and
+IB_TRIM sits within 7 mV of the cascode diode's gate (1.70 V at sf). bias is unchanged.
+
+| Corner | trip_ua | decide_ns |
+|---|---|---|
+| tt | 101.67 | 40.9 |
+| ss_cold, ss_hot | 101.64 | 48.9 |
+| ff_cold | 101.70 | 35.3 |
+| ss_cold_high | 101.63 | 48.8 |
+| ff_hot_low | 101.71 | 35.3 |
+| sf_cold, sf_hot | 101.61 | 40.8 |
+| fs_cold, fs_hot | 101.73 | 41.0 |
+| ss_hot_rc_low | 101.62 | 38.6 |
+| ff_cold_rc_high | 101.71 | 42.6 |
+
+The figures are from trimcomp_block at each corner, with temperature and rail held at 27 C and 5.0 V.
+
+**The rail_monitor ramp did not reach RAIL_OK's falling trip at ff, 125 C and low resistors** (ff_hot_low). RAIL_OK
+rose at 3.92 V and fell at 3.79 V, below the ramp's 3.8 V floor, which had been set from the locked corners. The
+bench was wrong and the circuit was not. Every rising trip stays below the 4.75 V minimum rail, and linamp holds
+its output at the lowest trips. With the rail at 3.9 V, linamp_block on the schematic reads an offset of -2.1 mV
+at ff_hot_low, -0.8 mV at ss_hot_rc_low and -2.7 mV at fs_hot, with 46 V/us of slew or more. The slow ramp now
+starts at 3.6 V, 190 mV below the lowest falling trip, and a run takes 5.2 to 8.1 s of analysis over the twelve
+corners against 4.7 to 6.4 s before. Note that the trip spreads from 3.92 to 4.71 V over the twelve corners against the plan's
+4.3 V, and the rising trip at ss_cold_high and ff_cold_rc_high is 35 to 49 mV below the minimum rail.
+
+| Corner | rail_ok_rise_v | rail_ok_fall_v | rail_ok_hys_mv | ramp_edges |
+|---|---|---|---|---|
+| ss_cold_high | 4.701 | 4.557 | 144 | 1 |
+| ff_hot_low | 3.921 | 3.793 | 128 | 1 |
+| sf_cold | 4.656 | 4.498 | 158 | 1 |
+| sf_hot | 4.407 | 4.264 | 143 | 1 |
+| fs_cold | 4.291 | 4.159 | 132 | 1 |
+| fs_hot | 4.053 | 3.924 | 128 | 1 |
+| ss_hot_rc_low | 3.936 | 3.823 | 113 | 1 |
+| ff_cold_rc_high | 4.715 | 4.556 | 158 | 1 |
+
+The figures are from rail_monitor at each crossed corner. The locked corners are under Bias.
+
+**The drivers' battery sweep did not reach the lockout at sf and 125 C** (sf_hot). The lockout fell at 1.76 V
+there, below the sweep's 1.8 V floor, which had been set from the locked corners (lowest fall 2.01 V at ss_hot).
+The measures failed, so the bench gave no figure at that corner, the dead time and detector rows included. The
+bench was wrong, because its sweep must cover the lockout's trips at every corner. It now goes down to 1.6 V at
+the same slopes, and its top of 3.2 V stays above the highest rise (2.92 V in a mismatch sample at fs_cold). The
+lowest fall of any sample is 1.74 V, at sf_hot. The sweep adds 4.5 us to the coarse-step run.
+
+| Corner | uvlo_fall_v | uvlo_rise_v | uvlo_hys_mv |
+|---|---|---|---|
+| tt | 2.318 | 2.485 | 166 |
+| ss_cold | 2.611 | 2.787 | 176 |
+| ss_hot | 2.007 | 2.164 | 157 |
+| ff_cold | 2.491 | 2.659 | 168 |
+| ss_cold_high | 2.604 | 2.787 | 183 |
+| ff_hot_low | 1.894 | 2.039 | 145 |
+| sf_cold | 2.380 | 2.544 | 164 |
+| sf_hot | 1.763 | 1.909 | 145 |
+| fs_cold | 2.716 | 2.899 | 183 |
+| fs_hot | 2.122 | 2.287 | 165 |
+| ss_hot_rc_low | 2.062 | 2.214 | 152 |
+| ff_cold_rc_high | 2.453 | 2.626 | 173 |
+
+The figures are from the drivers bench at each corner. At sf_hot the bench now reads a dead time of 3.51 to
+3.70 ns, a reverse-current trip of 7.79 mV (5.02 to 10.64 mV over the eight samples) and -6.45 mA left at a
+zero-current stop (-11.09 to -4.44 mA), all within their rows. Note that the lockout falls anywhere from 1.76 to
+2.72 V over the twelve corners against the plan's 2.7 V. That spread is gatedrv's own and is not changed here.
 
 ## Layout
 
