@@ -489,8 +489,8 @@ lowest fall of any sample is 1.74 V, at sf_hot. The sweep adds 4.5 us to the coa
 | ff_cold_rc_high | 2.453 | 2.626 | 173 |
 
 The figures are from the drivers bench at each corner. At sf_hot the bench now reads a dead time of 3.51 to
-3.70 ns, a reverse-current trip of 7.79 mV (5.02 to 10.64 mV over the eight samples) and -6.45 mA left at a
-zero-current stop (-11.09 to -4.44 mA), all within their rows. Note that the lockout falls anywhere from 1.76 to
+3.70 ns, a reverse-current trip of 7.79 mV (5.02 to 10.64 mV over the eight samples) and -6.46 mA left at a
+zero-current stop (-11.10 to -4.44 mA), all within their rows. Note that the lockout falls anywhere from 1.76 to
 2.72 V over the twelve corners against the plan's 2.7 V. That spread is gatedrv's own and is not changed here.
 
 ## Layout
