@@ -423,12 +423,12 @@ Three other cases were repaired as follows.
 **trimcomp's target source gave 87 uA at sf** (trimcomp_block at sf_cold and sf_hot, which run at 27 C and 5.0 V).
 TRIM_CMP was high from the ramp's 90 uA start. The PMOS switch that passed bias's IB_TRIM sink into the reference
 diodes (xmsw) had its source two PMOS diode drops below the rail, at 1.77 V, and its body on VRAIL. At sf its
-threshold rose to 1.59 V, so the switch was nearly off and dropped 1.6 V. IB_TRIM sat at 0.16 V, bias's cascode
-and mirror (xmtrimc, xmtrim) ran in triode, and the reference leg carried 8.59 uA instead of 10 uA. Every copy fell
-by the same 14 %, to 85.9 uA from xmo1 and 1.30 uA from xmh. These are operating points of a copy of the bench's
-circuit at sf, 27 C and 5.0 V, with 90 uA sunk and TEST held high. At ss the switch already dropped 0.46 V and left the cascode
-0.33 V of drain voltage. The switch is now an NMOS gated by en, with about 3 V of gate drive at every corner, and
-IB_TRIM sits within 7 mV of the cascode diode's gate (1.70 V at sf). bias is unchanged.
+threshold rose to 1.59 V, so the switch was nearly off and dropped 1.6 V. IB_TRIM sat at 0.16 V, bias's cascode and
+mirror (xmtrimc, xmtrim) ran in triode, and the reference leg carried 8.59 uA instead of 10 uA. Every copy fell by
+the same 14 %, to 85.9 uA from xmo1 and 1.30 uA from xmh. These are operating points of a copy of the bench's
+circuit at sf, 27 C and 5.0 V, with 90 uA sunk and TEST held high. At ss the switch already dropped 0.46 V and left
+the cascode 0.33 V of drain voltage. The switch is now an NMOS gated by en, with about 3 V of gate drive at every
+corner, and IB_TRIM sits within 7 mV of the cascode diode's gate (1.70 V at sf). bias is unchanged.
 
 | Corner | trip_ua | decide_ns |
 |---|---|---|
@@ -447,11 +447,11 @@ The figures are from trimcomp_block at each corner, with temperature and rail he
 **The rail_monitor ramp did not reach RAIL_OK's falling trip at ff, 125 C and low resistors** (ff_hot_low). RAIL_OK
 rose at 3.92 V and fell at 3.79 V, below the ramp's 3.8 V floor, which had been set from the locked corners. The
 bench was wrong and the circuit was not. Every rising trip stays below the 4.75 V minimum rail, and linamp holds
-its output at the lowest trips. With the rail at 3.9 V, linamp_block on the schematic reads an offset of -2.1 mV
-at ff_hot_low, -0.8 mV at ss_hot_rc_low and -2.7 mV at fs_hot, with 46 V/us of slew or more. The slow ramp now
-starts at 3.6 V, 190 mV below the lowest falling trip, and a run takes 5.2 to 8.1 s of analysis over the twelve
-corners against 4.7 to 6.4 s before. Note that the trip spreads from 3.92 to 4.71 V over the twelve corners against the plan's
-4.3 V, and the rising trip at ss_cold_high and ff_cold_rc_high is 35 to 49 mV below the minimum rail.
+its output at the lowest trips. With the rail at 3.9 V, linamp_block on the schematic reads an offset of -2.1 mV at
+ff_hot_low, -0.8 mV at ss_hot_rc_low and -2.7 mV at fs_hot, with 46 V/us of slew or more. The slow ramp now starts
+at 3.6 V, 190 mV below the lowest falling trip, and a run takes 5.2 to 8.1 s of analysis over the twelve corners
+against 4.7 to 6.4 s before. Note that the trip spreads from 3.92 to 4.71 V over the twelve corners against the
+plan's 4.3 V, and the rising trip at ss_cold_high and ff_cold_rc_high is 35 to 49 mV below the minimum rail.
 
 | Corner | rail_ok_rise_v | rail_ok_fall_v | rail_ok_hys_mv | ramp_edges |
 |---|---|---|---|---|
