@@ -77,7 +77,7 @@ xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 * with VOUT just below VBAT, and MPH then chattered at 25 MHz.
 xmprref rref rref VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode of xmprsense, 80 um2 for a 1.7 mV trip sigma
 xmnrref rref nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, as mnrload
-xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=37 l=2 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ 7.5 % narrower than xmprref, trips with LX a few mV above VBAT
+xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=38.5 l=2 ad=11.165 as=11.165 pd=77.58 ps=77.58 $ 3.75 % narrower than xmprref, trips with LX a few mV above VBAT; more offset leaves more residual current at the stop
 xmnrload rsense nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, long L for gain
 xmn_rpos_b rpos_b nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of xmnrload, about 3 uA
 xmp_rpos_b rpos_b rsense VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ W/L of an eighth of xmprref, so it trips with rsense near rref; short L loads rsense least

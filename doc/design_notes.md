@@ -561,17 +561,15 @@ goes down to 1.6 V (see above), but this run predates that change. The detector 
 table, and the sf_hot figures in the note on the battery sweep are from the inverter readout. The planted fault (the reverse-current pair's widths swapped) still
 fails reverse_current_trip at tt, with -6.91 to -1.55 mV over the samples and -4.31 mV nominal.
 
-The reverse-current trip now sits higher than with the inverter readout (11.61 mV nominal at tt against 6.85 mV),
-because the inverter's error no longer takes about 4.7 mV off the 37:40 um width offset (static 9.01 against
-4.34 mV at tt). Its lag on the bench's ramp is unchanged at about 2.6 mV. MPH therefore opens on a larger residual
-reverse current. On the resume bench at tt (`signoff sim --schematic`, battery 3.0 V) LX rose 0.680 V above the
-battery against 0.635 V with the inverter readout, and the inductor held -7.05 mA against -4.30 mA when the high
-side stopped (il_high_ma). The lx_overshoot row, already missed, is therefore further off. A 38.5:40 um pair
-(3.75 %) brings the trip back to 7.51 mV at tt, 6.17 mV at ss_cold and 6.36 mV at ss_cold_high (nominal, switching
-part of the drivers deck) and resume to 0.634 V at tt (`signoff sim --schematic`). Over the eight samples of the
-same deck it reads 4.94 to 10.31 mV at tt and 3.98 to 9.11 mV at ss_cold_high, and the zero-current figures do not
-move. It has not been through `signoff sim` of the drivers rows at every corner or the planted fault yet, so the
-pair stays at 37:40 um for now.
+The reverse-current trip then sat higher than with the inverter readout (11.61 mV nominal at tt against 6.85 mV),
+because the inverter's error no longer took about 4.7 mV off the 37:40 um width offset (static 9.01 against
+4.34 mV at tt). MPH therefore opened on a larger residual reverse current, and on the resume bench at tt
+(`signoff sim --schematic`, battery 3.0 V) LX rose 0.680 V above the battery against 0.635 V with the inverter
+readout. The pair is now 38.5:40 um (3.75 %). The drivers bench then reads a reverse-current trip of 7.51 mV at tt
+(4.94 to 10.31 mV over the eight samples) and 6.36 mV at ss_cold_high (3.98 to 9.11 mV), with the zero-current
+figures unchanged (-9.4 mA at tt, -11.9 to -8.4 mA over the samples; -9.8 mA at ss_cold_high, -13.0 to -8.5 mA).
+The resume bench reads 0.647 V at tt and 0.681 V at ss_hot on the extracted linamp. The rcd_trip_mv column of the
+table above is from the 37:40 um pair.
 
 The zero-current change keeps the disable case of the design review (R11) in hand. buck_off_lx reads -0.012 V at
 tt and -0.017 V at ss_hot (`signoff sim` of buck_off on the schematic linamp), against the row's -0.3 V.
