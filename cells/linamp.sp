@@ -21,14 +21,14 @@ xmbtail tail_src IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2
 xmbtailc tail_ref casc_p tail_src VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, keeps the tail current off the rail
 xmbtailn tail_ref tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ NMOS reference diode, four times IBIAS
 xmbcn casc_n IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
-xmbcnd casc_n casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow diode sets the low-side cascode headroom
-xmbcp casc_p casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with xmbcnd, not from tail_ref, which needs casc_p to start
-xmbcpd casc_p casc_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow diode sets the high-side cascode headroom
+xmbcnd casc_n casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the low-side cascode headroom, keeps xmmircr saturated at 125 C
+xmbcp casc_p casc_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 with xmbcnd, not from tail_ref, which needs casc_p to start
+xmbcpd casc_p casc_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the high-side cascode headroom, keeps xmcascr saturated at 125 C
 
 * input pair and tail
 xmtail tail tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=437 l=1 ad=126.73 as=126.73 pd=874.58 ps=874.58 $ 800 uA tail, sets the pair gm and the slew rate
-xminp fold_right ENV tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ native pair, four fingers for gm/Id near 12 at tt, sets the output inductance
-xminn fold_left VSENSE tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xminp
+xminp fold_right ENV tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=6 mult=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ native pair, six fingers, sets the output inductance at 125 C
+xminn fold_left VSENSE tail GND sky130_fd_pr__nfet_05v0_nvt w=30 l=1 m=6 mult=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xminp
 
 * folding sources and cascodes
 xmfoldl fold_left IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=610 l=1 ad=176.9 as=176.9 pd=1220.58 ps=1220.58 $ 570 uA, tail share plus branch
@@ -60,7 +60,7 @@ xmtlpa stack_p stack_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.75 m=
 xmtlpb bias_fp bias_fp stack_p VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=13 l=0.75 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ xmabp density
 
 * trim DAC
-xmtrimfix dac_sum IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=39.6 l=1 ad=11.484 as=11.484 pd=79.78 ps=79.78 $ fixed part of the stack current, sets code 16 to 1 mA
+xmtrimfix dac_sum IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=41.3 l=1 ad=11.977 as=11.977 pd=83.18 ps=83.18 $ fixed part of the stack current, sets code 16 to 1 mA
 xshift0 VCCD VRAIL GND TRIM0 trim_0 trim_0_b lvlshift
 xshift1 VCCD VRAIL GND TRIM1 trim_1 trim_1_b lvlshift
 xshift2 VCCD VRAIL GND TRIM2 trim_2 trim_2_b lvlshift
@@ -84,8 +84,8 @@ xmpo VOUT gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.75 m=100 mu
 xmno VOUT gate_n GNDO GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=100 mult=100 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 100 unit fingers, 60 mA at 1.5 V, narrow for less gate load
 * Return the capacitors to the cascode sources, not to the output gates. The gates then carry no Miller
 * load, and the follower's output inductance near Iq falls to about Cgate/(gm_pair*gm_out).
-xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=2 mult=2 $ 3.5 pF in two plates, sets the loop bandwidth
-xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=2 mult=2 $ same as xccp
+xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ 5.2 pF in three plates, holds the phase margin against the wider pair
+xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ same as xccp
 
 * replica and Iq sense
 xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=2.25 l=0.75 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 1/1000 of MPO

@@ -524,15 +524,15 @@ proc upper_row {} {
 
     # interdigitate the native input pair between dummies
     dummy xdin0 $native n 30 1 1
-    interleave {p n n p p n n p} p [list xminp $native n 30 1 1 fold_right ENV tail] \
+    interleave {p n n p p n n p p n n p} p [list xminp $native n 30 1 1 fold_right ENV tail] \
         [list xminn $native n 30 1 1 fold_left VSENSE tail]
     dummy xdin1 $native n 30 1 1
 
     # place the tail, bias and enable devices
     mos xmtail $nfet n 19 1 23 tail tail_ref GND
     mos xmbtailn $nfet n 20 1 2 tail_ref tail_ref GND
-    mos xmbcnd $nfet n 2 2 1 casc_n casc_n GND
-    mos xmbcp $nfet n 2 2 1 casc_p casc_n GND
+    mos xmbcnd $nfet n 3 2 1 casc_n casc_n GND
+    mos xmbcp $nfet n 3 2 1 casc_p casc_n GND
     mos xmeninn $nfet n 1 0.5 1 enable_b ENR GND
     mos xmoffn $nfet n 4 0.5 1 gate_n enable_b GND
     mos xmofftail $nfet n 1 0.5 1 tail_ref enable_b GND
@@ -559,7 +559,7 @@ set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRI
 begin_group p VRAIL
 
 # place the trim DAC
-mos xmtrimfix $pfet p 39.6 1 1 dac_sum IBIAS VRAIL
+mos xmtrimfix $pfet p 41.3 1 1 dac_sum IBIAS VRAIL
 for {set k 0} {$k < 5} {incr k} {
     mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
     mos xmtrimsw$k $pfet p 1 0.5 1 dac_sum trim_${k}_b dac_$k
@@ -571,7 +571,7 @@ mos xmbias $pfet p 20 1 1 IBIAS IBIAS VRAIL
 mos xmbtail $pfet p 20 1 4 tail_src IBIAS VRAIL
 mos xmbtailc $pfet p 20 1 4 tail_ref casc_p tail_src
 mos xmbcn $pfet p 20 1 1 casc_n IBIAS VRAIL
-mos xmbcpd $pfet p 4 2 1 casc_p casc_p VRAIL
+mos xmbcpd $pfet p 6 2 1 casc_p casc_p VRAIL
 mos xmeninp $pfet p 1 0.5 1 enable_b ENR VRAIL
 mos xmoffbias $pfet p 1 0.5 1 IBIAS ENR VRAIL
 mos xmoffp $pfet p 4 0.5 1 gate_p ENR VRAIL
@@ -594,11 +594,13 @@ mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
 mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
 end_group
 
-# place the compensation capacitors, two plates each
+# place the compensation capacitors, three plates each
 mim xccp0 fold_right VOUT
 mim xccp1 fold_right VOUT
+mim xccp2 fold_right VOUT
 mim xccn0 mirror_right VOUT
 mim xccn1 mirror_right VOUT
+mim xccn2 mirror_right VOUT
 
 # place the first two trim level shifters
 for {set k 0} {$k < 2} {incr k} {

@@ -30,6 +30,11 @@ same samples need codes 13 to 22. The tail's own width was raised from 424 to 43
 
 **linamp drew 0.19 mA with ENR low.** Diode-fed bias nodes decayed slowly. Four clamps park them now.
 
+**The output cascodes left saturation at 125 C.** The output gates fall towards the rails as the output devices'
+thresholds fall, while the cascode bias diodes hardly move, so xmcascr and xmmircr ran into triode at sf_hot,
+fs_hot and ff_hot_low and the output inductance rose to 0.124 to 0.142 uH. Wider bias diodes, a wider input pair
+and larger compensation capacitors mend it (see "Output inductance of linamp at 125 C" under Crossed corners).
+
 **Mismatch of multi-finger devices was drawn as for one finger.** The kit scales its mismatch with the instance
 parameter mult, not with m, so MNO (m = 100), MNT (m = 10) and the DAC's binary units drew a single finger's
 sigma, and the trimmed Iq spread from 0.91 to 1.08 mA at 27 C in the first iq runs. Every m in linamp now comes
@@ -400,12 +405,80 @@ cases that fail there are open and stand in `signoff/pending`:
   corner is cold at a 3.0 V battery.
 - trimcomp at sf, 27 C and 5.0 V (trimcomp_block). TRIM_CMP is already high at the ramp's 90 uA start, and the
   voltage at ITRIM puts the target source near 85 uA. The cause in the source's mirrors was not found yet.
-- linamp's output inductance at the hot corners with nominal or low supplies (linamp_block on the extracted
-  linamp): 0.124 uH at sf_hot, 0.142 uH at fs_hot and 0.135 uH at ff_hot_low, against the 0.12 uH that the Loop
-  budget sets at ss_hot. The start-up row itself held at fs_hot and sf_hot (startup bench on the schematic linamp,
-  0 us) before the buck-side repairs, which lost it at every corner.
 - Two bench windows: the rail_monitor ramp at ff 125 C starts above RAIL_OK's falling trip (it rises at 3.92 V
   there), and the drivers' battery sweep at sf 125 C does not reach the lockout trips.
+
+### Output inductance of linamp at 125 C
+
+The step that the buck's switch changes leave at VOUT is about L_out·VBAT/L, so the 50 mV start-up band allows
+0.12 uH at a 3.0 V battery, 0.10 uH at 3.6 V and 0.08 uH at 4.2 V. Before the repair below, linamp_block on the
+extracted linamp read 0.142 uH at fs_hot (fs, 125 C, VRAIL 5.0 V, VBAT 3.6 V), 0.124 uH at sf_hot (sf, 125 C, 5.0 V,
+3.6 V) and 0.135 uH at ff_hot_low (ff, 125 C, 4.75 V, 3.0 V).
+
+**Cause.** Iq did not drift: at code 16 linamp_block read 1.039, 1.015 and 1.016 mA at fs_hot, sf_hot and
+ff_hot_low. The cascodes that drive the output gates left saturation instead. The output devices' gate-source
+voltages at Iq fall with temperature (MPO 1.056 V at tt, 0.806 V at fs_hot), and gate_p and gate_n follow them,
+while the narrow cascode bias diodes hardly move (xmbcpd 1.82 V at tt, 1.71 V at fs_hot). The drain-source
+margin above saturation of xmcascr and xmmircr then reads:
+
+| Corner | xmcascr | xmmircr | L_out, schematic |
+|---|---|---|---|
+| tt | +0.31 V | +0.29 V | 0.059 uH |
+| ss_cold, ff_cold | +0.48 to +0.58 V | +0.42 to +0.52 V | 0.038 to 0.043 uH |
+| ss_hot | +0.05 V | +0.07 V | 0.104 uH |
+| sf_hot | +0.09 V | -0.06 V | 0.111 uH |
+| fs_hot | -0.08 V | +0.14 V | 0.121 uH |
+| ff_hot_low | -0.03 V | -0.01 V | 0.117 uH |
+
+A cascode in triode no longer keeps the compensation node apart from the output gate, and the output
+inductance rises where it happens. At 125 C the input pair's gm also falls to 3.8 to 3.9 mS a side (4.7 mS at tt) and
+each output device's gm to 10.6 to 12.1 mS (13.6 to 13.9 mS at tt), and the extracted gate wiring adds 0.62 pF to
+gate_p and 0.54 pF to gate_n, about 15 % on the schematic figure. The unloaded loop's unity-gain frequency of the
+extracted linamp falls from 90.5 MHz at tt and 121.7 MHz at ff_cold to 65.0 MHz at ss_hot, 76.0 MHz at sf_hot,
+56.9 MHz at fs_hot and 70.5 MHz at ff_hot_low.
+
+The margins, gm figures, unity-gain frequencies and schematic L_out in this section come from a block deck run by
+hand, which is not in the project. It holds linamp_block's circuit at 2.5 V with the load open, opens the loop
+with a voltage source in series with VSENSE, and reads the loop gain and the output impedance at 100 points a
+decade. Its L_out agrees with the bench to 1 %.
+
+Attempts, with the block deck's schematic L_out at sf_hot, fs_hot and ff_hot_low unless stated:
+1. A narrower PMOS cascode diode (xmbcpd 2/2 um) to give the folding sources more room, which was the wrong
+   direction: xmcascr fell further into triode and L_out rose to 0.140 uH at ss_hot. Not kept.
+2. Wider cascode diodes, xmbcpd 6/2 um, with xmbcnd and xmbcp 3/2 um, so that casc_p rises and casc_n falls by
+   about 0.12 V. Every cascode stays saturated at the hot corners (+0.05 V or more), the folding sources keep
+   +0.30 V and the low-side mirror +0.16 V at ss_cold. L_out fell to 0.100, 0.101 and 0.101 uH, but Iq at code 16
+   fell to 0.913 mA at tt, because casc_p also sets the drains of the trim DAC. With xmtrimfix at 41.3 um instead
+   of 39.6 um code 16 gives 0.995 mA at tt again, and L_out reads 0.094 uH at each of the three corners and
+   0.097 uH at ss_hot. With the 15 % that the extraction adds, that is still above 0.10 uH. Kept as the base of the next.
+3. Six native fingers a side in the input pair instead of four: 0.075 uH, but the unloaded phase margin in the
+   block deck fell to 59.5 degrees at tt and 51.7 degrees at ff_cold (69.5 and 64.0 before). Eight fingers gave
+   0.066 to 0.067 uH and 39.1 degrees at ff_cold. Not kept.
+4. A 1 mA tail with the folding sources at 706 um: 0.080 uH, but Iq at code 16 rose to 1.116 mA at tt, the rail
+   current by 0.3 mA, and the tail share of the branch current grows, which spreads the trim codes (see the note
+   on the trim codes under Linear amplifier). Not kept.
+5. Six fingers a side with the compensation capacitors at 30 by 38 um: 0.077 uH and the phase margin back to
+   73.9 degrees at tt and 67.8 degrees at ff_cold. The kit's MIM generator draws no plate longer than 30 um, so LVS
+   found 30 by 30 um plates. Not kept.
+6. Six fingers a side and three 30 by 29 um plates a side (5.2 pF instead of 3.5 pF): 0.078 uH at fs_hot and 0.079 uH at ss_hot, with 79.2 degrees
+   at tt and 74.2 degrees at ff_cold in the block deck. This is the design now, with attempt 2's bias and
+   xmtrimfix.
+
+The figures of the design, from the project's benches on the extracted linamp, each at the corner named:
+
+| Figure | Bench | Corner | Before | Now |
+|---|---|---|---|---|
+| lout_uh | linamp_block | fs_hot | 0.142 | 0.092 |
+| lout_uh | linamp_block | sf_hot | 0.124 | 0.088 |
+| lout_uh | linamp_block | ff_hot_low | 0.135 | 0.090 |
+| lout_uh | linamp_block | ss_hot | 0.120 | 0.092 |
+| lout_uh | linamp_block | ff_cold | | 0.036 |
+| lout_uh | linamp_block | tt, ss_cold | | 0.056, 0.040 |
+| iq_ma, code 16 | linamp_block | fs_hot, sf_hot, ff_hot_low | 1.039, 1.015, 1.016 | 1.007, 1.030, 0.998 |
+| slew_vus, rising and falling | linamp_block | all seven above | | 55.9 to 80.9 |
+| bw_mhz | linamp_loop | tt, ss_cold, ss_hot, ff_cold | | 53.5, 58.1, 37.0, 77.8 |
+`signoff run` on the linamp configuration ends SIGNOFF PASS with the layout change (DRC, LVS and the planted
+GNDO fault). The cell grows from 815.1 to 832.8 um in width.
 
 ## Layout
 
