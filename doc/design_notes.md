@@ -362,6 +362,11 @@ LX clamp was added, while the fifth attempt above met the row at every corner be
 changed the detectors, the dead time and the damping switch's timing; which of them enlarged the steps is not
 found yet, so the row stands in the open items.
 
+The output cascodes of linamp were found out of saturation at 125 C (see "Output inductance of linamp at 125 C"
+under Crossed corners). With that repair the startup bench on the extracted linamp reads 0 us at tt, ss_cold,
+ss_hot and ff_cold in single runs, with the output in the band from 1.11 to 1.63 us, so the row is met again
+with the buck-side repairs in place. The next full run must confirm it.
+
 ## Power-up
 
 **The level shifters held their last state when VCCD was lost** (design review R10). With the input high and then
@@ -460,9 +465,9 @@ Attempts, with the block deck's schematic L_out at sf_hot, fs_hot and ff_hot_low
 5. Six fingers a side with the compensation capacitors at 30 by 38 um: 0.077 uH and the phase margin back to
    73.9 degrees at tt and 67.8 degrees at ff_cold. The kit's MIM generator draws no plate longer than 30 um, so LVS
    found 30 by 30 um plates. Not kept.
-6. Six fingers a side and three 30 by 29 um plates a side (5.2 pF instead of 3.5 pF): 0.078 uH at fs_hot and 0.079 uH at ss_hot, with 79.2 degrees
-   at tt and 74.2 degrees at ff_cold in the block deck. This is the design now, with attempt 2's bias and
-   xmtrimfix.
+6. Six fingers a side and three 30 by 29 um plates a side (5.2 pF instead of 3.5 pF): 0.078 uH at fs_hot and
+   0.079 uH at ss_hot, with 79.2 degrees at tt and 74.2 degrees at ff_cold in the block deck. This is the design
+   now, with attempt 2's bias and xmtrimfix.
 
 The figures of the design, from the project's benches on the extracted linamp, each at the corner named:
 
@@ -477,8 +482,28 @@ The figures of the design, from the project's benches on the extracted linamp, e
 | iq_ma, code 16 | linamp_block | fs_hot, sf_hot, ff_hot_low | 1.039, 1.015, 1.016 | 1.007, 1.030, 0.998 |
 | slew_vus, rising and falling | linamp_block | all seven above | | 55.9 to 80.9 |
 | bw_mhz | linamp_loop | tt, ss_cold, ss_hot, ff_cold | | 53.5, 58.1, 37.0, 77.8 |
-`signoff run` on the linamp configuration ends SIGNOFF PASS with the layout change (DRC, LVS and the planted
-GNDO fault). The cell grows from 815.1 to 832.8 um in width.
+| bw_mhz, 50 Ohm | loop | tt, ss_cold, ss_hot, ff_cold, 1.5 to 3.5 V | | 53.7 to 59.4 at tt and ss_cold, 37.1 to 37.3 at ss_hot, 78.5 to 79.8 at ff_cold |
+| pm_deg, 50 Ohm | loop | tt, ss_cold, ss_hot, ff_cold, 1.5 to 3.5 V | | 90.5 to 97.5 |
+| pm_deg, load off | loop | tt, ss_cold, ss_hot, ff_cold, 1.5 to 3.5 V | | 69.4 to 70.8, 64.8 to 73.0, 66.7 to 75.8, 62.7 to 65.3 |
+| gm_db, load off | loop | tt, ss_cold, ss_hot, ff_cold, 1.5 to 3.5 V | | 5.5 to 5.9, 4.0 to 5.5, 3.9 to 6.1, 5.3 to 5.8 |
+| irail_ma | idle | tt | | 2.49 |
+| settle_us | startup | tt, ss_cold, ss_hot, ff_cold | no value | 0 at each, in the band from 1.11, 1.15, 1.21 and 1.63 us |
+| vout_peak_v | startup | tt, ss_cold, ss_hot, ff_cold | | 2.531, 2.523, 2.526, 2.555 |
+| iq_ma, six samples, codes | iq | tt | | 0.890 to 1.105, codes 17 to 21 |
+| iq_ma, six samples, codes | iq | ss_hot | | 0.897 to 1.097, codes 17 to 21 |
+| iq_ma, six samples, codes | iq | ss_cold | | 0.893 to 1.105, codes 8 to 24 |
+| iq_ma, six samples, codes | iq | ff_cold | | 0.880 to 1.131, codes 15 to 21 |
+
+The Before column holds the figures of the design before this repair where they were run. The start-up row,
+which the last full run missed at every corner, is met at the four locked corners in these single runs, and must
+be confirmed in the next full run. The startup bench was not run at the crossed corners, and the psrr row
+(ripple bench) was not rerun. The unloaded gain margin falls to 3.9 dB at ss_hot and 4.0 dB at ss_cold at 3.5 V,
+which is no row but is less than the 6.6 dB that attempt 5 of the start-up row recorded at ff_cold on the
+schematic. The slew rate falls from about 82 V/us to 56 V/us at ss_hot with the larger capacitors. At ss_cold the
+trim codes of the six samples spread from 8 to 24, against 15 to 21 at the other corners.
+
+`signoff run` on the linamp configuration ends SIGNOFF PASS with the layout change (DRC, LVS, linamp_loop and
+the planted GNDO fault). The cell grows from 815.1 to 832.8 um in width.
 
 ## Layout
 
