@@ -62,10 +62,10 @@ last minor findings.
      - Sine at ss_hot, VBAT 4.2 V: the follower's inductive output impedance divides the LX square wave into 115
        to 257 mV peak to peak at VOUT.
      - Serious
-     - Loop budgeted at the in-service point, for at most 60 mV peak to peak. As built, cascoded compensation
-       and a doubled input pair bring the output inductance near Iq to 0.061 uH at tt, 0.106 uH at ss_hot and
-       0.039 uH at ff_cold on the schematic, and 0.120 uH at ss_hot on the extracted linamp. The start-up row is
-       missed again since the buck-side repairs of R9 to R11 (``signoff/pending``).
+     - Loop budgeted at the in-service point, for at most 60 mV peak to peak. As built, cascoded compensation,
+       an input pair of six native fingers a side and cascodes kept saturated at 125 C bring the output
+       inductance near Iq to 0.056 uH at tt, 0.092 uH at ss_hot and 0.036 uH at ff_cold on the extracted linamp,
+       and to 0.088 to 0.092 uH at the hot crossed corners.
      - ``linamp_block`` (rows ``lout_slow``, ``lout_fast``), ``startup`` (row ``startup``), ``sine``
        (``ripple_mv``, rows ``tracking``)
    * - R8
