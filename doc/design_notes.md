@@ -634,6 +634,11 @@ Attempts, with the block deck's schematic L_out at sf_hot, fs_hot and ff_hot_low
    0.079 uH at ss_hot, with 79.2 degrees at tt and 74.2 degrees at ff_cold in the block deck. This is the design
    now, with attempt 2's bias and xmtrimfix.
 
+`make crossed` holds lout_fast (0.08 uH, the limit at a 4.2 V battery) at every crossed corner, so it reports
+that row missed at sf_hot, fs_hot, ff_hot_low and ss_hot_rc_low (0.088, 0.092, 0.090 and 0.090 uH), whose
+batteries are 3.6, 3.6, 3.0 and 3.0 V. Their step limits are 0.10, 0.10, 0.12 and 0.12 uH, which those figures
+meet. At the two crossed corners with a 4.2 V battery (ss_cold_high and ff_cold_rc_high) lout_fast is met.
+
 The figures of the design, from the project's benches on the extracted linamp, each at the corner named:
 
 | Figure | Bench | Corner | Before | Now |
