@@ -53,19 +53,16 @@ xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.1
 xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * detect low-side zero current
-* Read each detector's sense node with a scaled copy of its reference branch, not with a logic inverter. The
-* sense branch then trips at the reference's own drain voltages, so neither the stage's finite gain nor the
-* battery level moves the trip. An inverter at half the battery put up to 6 mV of offset on LX at 4.2 V.
-xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode of xmnzsense, 80 um2 against mismatch
-xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 25 uA, W/L of xmpbias at four times its area against mismatch
-xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=40.8 l=2 ad=11.832 as=11.832 pd=82.18 ps=82.18 $ 2 % wider than xmnzref, trips with LX about 1 mV above GND
-xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmpzref
+xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20.4 l=2 ad=5.92 as=5.92 pd=41.38 ps=41.38 $ 2 % wider than xmnzsense, trips with LX about 2 mV above GND
+xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, as mpzload
+xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate on LX
+xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, long L for gain
 
 * Hold the detector output low while the low side is open. It then starts from the right state when the
 * low side closes, instead of slewing down from VBAT on a few microamps.
 xmnzclamp zsense gn_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the 25 uA load
-xmn_zpos_b zpos_b zsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ W/L of an eighth of xmnzref, so it trips with zsense near zref; short L loads zsense least
-xmp_zpos_b zpos_b pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of xmpbias, about 3 uA
+xmn_zpos_b zpos_b zsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_zpos_b zpos_b zsense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 xmn_zpos zpos zpos_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
@@ -77,10 +74,10 @@ xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 * with VOUT just below VBAT, and MPH then chattered at 25 MHz.
 xmprref rref rref VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode of xmprsense, 80 um2 for a 1.7 mV trip sigma
 xmnrref rref nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, as mnrload
-xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=38.5 l=2 ad=11.165 as=11.165 pd=77.58 ps=77.58 $ 3.75 % narrower than xmprref, trips with LX a few mV above VBAT; more offset leaves more residual current at the stop
+xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=37 l=2 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ 7.5 % narrower than xmprref, trips with LX a few mV above VBAT
 xmnrload rsense nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, long L for gain
-xmn_rpos_b rpos_b nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of xmnrload, about 3 uA
-xmp_rpos_b rpos_b rsense VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ W/L of an eighth of xmprref, so it trips with rsense near rref; short L loads rsense least
+xmn_rpos_b rpos_b rsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_rpos_b rpos_b rsense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 xmn_rpos rpos rpos_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_rpos rpos rpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
