@@ -419,8 +419,8 @@ rail, which is the load plus the quiescent current.
 ## Crossed corners
 
 `make crossed` runs every block bench once at eight crossed corners and writes `doc/crossed_corners.md`.
-Five cases failed there, and each is repaired as follows. linamp's output inductance at 125 C is the last of
-them, under its own heading.
+Five cases failed there. Four are repaired as follows, with linamp's output inductance at 125 C under its own
+heading. The detectors at ss, -40 C and a 4.2 V battery are still open, because their repair was withdrawn.
 
 **trimcomp's target source gave 87 uA at sf** (trimcomp_block at sf_cold and sf_hot, which run at 27 C and 5.0 V).
 TRIM_CMP was high from the ramp's 90 uA start. The PMOS switch that passed bias's IB_TRIM sink into the reference
@@ -495,8 +495,8 @@ The figures are from the drivers bench at each corner. At sf_hot the bench now r
 zero-current stop (-11.10 to -4.44 mA), all within their rows. Note that the lockout falls anywhere from 1.76 to
 2.72 V over the twelve corners against the plan's 2.7 V. That spread is gatedrv's own and is not changed here.
 
-**The detectors missed their rows at ss, -40 C and a 4.2 V battery** (drivers bench at ss_cold_high, eight
-samples). The reverse-current trip fell below VBAT in five samples (-2.11 to 3.13 mV, nominal 0.36 mV), which is
+**The detectors miss their rows at ss, -40 C and a 4.2 V battery** (drivers bench at ss_cold_high, eight
+samples). This case is still open (`signoff/pending`), and the repair below was withdrawn. The reverse-current trip fell below VBAT in five samples (-2.11 to 3.13 mV, nominal 0.36 mV), which is
 the chatter case of the first landing, and the zero-current stop left -13.4 to -23.7 mA (nominal -16.4 mA, with LX
 at 5.56 mV when zpos rose). Each detector was a common-gate stage on a 25 uA mirror load, read by a logic
 inverter. The stage balances with its sense node at the reference diode's voltage, but the inverter switches near
@@ -506,7 +506,7 @@ a deck outside the project) showed it at ss_cold_high. The inverter switched wit
 at 1.10 V and LX at 4.82 mV, and the reverse-current trip sat at -0.57 mV. The same sweep gave 0.14 mV and
 4.34 mV at tt. The width offsets of both pairs had been set against this error at 3.0 and 3.6 V.
 
-Each sense node is now read by a scaled copy of its own reference branch instead of an inverter. xmn_zpos_b has
+In the withdrawn repair each sense node was read by a scaled copy of its own reference branch instead of an inverter. xmn_zpos_b has
 the W/L of an eighth of xmnzref and takes an eighth of the bias current from pbias, so it pulls zpos_b down once
 zsense passes zref. xmp_rpos_b does the same for rsense against rref. At the trip both branches of a pair then
 sit at the same drain voltages, and the width offset alone sets the trip. Note that this turns the sign of the
@@ -539,10 +539,10 @@ settings (nominal and its eight samples) unless a `signoff sim` run is named:
    -8.8 to -13.5 mA at ss_cold_high and -8.7 to -13.7 mA at ff_cold_rc_high, -9.6 to -10.9 mA nominal elsewhere.
 5. Replica inputs of 1.25/0.5 um cut the lag by about a quarter (-10.27 to -8.08 mA at tt, nominal), with the
    static trip within 0.1 mV of attempt 4. The pair went to a 2 % offset to bring the static trip back to about
-   1 mV. This is the design now. Loads of 8/2 um cut the lag further (-7.23 mA at tt) but raised the DC sigma to
+   1 mV. This was the repair withdrawn below. Loads of 8/2 um cut the lag further (-7.23 mA at tt) but raised the DC sigma to
    1.07 mV, so they stay at 16/4 um.
 
-Figures of the design now (`signoff sim` of drivers, eight samples in parentheses where run):
+Figures of the withdrawn repair (`signoff sim` of drivers, eight samples in parentheses where run):
 
 | Corner | zcd_trip_mv | zcd_left_ma | rcd_trip_mv | dead_ns |
 |---|---|---|---|---|
@@ -569,14 +569,19 @@ The reverse-current trip then sat higher than with the inverter readout (11.61 m
 because the inverter's error no longer took about 4.7 mV off the 37:40 um width offset (static 9.01 against
 4.34 mV at tt). MPH therefore opened on a larger residual reverse current, and on the resume bench at tt
 (`signoff sim --schematic`, battery 3.0 V) LX rose 0.680 V above the battery against 0.635 V with the inverter
-readout. The pair is now 38.5:40 um (3.75 %). The drivers bench then reads a reverse-current trip of 7.51 mV at tt
+readout. With the pair at 38.5:40 um (3.75 %) the drivers bench read a reverse-current trip of 7.51 mV at tt
 (4.94 to 10.31 mV over the eight samples) and 6.36 mV at ss_cold_high (3.98 to 9.11 mV), with the zero-current
 figures unchanged (-9.4 mA at tt, -11.9 to -8.4 mA over the samples; -9.8 mA at ss_cold_high, -13.0 to -8.5 mA).
-The resume bench reads 0.647 V at tt and 0.681 V at ss_hot on the extracted linamp. The rcd_trip_mv column of the
+The resume bench read 0.647 V at tt and 0.681 V at ss_hot on the extracted linamp. The rcd_trip_mv column of the
 table above is from the 37:40 um pair.
 
-The zero-current change keeps the disable case of the design review (R11) in hand. buck_off_lx reads -0.012 V at
-tt and -0.017 V at ss_hot (`signoff sim` of buck_off on the schematic linamp), against the row's -0.3 V.
+The repair did not keep the disable case of the design review (R11). buck_off_lx read -0.012 V at tt and
+-0.017 V at ss_hot (`signoff sim` of buck_off on the schematic linamp), but the full run (`.ci/run` on the commit
+that carried it) read -0.693 V at ff_cold against at least -0.3 V: the low side opened with current still flowing
+forward after BUCK_EN fell, and LX fell to MNL's body diode. The replica reader pulls zpos_b up with about 3 uA
+instead of a logic PMOS, so zpos can still be high from the last stop when the next low-side period begins, which
+is the likely cause, not confirmed by a run. The repair was withdrawn, and gatedrv is back to the inverter readout
+and the 37:40 um reverse-current pair. Any new repair must hold buck_off at every corner beside the drivers rows.
 
 ### Output inductance of linamp at 125 C
 
