@@ -580,7 +580,8 @@ The repair did not keep the disable case of the design review (R11). buck_off_lx
 that carried it) read -0.693 V at ff_cold against at least -0.3 V: the low side opened with current still flowing
 forward after BUCK_EN fell, and LX fell to MNL's body diode. The replica reader pulls zpos_b up with about 3 uA
 instead of a logic PMOS, so zpos can still be high from the last stop when the next low-side period begins, which
-is the likely cause, not confirmed by a run. The repair was withdrawn, and gatedrv is back to the inverter readout
+is the likely cause, not confirmed by a run. With the inverter readout and the same linamp, buck_off at ff_cold
+reads -0.074 V (`signoff sim` of buck_off at ff_cold), so the readout is what moved it. The repair was withdrawn, and gatedrv is back to the inverter readout
 and the 37:40 um reverse-current pair. Any new repair must hold buck_off at every corner beside the drivers rows.
 
 ### Output inductance of linamp at 125 C
