@@ -120,8 +120,8 @@ Attempts at the buck_off_lx row (at least -0.3 V), at tt with BUCK_EN falling 10
 2. A 10.4:10 um reference, tripping with LX 1.1 mV above GND (drivers bench at tt): -0.107 V.
 3. The detector pair at 20.4:20 um and L = 2 um, a quarter of the mismatch, tripping 1.8 to 4.5 mV above GND over
    the corners: -0.016 V at tt, -0.035 V at ss_cold, -0.018 V at ss_hot and -0.082 V at ff_cold with BUCK_EN falling
-   250 ns after the step (the 100 ns point fell in a high-side phase at ss_hot). The replica readout under
-   "Crossed corners" has since replaced this pair.
+   250 ns after the step (the 100 ns point fell in a high-side phase at ss_hot). A replica readout tried under
+   "Crossed corners" was withdrawn, so this pair stands.
 
 **The battery lockout had almost no hysteresis** (design review, second minor list). Its PMOS across the middle
 resistor had about 1 V of gate drive against a body-raised threshold. The hysteresis resistor is now at the bottom
@@ -190,15 +190,14 @@ between the two gates' mid-battery crossings at both edges.
 | dead_ns | 2.82 to 3.05 | 2.97 to 3.40 | 4.36 to 4.64 | 2.07 to 2.16 |
 | ron_high, Ohm | 0.763 | 0.660 | 1.148 | 0.537 |
 | ron_low, Ohm | 0.456 | 0.426 | 0.724 | 0.334 |
-| zcd_trip_mv | 3.89 (3.43 to 5.07) | 4.05 | 6.40 | 2.64 |
-| zcd_left_ma | -9.4 (-11.9 to -8.4) | -10.1 | -9.5 | -8.7 |
-| rcd_trip_mv | 11.61 (9.02 to 14.46) | 9.14 | 12.86 | 10.82 |
+| zcd_trip_mv | 2.39 (1.21 to 5.12) | 1.88 (0.76 to 4.49) | 4.53 (3.28 to 7.44) | 1.84 (0.71 to 4.47) |
+| zcd_left_ma | -6.2 (-11.9 to -3.7) | -5.3 (-11.1 to -2.8) | -7.1 (-10.8 to -5.5) | -6.4 (-14.1 to -3.1) |
+| rcd_trip_mv | 6.85 (4.13 to 9.76) | 5.50 (3.00 to 8.40) | 6.93 (4.31 to 9.72) | 5.12 (2.40 to 8.06) |
 | damp_kohm | 0.93 | 0.99 | 1.12 | 0.68 |
 | uvlo_rise_v | 2.485 | 2.787 | 2.165 | 2.659 |
 | uvlo_fall_v | 2.318 | 2.612 | 2.008 | 2.490 |
 
-The three detector rows are from the replica readout described under "Crossed corners" (`signoff sim` of drivers,
-with samples at tt only). The ron_high figure at ss_cold came out 0.718 Ohm in an earlier run of the same bench and its samples spread to
+The ron_high figure at ss_cold came out 0.718 Ohm in an earlier run of the same bench and its samples spread to
 0.78 Ohm, so that reading is not yet understood. The lockout still rises at 2.17 to 2.79 V against about 2.7 V in
 the plan.
 
