@@ -49,51 +49,74 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of this version, at the
-corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst over the corners
-and conditions of its row. Every bench that contains linamp (the whole-circuit benches, linamp_block, linamp_loop
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit c9ee846, at
+the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst over the
+corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit (negative
+where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block, linamp_loop
 and iq) simulates linamp as extracted from its layout, with wiring capacitance and no wiring resistance. The other
 blocks are schematics with junction areas and estimated wire loads. No figure comes from the model yet.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| efficiency | at least 55 % | 63.5 % | ss_hot, VBAT 3.0 V, VRAIL 5.25 V | met |
-| bandwidth | at least 15 MHz | 56.2 MHz | ss_hot, 2.5 V | met, extracted linamp |
-| phase_margin | at least 50 deg | 87.5 deg | ff_cold, 1.5 V | met, extracted linamp |
-| psrr | at least 26 dB | 38.0 dB | ff_cold, 2.5 V | met |
-| iq_trimmed | 0.75 to 1.25 mA | 0.893 to 1.150 mA | 24 mismatch samples, six points each | met |
-| rail_current | at most 4 mA | 2.51 mA | tt | met |
-| tracking_tt | at most 6 % | 0.53 % | tt, VBAT 3.6 V | met |
-| tracking | at most 6 % | 0.86 % | ss_hot, VBAT 3.0 V, VRAIL 4.75 V | met |
-| startup | at most 10 us | no value at any corner | tt: the output last leaves the band at 12.88 us | missed, in `signoff/pending` |
-| tracking_error | at most 6 % | none | | the model is not built |
-| model_agreement | at most 3 pp | none | | the model is not built |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | none | | the logic's bench and flow are not built |
-| efficiency_3v6 (stretch) | at least 70 % | 77.0 % | tt, VBAT 3.6 V | met |
-| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 55.6 MHz | ss_hot, linamp alone | met, extracted; DRC clean, LVS matched |
+Note that commit c9ee846 read the buck's detectors through a replica readout, which failed buck_off_lx at ff_cold
+and was then withdrawn (design notes, Crossed corners). The design now has the inverter readout of the earlier
+design, and its full run (commit 4ce9b82) had not finished when this table was written. On the design now,
+`signoff sim` of buck_off at ff_cold reads -0.074 V, and the drivers bench at tt reads the detector rows given in
+the design notes under Buck.
+
+| Row | Limit | Worst | Margin | Where | Status |
+|---|---|---|---|---|---|
+| efficiency | at least 55 % | 63.57 % | +8.57 % | ss_hot vbat=3.0 vdd=5.25; 63.57 to 79.28 over 16 values | met |
+| bandwidth | at least 15 MHz | 37.12 MHz | +22.1 MHz | ss_hot vout=2.5; 37.12 to 78.52 over 4 values | met |
+| phase_margin | at least 50 deg | 90.46 deg | +40.5 deg | ss_hot vout=3.5; 90.46 to 97.5 over 12 values | met |
+| psrr | at least 26 dB | 42.79 dB | +16.8 dB | ss_hot vout=3.5; 42.79 to 52.36 over 12 values | met |
+| iq_trimmed | at least 0.75, at most 1.25 mA | 1.131 mA | +0.119 mA | ff_cold sample 4; 0.8798 to 1.131 over 144 values | met |
+| rail_current | at most 4 mA | 2.494 mA | +1.51 mA | tt | met |
+| tracking_error | | none | | | not built, in `signoff/pending` |
+| tracking_tt | at most 6 % | 0.5462 % | +5.45 % | tt vbat=3.6 | met |
+| tracking | at most 6 % | 0.8588 % | +5.14 % | ss_hot vbat=3.0 vdd=4.75; 0.3867 to 0.8588 over 16 values | met |
+| startup | at most 10 us | 0 us | +10 us | tt; 0 to 0 over 4 values | met |
+| model_agreement | | none | | | not built, in `signoff/pending` |
+| logic_bench | | none | | | not built, in `signoff/pending` |
+| logic_reset | | none | | | not built, in `signoff/pending` |
+| logic_setup_slack | | none | | | not built, in `signoff/pending` |
+| logic_hold_slack | | none | | | not built, in `signoff/pending` |
+| logic_route_violations | | none | | | not built, in `signoff/pending` |
+| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 37.02 MHz | +22 MHz | ss_hot vout=2.5; 37.02 to 77.84 over 4 values | met |
 
 The project's own rows, from the same run:
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| phase_margin_unloaded | at least 45 deg | 50.1 deg | ss_cold, 3.5 V, no load | met |
-| startup_peak | at most 3 V | 2.67 V | ff_cold | met |
-| resume_switching | at least 25 mA | 47.7 mA | VBAT 3.0 V | met |
-| lx_overshoot | at most 0.6 V | 0.694 V | tt, VBAT 3.0 V | missed, in `signoff/pending` |
-| lx_overshoot_sine | at most 0.6 V | -0.016 V | ss_hot, VBAT 3.0 V | met |
-| efficiency_mismatch, tracking_mismatch | 55 %, 6 % | 76.6 %, 0.55 % | tt, four samples | met |
-| lout_slow, lout_fast | 0.12 uH at ss_hot, 0.08 uH at ff_cold | 0.120 uH, 0.044 uH | | met |
-| slew | at least 30 V/us | 76.3 V/us | ss_hot | met |
-| shifter_high, shifter_unpowered, shifter_lost | 90 %, 0.5 V, 0.5 V | 100 %, 52 nV, 52 nV | every corner | met |
-| backfeed_flat, backfeed_low | -0.1 to 0.1 mA | 0.25 uA, -0.057 mA | VBAT 0 V and 2.0 V | met |
-| backfeed_flat_rail, backfeed_low_rail | at most 83 mA | 51.7 mA, 71.7 mA | ss_hot | met |
-| rail_ok_edges, rail_ok_hysteresis | exactly 1, 100 to 200 mV | 1, 132 to 147 mV | every corner | met |
-| buck_off_lx | at least -0.3 V | -0.236 V | ff_cold | met |
-| dead_time | 1 to 5 ns | 2.06 to 4.90 ns | ss_hot highest | met |
-| reverse_current_trip | at least 0 mV | 4.1 mV | tt, eight samples; 5.1 mV over the corners | met |
-| zero_current_left | -15 to 0 mA | -12.0 mA | tt, eight samples; -7.2 mA over the corners | met |
-| hyscomp_rise, hyscomp_fall | 5 to 15 mA, -15 to -5 mA | 9.7 to 11.0 mA, -11.5 to -10.1 mA | tt, eight samples; 10.4 to 10.8 mA, -11.0 to -10.6 mA over the corners | met |
-| trim_threshold, trim_decision | 100.5 to 102.5 uA, 200 ns | 101.6 to 101.7 uA, 47 ns | 27 C and 5.0 V at each process | met |
+| Row | Limit | Worst | Margin | Where | Status |
+|---|---|---|---|---|---|
+| startup_peak | at most 3 V | 2.555 V | +0.445 V | ff_cold; 2.522 to 2.554 over 4 values | met |
+| lx_overshoot | at most 0.6 V | 0.681 V | -0.081 V | ss_hot vbat=3.0; 0.5686 to 0.681 over 4 values | missed, in `signoff/pending` |
+| resume_switching | at least 25 mA | 47.82 mA | +22.8 mA | ff_cold vbat=3.0; 47.82 to 48.94 over 4 values | met |
+| shifter_high | at least 90 % | 100 % | +10 % | tt; 100 to 100 over 4 values | met |
+| shifter_unpowered | at most 0.5 V | 5.203e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
+| phase_margin_unloaded | at least 45 deg | 62.68 deg | +17.7 deg | ff_cold rload=1000000.0 vout=3.5; 62.68 to 75.58 over 12 values | met |
+| lx_overshoot_sine | at most 0.6 V | -0.0161 V | +0.616 V | ss_hot vbat=3.0 | met |
+| efficiency_mismatch | at least 55 % | 76.43 % | +21.4 % | tt vbat=3.6 sample 2; 76.43 to 78.67 over 4 values | met |
+| tracking_mismatch | at most 6 % | 0.5516 % | +5.45 % | tt vbat=3.6 sample 4; 0.5265 to 0.5516 over 4 values | met |
+| lout_slow | at most 0.12 uH | 0.0915 uH | +0.0285 uH | ss_hot | met |
+| lout_fast | at most 0.08 uH | 0.03553 uH | +0.0445 uH | ff_cold | met |
+| slew | at least 30 V/us | 55.95 V/us | +25.9 V/us | ss_hot; 55.95 to 80.92 over 8 values | met |
+| shifter_lost | at most 0.5 V | 5.202e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
+| backfeed_flat | at least -0.1, at most 0.1 mA | 7.891e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.914e-07 to 7.891e-05 over 4 values | met |
+| backfeed_low | at least -0.1, at most 0.1 mA | -0.05622 mA | +0.0438 mA | ff_cold vbat=2.0 venv=3.5; -0.05622 to -0.04108 over 4 values | met |
+| backfeed_flat_rail | at most 83 mA | 51.7 mA | +31.3 mA | ss_hot vbat=0 venv=2.5; 51.63 to 51.7 over 4 values | met |
+| backfeed_low_rail | at most 83 mA | 71.73 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.66 to 71.73 over 4 values | met |
+| rail_ok_edges | at least 1, at most 1 edges | 1 edges | +0 edges | tt; 1 to 1 over 4 values | met |
+| rail_ok_hysteresis | at least 100, at most 200 mV | 129.3 mV | +29.3 mV | ss_hot; 129.3 to 144.2 over 4 values | met |
+| buck_off_lx | at least -0.3 V | -0.6934 V | -0.393 V | ff_cold; -0.6934 to -0.008638 over 4 values | failed with the withdrawn readout; -0.074 V at ff_cold on the design now (`signoff sim`) |
+| dead_time | at least 1, at most 5 ns | 4.9 ns | +0.1 ns | ss_hot; 2.066 to 4.9 over 8 values | met |
+| reverse_current_trip | at least 0 mV | 4.943 mV | +4.94 mV | tt sample 1; 4.943 to 10.31 over 8 values | met |
+| reverse_current_trip_corners | at least 0 mV | 6.17 mV | +6.17 mV | ss_cold; 6.17 to 8.975 over 4 values | met |
+| zero_current_left | at least -15, at most 0 mA | -11.87 mA | +3.13 mA | tt sample 6; -11.87 to -8.402 over 8 values | met |
+| zero_current_left_corners | at least -15, at most 0 mA | -10.12 mA | +4.88 mA | ss_cold; -10.12 to -8.745 over 4 values | met |
+| hyscomp_rise | at least 5, at most 15 mA | 11.01 mA | +3.99 mA | tt vout=1.5 sample 8; 9.7 to 11.01 over 24 values | met |
+| hyscomp_rise_corners | at least 5, at most 15 mA | 10.77 mA | +4.23 mA | ss_cold vout=1.5; 10.4 to 10.77 over 12 values | met |
+| hyscomp_fall | at least -15, at most -5 mA | -11.51 mA | +3.49 mA | tt vout=3.5 sample 2; -11.51 to -10.07 over 24 values | met |
+| hyscomp_fall_corners | at least -15, at most -5 mA | -11 mA | +4 mA | ff_cold vout=3.5; -11 to -10.6 over 12 values | met |
+| trim_threshold | at least 100.5, at most 102.5 uA | 101.7 uA | +0.803 uA | ff_cold temp=27 vdd=5.0; 101.6 to 101.7 over 4 values | met |
+| trim_decision | at most 200 ns | 48.86 ns | +151 ns | ss_cold temp=27 vdd=5.0; 35.33 to 48.86 over 4 values | met |
 
 A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %.
 `doc/crossed_corners.md` gives the block benches at the crossed corners, which CI does not run.
@@ -150,7 +173,10 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
 
-The CPU time of each bench at each corner, from the ngspice logs of the same run (`scripts/cpu_times.py
+The full run on c9ee846 took 83.7 minutes on the 8 cores of its machine, with `make crossed` running beside it,
+and 520 CPU minutes in all. The wider linamp slowed the whole-circuit runs, and a ripple run at tt now takes
+about 15 minutes against about 2.3 before, so CI no longer meets its 30-minute aim. The table below is from the
+full run of the earlier design. The CPU time of each bench at each corner, from the ngspice logs of that run (`scripts/cpu_times.py
 build/signoff/sante/spec tt ss_cold ss_hot ff_cold`), counts analysis alone. Each run also spends about 10 s
 loading the models. That `.ci/run` took 25.9 minutes on the 8 cores of its machine, and the drawn linamp's own
 configuration (DRC, LVS, extraction, its fault and linamp_loop) took under 3 minutes of it. CPU time differs by up
