@@ -175,7 +175,7 @@ stays within 50 mV for the last 1 us of the run.
 
 The full run on c9ee846 took 83.7 minutes on the 8 cores of its machine, with `make crossed` running beside it,
 and 520 CPU minutes in all. The wider linamp slowed the whole-circuit runs, and a ripple run at tt now takes
-about 15 minutes against about 2.3 before, so CI no longer meets its 30-minute aim. The table below is from the
+over 14 minutes against about 2.3 before, so CI no longer meets its 30-minute aim. The table below is from the
 full run of the earlier design. The CPU time of each bench at each corner, from the ngspice logs of that run (`scripts/cpu_times.py
 build/signoff/sante/spec tt ss_cold ss_hot ff_cold`), counts analysis alone. Each run also spends about 10 s
 loading the models. That `.ci/run` took 25.9 minutes on the 8 cores of its machine, and the drawn linamp's own

@@ -381,7 +381,9 @@ The startup bench on the extracted linamp then reads 0 us at tt, ss_cold, ss_hot
 The output cascodes of linamp were found out of saturation at 125 C (see "Output inductance of linamp at 125 C"
 under Crossed corners). With that repair the startup bench on the extracted linamp reads 0 us at tt, ss_cold,
 ss_hot and ff_cold in single runs, with the output in the band from 1.11 to 1.63 us, so the row is met again
-with the buck-side repairs in place. The next full run must confirm it.
+with the buck-side repairs in place. The full run on commit c9ee846 read 0 us at every corner, on the
+detectors' replica readout that was withdrawn after it; the full run of the design now had not finished when this
+was written.
 
 ## Power-up
 
