@@ -7,7 +7,10 @@
 * battery through its wiring, held during the switching part, then swept down to 1.6 V in 24.5 us and up to
 * 3.2 V in 14 us
 * Hold the floor below the lockout's lowest fall, 1.76 V at sf and 125 C.
-vbatsrc vbats 0 pwl 0 {vbat} 5u {vbat} 29.5u 1.6 43.5u 3.2
+.param t_hold=5u t_floor=29.5u t_end=43.5u
+* the sweep's times again as vectors, for the battery sweep's analysis and measures
+.csparam t_hold={t_hold} t_floor={t_floor} t_end={t_end}
+vbatsrc vbats 0 pwl 0 {vbat} {t_hold} {vbat} {t_floor} 1.6 {t_end} 3.2
 rbat vbats vbat 0.1
 cbat vbat 0 100n
 vccdsrc vccd 0 dc {vccd}
@@ -45,7 +48,7 @@ xsw vbat 0 lx vout gp gn gd gdb well gc pswitch
 .control
 
 * switching part at a fine step
-tran 0.5n 5u
+tran 0.5n $&t_hold
 
 * on resistances
 meas tran vlx_high find v(lx) at=1.1u
@@ -87,9 +90,9 @@ let damp_kohm = (vlx_damp - vout_damp) / (-ilx_damp) / 1000
 echo "damp_kohm = $&damp_kohm"
 
 * battery sweep at a coarse step
-tran 10n 43.5u 0 10n
-meas tran uvlo_fall_v find v(vbat) when v(xdrv.uv_ok)=1.0 fall=1 td=5u
-meas tran uvlo_rise_v find v(vbat) when v(xdrv.uv_ok)=1.0 rise=1 td=29.5u
+tran 10n $&t_end 0 10n
+meas tran uvlo_fall_v find v(vbat) when v(xdrv.uv_ok)=1.0 fall=1 td=$&t_hold
+meas tran uvlo_rise_v find v(vbat) when v(xdrv.uv_ok)=1.0 rise=1 td=$&t_floor
 let uvlo_hys_mv = (uvlo_rise_v - uvlo_fall_v) * 1000
 echo "uvlo_fall_v = $&uvlo_fall_v"
 echo "uvlo_rise_v = $&uvlo_rise_v"

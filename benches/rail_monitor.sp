@@ -2,6 +2,8 @@
 .include ../cells/bias.sp
 .param vdd=5.0 iref=10e-6 vripple=0.02 fripple=680e3
 .param t_up=2u t_top=142u t_down=282u
+* the ramp's times again as vectors, for the edge count below
+.csparam t_up={t_up} t_top={t_top}
 
 * rail: fast to 3.6 V, then 10 mV/us up to 5.0 V and back, ripple at the pin
 * Start the slow ramp at 3.6 V, because RAIL_OK falls at 3.79 V at ff, 125 C and low resistors.
@@ -36,7 +38,7 @@ run
 let ok = v(rail_ok) gt 2.2
 let n = length(ok)
 let change = abs(ok[1,n-1] - ok[0,n-2])
-let in_ramp = (time[1,n-1] gt 2u) and (time[1,n-1] le 142u)
+let in_ramp = (time[1,n-1] gt t_up) and (time[1,n-1] le t_top)
 let ramp_edges = mean(change * in_ramp) * length(change)
 echo "ramp_edges = $&ramp_edges"
 .endc
