@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
 BLOCK_BENCHES := lvlshift linamp_block hyscomp_block drivers trimcomp_block rail_monitor
 
-.PHONY: all build layout layout-png sim test measures signoff crossed clean
+.PHONY: all build layout extract layout-png sim test measures signoff crossed clean
 
 all: build
 
@@ -30,22 +30,34 @@ build/layout/linamp.gds: layout/linamp.tcl
 	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log; exit 1; fi
 	@test -s $@ && test -s build/layout/lvlshift.gds
 
+# Extract linamp and merge its parallel fingers, for the whole-circuit benches of signoff/sante.toml. The
+# extraction writes each finger of an array as a device of its own (the output stage alone has 200), and ngspice
+# evaluates every one at each iteration. With each group of equal fingers as one device with a multiplier the same
+# circuit runs faster (design notes, Benches and measures). Every net and capacitor of the extraction is kept.
+extract: build/merged/linamp.spice
+
+build/merged/linamp.spice: build/layout/linamp.gds scripts/merge_parallel.py
+	@echo "extract: linamp from its layout, parallel fingers merged"
+	@mkdir -p build/merged
+	signoff extract signoff/linamp.toml linamp
+	python3 scripts/merge_parallel.py build/extracted/linamp.spice $@
+
 # draw a picture of the layout for the documents
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/linamp.gds doc/linamp_layout.png
 
 # every bench at the typical corner
-sim: build layout
+sim: build layout extract
 	signoff sim signoff/sante.toml $(BENCHES) --corner tt
 
 # what CI runs
-test: build layout measures signoff
+test: build layout extract measures signoff
 
 measures:
 	@echo "test: bench measures against known answers"
 	python3 -m pytest -v tests
 
-signoff: build layout
+signoff: build layout extract
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
@@ -54,7 +66,7 @@ signoff: build layout
 	done; exit $$status
 
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
-crossed: build layout
+crossed: build layout extract
 	python3 scripts/crossed.py $(BLOCK_BENCHES)
 
 clean:

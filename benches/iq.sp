@@ -200,7 +200,7 @@ if $points ne 6
   echo "iq: $points points measured, not 6"
   quit 1
 end
-rusage time
+rusage
 quit 0
 .endc
 

@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
-"""CPU time of each bench at each corner, from the ngspice logs of a sign-off run."""
+"""Run time of each bench at each corner, from the ngspice logs of a sign-off run.
+
+Each deck ends with ngspice's `rusage`, which prints the run's elapsed time from its start, the loading of the
+models and every analysis included. Each run has one thread, so with no more runs than cores this is about the
+run's CPU time; on a machine with more runs than cores it is longer.
+"""
 
 import collections
 import pathlib
 import re
 import sys
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 LOGS = ("run.log", "iq.log")
 
 
@@ -25,9 +30,9 @@ def times(spec, corners):
         logs = [point / name for name in LOGS if (point / name).is_file()]
         if not logs:
             raise SystemExit(f"cpu_times: no ngspice log in {point}")
-        seconds = [float(value) for log in logs for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+        seconds = [float(value) for log in logs for value in ELAPSED.findall(log.read_text(errors="replace"))]
         if not seconds:
-            raise SystemExit(f"cpu_times: no analysis time in {logs[0]}")
+            raise SystemExit(f"cpu_times: no elapsed time in {logs[0]}")
         found[(point.parent.name, corner_of(point.name, corners))].append(sum(seconds))
     if not found:
         raise SystemExit(f"cpu_times: no bench runs under {spec}")
@@ -40,7 +45,7 @@ def table(found, corners):
         cells = [f"{sum(runs):.0f} s, {len(runs)} run" + "s" * (len(runs) > 1) if (runs := found.get((bench, corner))) else "" for corner in corners]
         lines.append(f"| {bench} | " + " | ".join(cells) + " |")
     total = sum(sum(runs) for runs in found.values())
-    lines.append(f"\nTotal: {total / 60:.1f} CPU minutes of analysis in {sum(map(len, found.values()))} ngspice runs.")
+    lines.append(f"\nTotal: {total / 60:.1f} minutes of ngspice run time in {sum(map(len, found.values()))} ngspice runs.")
     return "\n".join(lines)
 
 

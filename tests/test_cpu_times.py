@@ -1,4 +1,4 @@
-"""Tests of the CPU-time table read from ngspice logs."""
+"""Tests of the run-time table read from ngspice logs."""
 
 import pathlib
 import sys
@@ -20,7 +20,7 @@ def test_times_add_up_by_bench_and_corner():
     assert found[("loop", "tt")] == [2.25]
     text = cpu_times.table(found, CORNERS)
     assert "| sine | 50 s, 1 run |  | 100 s, 2 runs |  |" in text
-    assert "Total: 2.7 CPU minutes of analysis in 5 ngspice runs." in text
+    assert "Total: 2.7 minutes of ngspice run time in 5 ngspice runs." in text
 
 
 def test_the_longest_corner_name_wins_in_either_order():
@@ -30,7 +30,7 @@ def test_the_longest_corner_name_wins_in_either_order():
 
 
 def test_a_garbled_log_fails():
-    with pytest.raises(SystemExit, match="no analysis time"):
+    with pytest.raises(SystemExit, match="no elapsed time"):
         cpu_times.times(CASES / "cpu_garbled", CORNERS)
 
 

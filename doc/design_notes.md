@@ -263,6 +263,28 @@ so the operating point has both switches open. In the sine deck at tt (VBAT 3.6 
 (sine at tt), 2.07 mA (idle at tt), 48.3 mA (resume at tt). A window after two envelope cycles instead of three
 read 78.87 % against 79.38 %, so the sine bench keeps three cycles of settling.
 
+**The whole-circuit runs on the extracted linamp were two to three times slower than on the schematic.** The
+extraction lists every finger of an array as a device of its own: 587 devices in linamp, 200 of them in the output
+stage, against the schematic's few devices with multipliers. ngspice evaluates each at every iteration, so matrix
+loading and factoring grew with the count. The first 4 us of the ripple deck at tt and VOUT 2.5 V (one run of
+the deck outside the project, two threads) took 149 s of analysis on the extraction as written, 60 s with its equal
+fingers merged and 62 s on the schematic, with the same number of time points within 1 %. The LX edges of the two
+extracted runs agree within 0.5 ns over the 4 us and the mean VOUT within 0.1 mV. `make extract` now writes
+Magic's extraction (`signoff extract`) with each group of equal parallel fingers as one device with a multiplier
+(`scripts/merge_parallel.py`, 197 devices), and `signoff/sante.toml` gives it to linamp as its extracted netlist;
+signoff matches it with the schematic before it simulates it. Devices are merged only when model, nets and every
+parameter agree, so the end fingers of an array, with their larger outer diffusion, stay apart, and every net and
+capacitor is kept. `signoff/linamp.toml` still simulates its own extraction as written. The ripple bench at tt on
+the merged netlist (`signoff sim`, three runs side by side with two others on the machine's 8 cores) took 200, 562
+and 642 s at 3.5, 1.5 and 2.5 V.
+
+**The README's CPU times counted one analysis of each run.** Each deck ended with `rusage time`, which reports the
+analysis time counted since the last analysis or reset began. The ripple deck runs twice, the loop and linamp decks
+several times, so their figures were the last analysis alone: for the ripple deck at tt on the schematic, 189 s
+printed against more than 400 s of CPU. The decks now end with `rusage`, whose elapsed time counts the whole run,
+loading included, and `scripts/cpu_times.py` reads that. With one thread a run and no more runs than cores it is
+about the run's CPU time.
+
 ## Start-up row (startup.settle_us) and the output impedance
 
 The first cut missed the start-up row at tt. The buck's switching ripple at VOUT left the 50 mV band every cycle:
