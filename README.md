@@ -132,11 +132,16 @@ Python 3 with pytest and NumPy, and `signoff`, the project's sign-off command. O
 make sim     # the whole circuit at tt: every bench of a transistor row, printing its figures
 make test    # what CI runs: build, layout, measure tests, then signoff run on each configuration in signoff/
 make layout  # draw linamp in Magic into build/layout/ (make layout-png redraws doc/linamp_layout.png)
+make extract # extract linamp from its layout and merge its equal parallel fingers, into build/merged/
 make crossed # every block bench at the crossed corners, outside CI, into doc/crossed_corners.md
 ```
 
 `signoff/sante.toml` judges the whole macro, with linamp extracted from its layout and the other blocks as
-schematics. `signoff/linamp.toml` judges the drawn linamp alone: DRC, LVS, extraction and its bandwidth row.
+schematics. It simulates linamp's extraction with each group of equal parallel fingers merged into one device
+with a multiplier (`make extract`, `scripts/merge_parallel.py`), which runs about 2.5 times faster than the
+extraction written finger by finger (design notes, Benches and measures); signoff matches that netlist with the
+schematic before it simulates it. `signoff/linamp.toml` judges the drawn linamp alone: DRC, LVS, extraction and
+its bandwidth row, on its extraction as written.
 
 `.ci/run` installs what the project takes from the package registries, checks the tools and runs `make test`.
 While designing, run one bench at one corner, for example
