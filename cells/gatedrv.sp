@@ -53,16 +53,25 @@ xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.1
 xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * detect low-side zero current
-xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20.4 l=2 ad=5.92 as=5.92 pd=41.38 ps=41.38 $ 2 % wider than xmnzsense, trips with LX about 2 mV above GND
-xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, as mpzload
-xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ common gate on LX
-xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA, long L for gain
+* Read each detector's sense node with a scaled copy of its reference branch, not with a logic inverter. The
+* sense branch then trips at the reference's own drain voltages, so neither the stage's finite gain nor the
+* battery level moves the trip. An inverter at half the battery put up to 6 mV of offset on LX at 4.2 V.
+xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode of xmnzsense, 80 um2 against mismatch
+xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 25 uA, W/L of xmpbias at four times its area against mismatch
+xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=40.8 l=2 ad=11.832 as=11.832 pd=82.18 ps=82.18 $ 2 % wider than xmnzref, trips with LX about 1 mV above GND
+xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmpzref
 
 * Hold the detector output low while the low side is open. It then starts from the right state when the
 * low side closes, instead of slewing down from VBAT on a few microamps.
 xmnzclamp zsense gn_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the 25 uA load
-xmn_zpos_b zpos_b zsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmp_zpos_b zpos_b zsense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+* Keep it low through the blanking as well. Released with the low side's edge, zsense rose past zref for about
+* 4 ns while zref recovered from LX's fall, and the replica reader takes that for a zero crossing.
+xmnzhold zsense blank1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmnzclamp
+xmn_zpos_b zpos_b zsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ W/L of an eighth of xmnzref, so it trips with zsense near zref; short L loads zsense least
+xmp_zpos_b zpos_b pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of xmpbias, about 3 uA
+* Reset the reader while the detector is blanked. Its 3 uA pull-up alone takes about 10 ns to bring zpos_b
+* back after a stop, longer than the shortest high-side period.
+xmp_zreset zpos_b blank2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, overrides the 3 uA reader at once
 xmn_zpos zpos zpos_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
@@ -74,10 +83,10 @@ xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 * with VOUT just below VBAT, and MPH then chattered at 25 MHz.
 xmprref rref rref VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode of xmprsense, 80 um2 for a 1.7 mV trip sigma
 xmnrref rref nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, as mnrload
-xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=37 l=2 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ 7.5 % narrower than xmprref, trips with LX a few mV above VBAT
+xmprsense rsense rref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=38.5 l=2 ad=11.165 as=11.165 pd=77.58 ps=77.58 $ 3.75 % narrower than xmprref, trips with LX a few mV above VBAT; more offset leaves more residual current at the stop
 xmnrload rsense nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA, long L for gain
-xmn_rpos_b rpos_b rsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmp_rpos_b rpos_b rsense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_rpos_b rpos_b nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of xmnrload, about 3 uA
+xmp_rpos_b rpos_b rsense VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ W/L of an eighth of xmprref, so it trips with rsense near rref; short L loads rsense least
 xmn_rpos rpos rpos_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_rpos rpos rpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
@@ -89,10 +98,14 @@ xmp_gn_low gn_low GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 xmn_gn_high gn_high gn_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_gn_high gn_high gn_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
-* Blank the zero-current detector for a few ns after the low side closes, because at light load LX
+* Blank the zero-current detector for about 7 ns (ff_cold) after the low side closes, because at light load LX
 * may still be falling when the gate rises.
-xmn_blank1 blank1 gn_high GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a few ns of blanking
-xmp_blank1 blank1 gn_high VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+* Time the blanking from the bias current, not from gate delays. When MNL closes on a few mA, it pulls LX down
+* from the battery itself, the edge couples into zref through xmnzsense, and zsense rises past zref for about
+* 4 ns. Two long-L inverters gave only 2 ns at ff_cold, and the replica reader then opened the low side.
+xmn_blank1 blank1 gn_high blank_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, the source below sets the edge
+xmn_blanks blank_s0 nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xmnbias, about 12 uA into blank2's gates
+xmp_blank1 blank1 gn_high VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, blanks again within a few ns of the low side opening
 xmn_blank2 blank2 blank1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a few ns of blanking
 xmp_blank2 blank2 blank1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 xmn_zset0 zset_s0 blank2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum

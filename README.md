@@ -56,11 +56,11 @@ where the row is missed). Every bench that contains linamp (the whole-circuit be
 and iq) simulates linamp as extracted from its layout, with wiring capacitance and no wiring resistance. The other
 blocks are schematics with junction areas and estimated wire loads. No figure comes from the model yet.
 
-Note that commit c9ee846 read the buck's detectors through a replica readout, which failed buck_off_lx at ff_cold
-and was then withdrawn (design notes, Crossed corners). The design now has the inverter readout of the earlier
-design, and its full run (commit 4ce9b82) had not finished when this table was written. On the design now,
-`signoff sim` of buck_off at ff_cold reads -0.074 V, and the drivers bench at tt reads the detector rows given in
-the design notes under Buck.
+Note that commit c9ee846 read the buck's detectors through a replica readout, which failed buck_off_lx at ff_cold.
+It was withdrawn, then brought back with a longer zero-current blanking (design notes, Crossed corners, sixth
+attempt), and no full run has covered that design yet. On it, `signoff sim` of buck_off on the extracted linamp
+reads -0.012 to -0.018 V at the four corners, and the drivers bench reads the detector rows given in the design
+notes under Crossed corners.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The project's own rows, from the same run:
 | backfeed_low_rail | at most 83 mA | 71.73 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.66 to 71.73 over 4 values | met |
 | rail_ok_edges | at least 1, at most 1 edges | 1 edges | +0 edges | tt; 1 to 1 over 4 values | met |
 | rail_ok_hysteresis | at least 100, at most 200 mV | 129.3 mV | +29.3 mV | ss_hot; 129.3 to 144.2 over 4 values | met |
-| buck_off_lx | at least -0.3 V | -0.6934 V | -0.393 V | ff_cold; -0.6934 to -0.008638 over 4 values | failed with the withdrawn readout; -0.074 V at ff_cold on the design now (`signoff sim`) |
+| buck_off_lx | at least -0.3 V | -0.6934 V | -0.393 V | ff_cold; -0.6934 to -0.008638 over 4 values | failed before the sixth detector attempt; -0.018 V at ff_cold on the design now (`signoff sim`) |
 | dead_time | at least 1, at most 5 ns | 4.9 ns | +0.1 ns | ss_hot; 2.066 to 4.9 over 8 values | met |
 | reverse_current_trip | at least 0 mV | 4.943 mV | +4.94 mV | tt sample 1; 4.943 to 10.31 over 8 values | met |
 | reverse_current_trip_corners | at least 0 mV | 6.17 mV | +6.17 mV | ss_cold; 6.17 to 8.975 over 4 values | met |

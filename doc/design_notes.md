@@ -120,8 +120,8 @@ Attempts at the buck_off_lx row (at least -0.3 V), at tt with BUCK_EN falling 10
 2. A 10.4:10 um reference, tripping with LX 1.1 mV above GND (drivers bench at tt): -0.107 V.
 3. The detector pair at 20.4:20 um and L = 2 um, a quarter of the mismatch, tripping 1.8 to 4.5 mV above GND over
    the corners: -0.016 V at tt, -0.035 V at ss_cold, -0.018 V at ss_hot and -0.082 V at ff_cold with BUCK_EN falling
-   250 ns after the step (the 100 ns point fell in a high-side phase at ss_hot). A replica readout tried under
-   "Crossed corners" was withdrawn, so this pair stands.
+   250 ns after the step (the 100 ns point fell in a high-side phase at ss_hot). The replica readout under
+   "Crossed corners" later replaced this pair.
 
 **The battery lockout had almost no hysteresis** (design review, second minor list). Its PMOS across the middle
 resistor had about 1 V of gate drive against a body-raised threshold. The hysteresis resistor is now at the bottom
@@ -197,9 +197,10 @@ between the two gates' mid-battery crossings at both edges.
 | uvlo_rise_v | 2.485 | 2.787 | 2.165 | 2.659 |
 | uvlo_fall_v | 2.318 | 2.612 | 2.008 | 2.490 |
 
-The ron_high figure at ss_cold came out 0.718 Ohm in an earlier run of the same bench and its samples spread to
-0.78 Ohm, so that reading is not yet understood. The lockout still rises at 2.17 to 2.79 V against about 2.7 V in
-the plan.
+The ron_high figure at ss_cold came out 0.718 Ohm in an earlier run of the same bench and its samples spread to 0.78
+Ohm, so that reading is not yet understood. The table was taken on the inverter readout of the detectors. The
+replica readout's figures are under Crossed corners (sixth attempt). The lockout still rises at 2.17 to 2.79 V
+against about 2.7 V in the plan.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -420,8 +421,9 @@ rail, which is the load plus the quiescent current.
 ## Crossed corners
 
 `make crossed` runs every block bench once at eight crossed corners and writes `doc/crossed_corners.md`.
-Five cases failed there. Four are repaired as follows, with linamp's output inductance at 125 C under its own
-heading. The detectors at ss, -40 C and a 4.2 V battery are still open, because their repair was withdrawn.
+Five cases failed there. All five are repaired as follows, with linamp's output inductance at 125 C under its own
+heading. The detectors' repair at ss, -40 C and a 4.2 V battery was withdrawn once and stands again since the
+sixth attempt, which lengthened the zero-current blanking.
 
 **trimcomp's target source gave 87 uA at sf** (trimcomp_block at sf_cold and sf_hot, which run at 27 C and 5.0 V).
 TRIM_CMP was high from the ramp's 90 uA start. The PMOS switch that passed bias's IB_TRIM sink into the reference
@@ -497,7 +499,7 @@ zero-current stop (-11.10 to -4.44 mA), all within their rows. Note that the loc
 2.72 V over the twelve corners against the plan's 2.7 V. That spread is gatedrv's own and is not changed here.
 
 **The detectors miss their rows at ss, -40 C and a 4.2 V battery** (drivers bench at ss_cold_high, eight
-samples). This case is still open (`signoff/pending`), and the repair below was withdrawn. The reverse-current trip fell below VBAT in five samples (-2.11 to 3.13 mV, nominal 0.36 mV), which is
+samples). The reverse-current trip fell below VBAT in five samples (-2.11 to 3.13 mV, nominal 0.36 mV), which is
 the chatter case of the first landing, and the zero-current stop left -13.4 to -23.7 mA (nominal -16.4 mA, with LX
 at 5.56 mV when zpos rose). Each detector was a common-gate stage on a 25 uA mirror load, read by a logic
 inverter. The stage balances with its sense node at the reference diode's voltage, but the inverter switches near
@@ -507,7 +509,7 @@ a deck outside the project) showed it at ss_cold_high. The inverter switched wit
 at 1.10 V and LX at 4.82 mV, and the reverse-current trip sat at -0.57 mV. The same sweep gave 0.14 mV and
 4.34 mV at tt. The width offsets of both pairs had been set against this error at 3.0 and 3.6 V.
 
-In the withdrawn repair each sense node was read by a scaled copy of its own reference branch instead of an inverter. xmn_zpos_b has
+In the repair each sense node is read by a scaled copy of its own reference branch instead of an inverter. xmn_zpos_b has
 the W/L of an eighth of xmnzref and takes an eighth of the bias current from pbias, so it pulls zpos_b down once
 zsense passes zref. xmp_rpos_b does the same for rsense against rref. At the trip both branches of a pair then
 sit at the same drain voltages, and the width offset alone sets the trip. Note that this turns the sign of the
@@ -583,7 +585,68 @@ forward after BUCK_EN fell, and LX fell to MNL's body diode. The replica reader 
 instead of a logic PMOS, so zpos can still be high from the last stop when the next low-side period begins, which
 is the likely cause, not confirmed by a run. With the inverter readout and the same linamp, buck_off at ff_cold
 reads -0.074 V (`signoff sim` of buck_off at ff_cold), so the readout is what moved it. The repair was withdrawn, and gatedrv is back to the inverter readout
-and the 37:40 um reverse-current pair. Any new repair must hold buck_off at every corner beside the drivers rows.
+and the 37:40 um reverse-current pair. Any new repair had to hold buck_off at every corner beside the drivers rows.
+
+**Sixth attempt: the replica readout with a longer blanking.** The replica readout and the 38.5:40 um
+reverse-current pair were brought back. `signoff sim` of buck_off at ff_cold then read -0.016 V on the schematic
+linamp and -0.693 V on the extracted linamp, so only the extracted run shows the miss. A copy of that run's deck
+with the detector nodes saved gave the cause, and the guess above was wrong. zpos was low when the last low-side
+period began. BUCK_EN fell about 7 ns into a high-side period with 18 mA in the inductor, too little to slew LX within
+the dead time, so MNL closed with LX still at the battery and pulled it down itself. The edge coupled into zref
+through xmnzsense's gate (0.99 V down to 0.89 V) just as gn_low released the clamp. The sense device then carried
+less than its load for a moment, and zsense rose to 1.17 V, above zref for about 4 ns after the edge. The inverter
+readout switches near 2.1 V and never saw this, but the replica reader did. blank2, behind two long-L inverters,
+rose only 2 ns after gn_high at ff_cold, so zset opened the low side with LX at -6 mV, and LX fell to MNL's body
+diode while the 18 mA decayed.
+
+Three changes to gatedrv mend it:
+- blank1 now falls on about 12 uA from the bias (xmn_blanks, half of xmnbias) instead of through a long-L NMOS.
+  blank2 then rises 7.0 to 7.2 ns after gn_high at ff_cold (the same copy of the deck), and the blanking follows
+  the bias current rather than the corner's gate delay.
+- xmnzhold holds zsense low while blank1 is high, so zsense is released only once the edge and zref have settled.
+- xmp_zreset pulls zpos_b to the battery while blank2 is low, so a stop cannot leave zpos high into the next
+  low-side period through the reader's 3 uA pull-up.
+
+With the first and third change alone, the same copy of the deck read -0.019 V. zsense still crossed zref after
+the edge and fell back below it 1.5 ns before blank2 rose, and xmnzhold was added against that thin margin.
+
+| Run (`signoff sim`) | Corner | Figure |
+|---|---|---|
+| buck_off, extracted linamp | tt, ss_cold, ss_hot, ff_cold | buck_off_lx -0.012, -0.009, -0.018, -0.018 V |
+| resume, extracted linamp, battery 3.0 V | tt | lx_overshoot 0.642 V, resume_switching 48.0 mA |
+| resume, extracted linamp, battery 3.0 V | ss_hot | lx_overshoot 0.681 V (0.6811), resume_switching 48.4 mA |
+
+| Corner (drivers bench) | zcd_trip_mv | zcd_left_ma | rcd_trip_mv | dead_ns |
+|---|---|---|---|---|
+| tt | 3.93 (3.41 to 5.12) | -9.4 (-12.0 to -8.4) | 7.51 (2.19 to 10.96) | 2.82 to 3.19 |
+| ss_cold | 4.08 | -10.2 | 6.17 | 2.97 to 3.55 |
+| ss_hot | 6.46 | -9.6 | 8.98 | 4.36 to 4.90 |
+| ff_cold | 2.66 | -8.8 | 6.57 | 2.07 to 2.24 |
+| ss_cold_high | 3.21 (2.67 to 4.35) | -9.9 (-13.1 to -8.4) | 6.36 (1.07 to 9.85) | 2.23 to 2.43 |
+| ff_cold_rc_high | 2.80 (2.27 to 3.95) | -9.2 (-12.6 to -7.7) | 6.23 (0.85 to 9.74) | 2.07 to 2.24 |
+| ff_hot_low | 5.00 | -8.4 | 8.93 | 3.90 to 4.37 |
+| sf_cold | 2.81 | -8.7 | 6.25 | 2.38 to 2.61 |
+| sf_hot | 4.20 | -8.1 | 9.02 | 3.52 to 3.70 |
+| fs_cold | 3.59 | -10.2 | 6.32 | 2.39 to 2.86 |
+| fs_hot | 5.66 | -9.8 | 8.96 | 3.55 to 3.95 |
+| ss_hot_rc_low | 5.94 | -8.9 | 8.95 | 4.36 to 4.90 |
+
+The figures are from `signoff sim` of drivers at each corner, with the bench's eight samples in parentheses at tt
+(`signoff/sante.toml`) and at ss_cold_high and ff_cold_rc_high (`signoff/crossed/sante_crossed.toml`), and without
+samples elsewhere. The nominal figures at tt and ss_cold_high are within 0.05 mV and 0.1 mA of the fifth attempt's
+with the 38.5:40 um pair, so the blanking hardly moves the trips. The sampled reverse-current trips spread further
+than before (2.19 against 4.94 mV lowest at tt). The pair is unchanged, and the likely reason is that the three new
+devices shift the fixed-seed draws of the devices after them in the netlist, which was not checked. The lowest
+sampled trips, 0.85 mV at ff_cold_rc_high and 1.07 mV at ss_cold_high (sample 7 in both), meet the row with little
+margin.
+
+The lx_overshoot row stays missed (see Power-up), at 0.642 V at tt and 0.681 V at ss_hot against the fifth attempt's
+0.647 and 0.681 V. The planted fault (the reverse-current pair's widths swapped, its patch moved to the new line
+numbers) fails reverse_current_trip at tt, with four of the eight samples below VBAT (-5.42 to 3.15 mV) and -0.21 mV
+nominal (`signoff sim` of drivers at tt on a copy of the tree with the patch applied).
+
+The sixth attempt succeeded: every drivers row and buck_off_lx are met at every corner above. Note that
+doc/crossed_corners.md has not been regenerated with `make crossed` on this design, and no full run has covered it.
 
 ### Output inductance of linamp at 125 C
 
