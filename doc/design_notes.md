@@ -591,13 +591,13 @@ and the 37:40 um reverse-current pair. Any new repair had to hold buck_off at ev
 reverse-current pair were brought back. `signoff sim` of buck_off at ff_cold then read -0.016 V on the schematic
 linamp and -0.693 V on the extracted linamp, so only the extracted run shows the miss. A copy of that run's deck
 with the detector nodes saved gave the cause, and the guess above was wrong. zpos was low when the last low-side
-period began. BUCK_EN fell about 7 ns into a high-side period with 18 mA in the inductor, too little to slew LX within
-the dead time, so MNL closed with LX still at the battery and pulled it down itself. The edge coupled into zref
-through xmnzsense's gate (0.99 V down to 0.89 V) just as gn_low released the clamp. The sense device then carried
-less than its load for a moment, and zsense rose to 1.17 V, above zref for about 4 ns after the edge. The inverter
-readout switches near 2.1 V and never saw this, but the replica reader did. blank2, behind two long-L inverters,
-rose only 2 ns after gn_high at ff_cold, so zset opened the low side with LX at -6 mV, and LX fell to MNL's body
-diode while the 18 mA decayed.
+period began. BUCK_EN fell about 7 ns into a high-side period with 18 mA in the inductor, too little to slew LX
+within the dead time, so MNL closed with LX still at the battery and pulled it down itself. The edge coupled into
+zref through xmnzsense's gate (0.99 V down to 0.89 V) just as gn_low released the clamp. The sense device then
+carried less than its load for a moment, and zsense rose to 1.17 V, above zref for about 4 ns after the edge. The
+inverter readout switches near 2.1 V and never saw this, but the replica reader did. blank2, behind two long-L
+inverters, rose only 2 ns after gn_high at ff_cold, so zset opened the low side with LX at -6 mV, and LX fell to
+MNL's body diode while the 18 mA decayed.
 
 Three changes to gatedrv mend it:
 - blank1 now falls on about 12 uA from the bias (xmn_blanks, half of xmnbias) instead of through a long-L NMOS.
@@ -643,7 +643,10 @@ margin.
 The lx_overshoot row stays missed (see Power-up), at 0.642 V at tt and 0.681 V at ss_hot against the fifth attempt's
 0.647 and 0.681 V. The planted fault (the reverse-current pair's widths swapped, its patch moved to the new line
 numbers) fails reverse_current_trip at tt, with four of the eight samples below VBAT (-5.42 to 3.15 mV) and -0.21 mV
-nominal (`signoff sim` of drivers at tt on a copy of the tree with the patch applied).
+nominal (`signoff sim` of drivers at tt on a copy of the tree with the patch applied). The sine bench at ss_hot with a
+3.0 V battery, which has the zero-current stops that the blanking touches, reads lx_overshoot_sine -0.016 V and an
+efficiency of 68.5 % at VRAIL 4.75 V and 63.6 % at 5.25 V (`signoff sim` of sine at ss_hot, nominal, extracted
+linamp). Its mismatch samples were not run.
 
 The sixth attempt succeeded: every drivers row and buck_off_lx are met at every corner above. Note that
 doc/crossed_corners.md has not been regenerated with `make crossed` on this design, and no full run has covered it.
