@@ -26,17 +26,17 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ss_cold_high | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 8.8744e-09 | V | ss_cold_high | 8.8744e-09 | 8.8744e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.036827 | uH | ss_cold_high | 0.036827 | 0.036827 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.036827 | uH | ss_cold_high | 0.036827 | 0.036827 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.03675 | uH | ss_cold_high | 0.03675 | 0.03675 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.03675 | uH | ss_cold_high | 0.03675 | 0.03675 | met on the schematic |
 | Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 60.34 | V/us | ss_cold_high | 60.34 | 61.664 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 8.8745e-09 | V | ss_cold_high | 8.8745e-09 | 8.8745e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ss_cold_high | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 144.21 | mV | ss_cold_high | 144.21 | 144.21 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.2253 | ns | ss_cold_high | 2.2253 | 2.4274 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.98 | mV | ss_cold_high sample 1 | 3.98 | 9.113 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.2288 | ns | ss_cold_high | 2.2288 | 2.4287 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 1.068 | mV | ss_cold_high sample 7 | 1.068 | 9.848 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.359 | mV | ss_cold_high | 6.359 | 6.359 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -12.958 | mA | ss_cold_high sample 6 | -12.958 | -8.4725 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.8451 | mA | ss_cold_high | -9.8451 | -9.8451 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -13.072 | mA | ss_cold_high sample 6 | -13.072 | -8.4322 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.9103 | mA | ss_cold_high | -9.9103 | -9.9103 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.152 | mA | ss_cold_high vout=1.5 sample 8 | 9.8464 | 11.152 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.841 | mA | ss_cold_high vout=1.5 | 10.513 | 10.841 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.589 | mA | ss_cold_high vout=3.5 sample 2 | -11.589 | -10.16 | met on the schematic |
@@ -56,11 +56,11 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 1.7127e-07 | V | ff_hot_low | 1.7127e-07 | 1.7127e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ff_hot_low | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 127.6 | mV | ff_hot_low | 127.6 | 127.6 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.3667 | ns | ff_hot_low | 3.8981 | 4.3667 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 6.361 | mV | ff_hot_low sample 1 | 6.361 | 11.634 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.3667 | ns | ff_hot_low | 3.8971 | 4.3667 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.786 | mV | ff_hot_low sample 7 | 3.786 | 12.277 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 8.933 | mV | ff_hot_low | 8.933 | 8.933 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.124 | mA | ff_hot_low sample 6 | -10.124 | -7.6963 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.3334 | mA | ff_hot_low | -8.3334 | -8.3334 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.217 | mA | ff_hot_low sample 6 | -10.217 | -7.6999 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.4035 | mA | ff_hot_low | -8.4035 | -8.4035 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.917 | mA | ff_hot_low vout=1.5 sample 3 | 9.5042 | 10.917 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.656 | mA | ff_hot_low vout=1.5 | 10.328 | 10.656 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.484 | mA | ff_hot_low vout=3.5 sample 2 | -11.484 | -9.9856 | met on the schematic |
@@ -80,11 +80,11 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.2107e-09 | V | sf_cold | 7.2107e-09 | 7.2107e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_cold | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 157.58 | mV | sf_cold | 157.58 | 157.58 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.3768 | ns | sf_cold | 2.3768 | 2.6096 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.72 | mV | sf_cold sample 1 | 3.72 | 9.111 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.3781 | ns | sf_cold | 2.3781 | 2.6096 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.832 | mV | sf_cold sample 7 | 0.832 | 9.769 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.245 | mV | sf_cold | 6.245 | 6.245 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -11.698 | mA | sf_cold sample 6 | -11.698 | -7.2968 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.6281 | mA | sf_cold | -8.6281 | -8.6281 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -11.795 | mA | sf_cold sample 6 | -11.795 | -7.2369 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.6877 | mA | sf_cold | -8.6877 | -8.6877 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.963 | mA | sf_cold vout=1.5 sample 8 | 9.5739 | 10.963 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.652 | mA | sf_cold vout=1.5 | 10.305 | 10.652 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.439 | mA | sf_cold vout=3.5 sample 2 | -11.439 | -9.9306 | met on the schematic |
@@ -104,11 +104,11 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 3.211e-08 | V | sf_hot | 3.211e-08 | 3.211e-08 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_hot | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 143.28 | mV | sf_hot | 143.28 | 143.28 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.6989 | ns | sf_hot | 3.5156 | 3.6989 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 6.41 | mV | sf_hot sample 1 | 6.41 | 11.762 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.6989 | ns | sf_hot | 3.5174 | 3.6989 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.798 | mV | sf_hot sample 7 | 3.798 | 12.403 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 9.017 | mV | sf_hot | 9.017 | 9.017 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.058 | mA | sf_hot sample 6 | -10.058 | -7.3734 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.0624 | mA | sf_hot | -8.0624 | -8.0624 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.16 | mA | sf_hot sample 6 | -10.16 | -7.315 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.1345 | mA | sf_hot | -8.1345 | -8.1345 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.888 | mA | sf_hot vout=1.5 sample 8 | 9.6385 | 10.888 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.669 | mA | sf_hot vout=1.5 | 10.352 | 10.669 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.474 | mA | sf_hot vout=3.5 sample 2 | -11.474 | -10.101 | met on the schematic |
@@ -128,11 +128,11 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.5947e-09 | V | fs_cold | 7.5947e-09 | 7.5947e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_cold | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 131.76 | mV | fs_cold | 131.76 | 131.76 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.391 | ns | fs_cold | 2.391 | 2.8563 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.792 | mV | fs_cold sample 1 | 3.792 | 9.146 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.3858 | ns | fs_cold | 2.3858 | 2.8563 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.969 | mV | fs_cold sample 7 | 0.969 | 9.79 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.316 | mV | fs_cold | 6.316 | 6.316 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -13.032 | mA | fs_cold sample 6 | -13.032 | -8.8625 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -10.114 | mA | fs_cold | -10.114 | -10.114 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -13.127 | mA | fs_cold sample 6 | -13.127 | -8.8281 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -10.188 | mA | fs_cold | -10.188 | -10.188 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.175 | mA | fs_cold vout=1.5 sample 8 | 9.7788 | 11.175 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.851 | mA | fs_cold vout=1.5 | 10.514 | 10.851 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.588 | mA | fs_cold vout=3.5 sample 2 | -11.588 | -10.095 | met on the schematic |
@@ -146,17 +146,17 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | fs_hot | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.091573 | uH | fs_hot | 0.091573 | 0.091573 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.091573 | uH | fs_hot | 0.091573 | 0.091573 | missed on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.091778 | uH | fs_hot | 0.091778 | 0.091778 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.091778 | uH | fs_hot | 0.091778 | 0.091778 | missed on the schematic |
 | Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 59.042 | V/us | fs_hot | 59.042 | 62.416 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_hot | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 128.43 | mV | fs_hot | 128.43 | 128.43 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.9468 | ns | fs_hot | 3.54 | 3.9468 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 6.362 | mV | fs_hot sample 1 | 6.362 | 11.657 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.947 | ns | fs_hot | 3.5452 | 3.947 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.834 | mV | fs_hot sample 7 | 3.834 | 12.288 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 8.963 | mV | fs_hot | 8.963 | 8.963 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -11.537 | mA | fs_hot sample 6 | -11.537 | -8.9892 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.6713 | mA | fs_hot | -9.6713 | -9.6713 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -11.656 | mA | fs_hot sample 6 | -11.656 | -9.0182 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.7548 | mA | fs_hot | -9.7548 | -9.7548 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.04 | mA | fs_hot vout=1.5 sample 8 | 9.797 | 11.04 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.805 | mA | fs_hot vout=1.5 | 10.518 | 10.805 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.548 | mA | fs_hot vout=3.5 sample 2 | -11.548 | -10.199 | met on the schematic |
@@ -176,11 +176,11 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 5.2023e-08 | V | ss_hot_rc_low | 5.2023e-08 | 5.2023e-08 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ss_hot_rc_low | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 113.45 | mV | ss_hot_rc_low | 113.45 | 113.45 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.8981 | ns | ss_hot_rc_low | 4.3594 | 4.8981 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 6.457 | mV | ss_hot_rc_low sample 1 | 6.457 | 11.61 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.8981 | ns | ss_hot_rc_low | 4.3637 | 4.8981 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.831 | mV | ss_hot_rc_low sample 7 | 3.831 | 12.32 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 8.947 | mV | ss_hot_rc_low | 8.947 | 8.947 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.435 | mA | ss_hot_rc_low sample 6 | -10.435 | -8.295 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.8677 | mA | ss_hot_rc_low | -8.8677 | -8.8677 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.53 | mA | ss_hot_rc_low sample 6 | -10.53 | -8.2876 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.9364 | mA | ss_hot_rc_low | -8.9364 | -8.9364 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.994 | mA | ss_hot_rc_low vout=1.5 sample 3 | 9.5686 | 10.994 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.724 | mA | ss_hot_rc_low vout=1.5 | 10.402 | 10.724 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.559 | mA | ss_hot_rc_low vout=3.5 sample 2 | -11.559 | -10.06 | met on the schematic |
@@ -194,17 +194,17 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ff_cold_rc_high | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.035892 | uH | ff_cold_rc_high | 0.035892 | 0.035892 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.035892 | uH | ff_cold_rc_high | 0.035892 | 0.035892 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.035821 | uH | ff_cold_rc_high | 0.035821 | 0.035821 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.035821 | uH | ff_cold_rc_high | 0.035821 | 0.035821 | met on the schematic |
 | Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 61.386 | V/us | ff_cold_rc_high | 61.386 | 61.741 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ff_cold_rc_high | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.35 | mV | ff_cold_rc_high | 158.35 | 158.35 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.0609 | ns | ff_cold_rc_high | 2.0609 | 2.2446 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.7 | mV | ff_cold_rc_high sample 1 | 3.7 | 9.081 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.0662 | ns | ff_cold_rc_high | 2.0662 | 2.2445 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.85 | mV | ff_cold_rc_high sample 7 | 0.85 | 9.736 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.232 | mV | ff_cold_rc_high | 6.232 | 6.232 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -12.509 | mA | ff_cold_rc_high sample 6 | -12.509 | -7.7187 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.1628 | mA | ff_cold_rc_high | -9.1628 | -9.1628 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -12.604 | mA | ff_cold_rc_high sample 6 | -12.604 | -7.6681 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.2138 | mA | ff_cold_rc_high | -9.2138 | -9.2138 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.079 | mA | ff_cold_rc_high vout=1.5 sample 8 | 9.7776 | 11.079 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.763 | mA | ff_cold_rc_high vout=1.5 | 10.431 | 10.763 | met on the schematic |
 | Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.502 | mA | ff_cold_rc_high vout=3.5 sample 2 | -11.502 | -10.074 | met on the schematic |

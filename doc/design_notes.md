@@ -670,8 +670,12 @@ nominal (`signoff sim` of drivers at tt on a copy of the tree with the patch app
 efficiency of 68.5 % at VRAIL 4.75 V and 63.6 % at 5.25 V (`signoff sim` of sine at ss_hot, nominal, extracted
 linamp). Its mismatch samples were not run.
 
-The sixth attempt succeeded: every drivers row and buck_off_lx are met at every corner above. Note that
-doc/crossed_corners.md has not been regenerated with `make crossed` on this design, and no full run has covered it.
+The sixth attempt succeeded: every drivers row and buck_off_lx are met at every corner above. `make crossed` on
+this design (`doc/crossed_corners.md`, 22.8 minutes on the machine's 8 cores, linamp extracted with its equal fingers
+merged) then met every row of every block bench at the eight crossed corners, the drivers rows with their eight
+samples included, except lout_fast at the four corners whose battery is below 4.2 V (see Output inductance of linamp
+at 125 C below). The lowest sampled reverse-current trip there is 0.83 mV (sf_cold, sample 7) and the
+worst zero-current stop -13.1 mA (fs_cold, sample 6).
 
 ### Output inductance of linamp at 125 C
 
