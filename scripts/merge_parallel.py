@@ -6,7 +6,10 @@
 The extraction of a drawn cell lists every finger of an array as a device of its own (linamp's output stage alone
 is 200 fingers). A simulation evaluates each of them at every iteration, although the fingers of one array sit on
 the same four nets with the same sizes. This writes the same circuit with each such group as one device and
-m = the group's count, which the simulator evaluates once and multiplies, as the schematic's m does.
+m = the group's count, which the simulator evaluates once and multiplies, as the schematic's m does. The device
+also gets mult = the count, as in the schematic: the kit's models divide each mismatch sigma by sqrt(l*w*mult), so
+a group drawn once with mult = 1 would carry the mismatch of a single finger, where its fingers drawn one by one
+average theirs out.
 
 Only devices that are the same in every respect are merged: the same model, the same nets and the same values of
 every parameter, the drain and source diffusion areas and perimeters included. A MOS device whose drain and source
@@ -39,7 +42,7 @@ def parse_device(line):
         if not value or key.lower() in values:
             raise ValueError(f"unread parameter {p!r}: {line}")
         values[key.lower()] = value
-    if "m" in values:
+    if "m" in values or "mult" in values:
         raise ValueError(f"device with a multiplier already: {line}")
     return fields[0], words[:-1], words[-1], values
 
@@ -84,7 +87,7 @@ def merge(lines):
         out.append(None)
     for index, count, name, nets, model, values in groups.values():
         params = " ".join(f"{k}={v}" for k, v in values.items())
-        multiplier = f" m={count}" if count > 1 else ""
+        multiplier = f" m={count} mult={count}" if count > 1 else ""
         out[index] = f"{name} {' '.join(nets)} {model} {params}{multiplier}"
     return out, before, len(groups)
 
