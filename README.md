@@ -49,30 +49,26 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit c9ee846, at
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit 3195878, at
 the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst over the
 corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit (negative
 where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block, linamp_loop
-and iq) simulates linamp as extracted from its layout, with wiring capacitance and no wiring resistance. The other
-blocks are schematics with junction areas and estimated wire loads. No figure comes from the model yet.
-
-Note that commit c9ee846 read the buck's detectors through a replica readout, which failed buck_off_lx at ff_cold.
-It was withdrawn, then brought back with a longer zero-current blanking (design notes, Crossed corners, sixth
-attempt), and no full run has covered that design yet. On it, `signoff sim` of buck_off on the extracted linamp
-reads -0.012 to -0.018 V at the four corners, and the drivers bench reads the detector rows given in the design
-notes under Crossed corners.
+and iq) simulates linamp as extracted from its layout, with wiring capacitance and no wiring resistance; the
+benches of `signoff/sante.toml` take that extraction with its equal parallel fingers merged (`make extract`). The
+other blocks are schematics with junction areas and estimated wire loads. No figure comes from the model yet.
+sante.toml ended SIGNOFF OPEN (every failure is in `signoff/pending`) and linamp.toml SIGNOFF PASS.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 55 % | 63.57 % | +8.57 % | ss_hot vbat=3.0 vdd=5.25; 63.57 to 79.28 over 16 values | met |
+| efficiency | at least 55 % | 63.57 % | +8.57 % | ss_hot vbat=3.0 vdd=5.25; 63.57 to 79.27 over 16 values | met |
 | bandwidth | at least 15 MHz | 37.12 MHz | +22.1 MHz | ss_hot vout=2.5; 37.12 to 78.52 over 4 values | met |
-| phase_margin | at least 50 deg | 90.46 deg | +40.5 deg | ss_hot vout=3.5; 90.46 to 97.5 over 12 values | met |
-| psrr | at least 26 dB | 42.79 dB | +16.8 dB | ss_hot vout=3.5; 42.79 to 52.36 over 12 values | met |
-| iq_trimmed | at least 0.75, at most 1.25 mA | 1.131 mA | +0.119 mA | ff_cold sample 4; 0.8798 to 1.131 over 144 values | met |
-| rail_current | at most 4 mA | 2.494 mA | +1.51 mA | tt | met |
+| phase_margin | at least 50 deg | 90.45 deg | +40.5 deg | ss_hot vout=3.5; 90.45 to 97.5 over 12 values | met |
+| psrr | at least 26 dB | 42.79 dB | +16.8 dB | ss_hot vout=3.5; 42.79 to 49.22 over 12 values | met |
+| iq_trimmed | at least 0.75, at most 1.25 mA | 1.138 mA | +0.112 mA | ff_cold sample 4; 0.8923 to 1.138 over 144 values | met |
+| rail_current | at most 4 mA | 2.497 mA | +1.5 mA | tt | met |
 | tracking_error | | none | | | not built, in `signoff/pending` |
 | tracking_tt | at most 6 % | 0.5462 % | +5.45 % | tt vbat=3.6 | met |
-| tracking | at most 6 % | 0.8588 % | +5.14 % | ss_hot vbat=3.0 vdd=4.75; 0.3867 to 0.8588 over 16 values | met |
+| tracking | at most 6 % | 0.8588 % | +5.14 % | ss_hot vbat=3.0 vdd=4.75; 0.387 to 0.8588 over 16 values | met |
 | startup | at most 10 us | 0 us | +10 us | tt; 0 to 0 over 4 values | met |
 | model_agreement | | none | | | not built, in `signoff/pending` |
 | logic_bench | | none | | | not built, in `signoff/pending` |
@@ -87,30 +83,30 @@ The project's own rows, from the same run:
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
 | startup_peak | at most 3 V | 2.555 V | +0.445 V | ff_cold; 2.522 to 2.554 over 4 values | met |
-| lx_overshoot | at most 0.6 V | 0.681 V | -0.081 V | ss_hot vbat=3.0; 0.5686 to 0.681 over 4 values | missed, in `signoff/pending` |
+| lx_overshoot | at most 0.6 V | 0.6811 V | -0.0811 V | ss_hot vbat=3.0; 0.5683 to 0.6811 over 4 values | missed, in `signoff/pending` |
 | resume_switching | at least 25 mA | 47.82 mA | +22.8 mA | ff_cold vbat=3.0; 47.82 to 48.94 over 4 values | met |
 | shifter_high | at least 90 % | 100 % | +10 % | tt; 100 to 100 over 4 values | met |
 | shifter_unpowered | at most 0.5 V | 5.203e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| phase_margin_unloaded | at least 45 deg | 62.68 deg | +17.7 deg | ff_cold rload=1000000.0 vout=3.5; 62.68 to 75.58 over 12 values | met |
+| phase_margin_unloaded | at least 45 deg | 62.77 deg | +17.8 deg | ff_cold rload=1000000.0 vout=3.5; 62.77 to 75.64 over 12 values | met |
 | lx_overshoot_sine | at most 0.6 V | -0.0161 V | +0.616 V | ss_hot vbat=3.0 | met |
-| efficiency_mismatch | at least 55 % | 76.43 % | +21.4 % | tt vbat=3.6 sample 2; 76.43 to 78.67 over 4 values | met |
-| tracking_mismatch | at most 6 % | 0.5516 % | +5.45 % | tt vbat=3.6 sample 4; 0.5265 to 0.5516 over 4 values | met |
-| lout_slow | at most 0.12 uH | 0.0915 uH | +0.0285 uH | ss_hot | met |
-| lout_fast | at most 0.08 uH | 0.03553 uH | +0.0445 uH | ff_cold | met |
+| efficiency_mismatch | at least 55 % | 75.84 % | +20.8 % | tt vbat=3.6 sample 3; 75.84 to 80.12 over 4 values | met |
+| tracking_mismatch | at most 6 % | 0.5506 % | +5.45 % | tt vbat=3.6 sample 1; 0.536 to 0.5506 over 4 values | met |
+| lout_slow | at most 0.12 uH | 0.09128 uH | +0.0287 uH | ss_hot | met |
+| lout_fast | at most 0.08 uH | 0.03546 uH | +0.0445 uH | ff_cold | met |
 | slew | at least 30 V/us | 55.95 V/us | +25.9 V/us | ss_hot; 55.95 to 80.92 over 8 values | met |
 | shifter_lost | at most 0.5 V | 5.202e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| backfeed_flat | at least -0.1, at most 0.1 mA | 7.891e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.914e-07 to 7.891e-05 over 4 values | met |
+| backfeed_flat | at least -0.1, at most 0.1 mA | 7.891e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.926e-07 to 7.891e-05 over 4 values | met |
 | backfeed_low | at least -0.1, at most 0.1 mA | -0.05622 mA | +0.0438 mA | ff_cold vbat=2.0 venv=3.5; -0.05622 to -0.04108 over 4 values | met |
 | backfeed_flat_rail | at most 83 mA | 51.7 mA | +31.3 mA | ss_hot vbat=0 venv=2.5; 51.63 to 51.7 over 4 values | met |
-| backfeed_low_rail | at most 83 mA | 71.73 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.66 to 71.73 over 4 values | met |
+| backfeed_low_rail | at most 83 mA | 71.73 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.67 to 71.73 over 4 values | met |
 | rail_ok_edges | at least 1, at most 1 edges | 1 edges | +0 edges | tt; 1 to 1 over 4 values | met |
 | rail_ok_hysteresis | at least 100, at most 200 mV | 129.3 mV | +29.3 mV | ss_hot; 129.3 to 144.2 over 4 values | met |
-| buck_off_lx | at least -0.3 V | -0.6934 V | -0.393 V | ff_cold; -0.6934 to -0.008638 over 4 values | failed before the sixth detector attempt; -0.018 V at ff_cold on the design now (`signoff sim`) |
-| dead_time | at least 1, at most 5 ns | 4.9 ns | +0.1 ns | ss_hot; 2.066 to 4.9 over 8 values | met |
-| reverse_current_trip | at least 0 mV | 4.943 mV | +4.94 mV | tt sample 1; 4.943 to 10.31 over 8 values | met |
+| buck_off_lx | at least -0.3 V | -0.01847 V | +0.282 V | ss_hot; -0.01847 to -0.008751 over 4 values | met |
+| dead_time | at least 1, at most 5 ns | 4.9 ns | +0.1 ns | ss_hot; 2.067 to 4.9 over 8 values | met |
+| reverse_current_trip | at least 0 mV | 2.193 mV | +2.19 mV | tt sample 7; 2.193 to 10.96 over 8 values | met |
 | reverse_current_trip_corners | at least 0 mV | 6.17 mV | +6.17 mV | ss_cold; 6.17 to 8.975 over 4 values | met |
-| zero_current_left | at least -15, at most 0 mA | -11.87 mA | +3.13 mA | tt sample 6; -11.87 to -8.402 over 8 values | met |
-| zero_current_left_corners | at least -15, at most 0 mA | -10.12 mA | +4.88 mA | ss_cold; -10.12 to -8.745 over 4 values | met |
+| zero_current_left | at least -15, at most 0 mA | -11.97 mA | +3.03 mA | tt sample 6; -11.97 to -8.356 over 8 values | met |
+| zero_current_left_corners | at least -15, at most 0 mA | -10.2 mA | +4.8 mA | ss_cold; -10.2 to -8.803 over 4 values | met |
 | hyscomp_rise | at least 5, at most 15 mA | 11.01 mA | +3.99 mA | tt vout=1.5 sample 8; 9.7 to 11.01 over 24 values | met |
 | hyscomp_rise_corners | at least 5, at most 15 mA | 10.77 mA | +4.23 mA | ss_cold vout=1.5; 10.4 to 10.77 over 12 values | met |
 | hyscomp_fall | at least -15, at most -5 mA | -11.51 mA | +3.49 mA | tt vout=3.5 sample 2; -11.51 to -10.07 over 24 values | met |
@@ -178,37 +174,41 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
 
-The full run on c9ee846 took 83.7 minutes on the 8 cores of its machine, with `make crossed` running beside it,
-and 520 CPU minutes in all. The wider linamp slowed the whole-circuit runs, and a ripple run at tt now takes
-over 14 minutes against about 2.3 before, so CI no longer meets its 30-minute aim. The table below is from the
-full run of the earlier design. The CPU time of each bench at each corner, from the ngspice logs of that run (`scripts/cpu_times.py
-build/signoff/sante/spec tt ss_cold ss_hot ff_cold`), counts analysis alone. Each run also spends about 10 s
-loading the models. That `.ci/run` took 25.9 minutes on the 8 cores of its machine, and the drawn linamp's own
-configuration (DRC, LVS, extraction, its fault and linamp_loop) took under 3 minutes of it. CPU time differs by up
-to seven times between machines.
+The full run on 3195878 (the run of the results above) took 39.7 minutes on the 8 cores of its machine. Of that,
+the checks of the drawn linamp's own configuration (DRC, LVS, extraction, its fault and linamp_loop) report about
+4 minutes between them, and the specification rows of `signoff/sante.toml` 35 minutes. CI does not meet its 30-minute aim. The table below gives
+the elapsed time of each ngspice run at each corner, from the run's own `rusage` report in the ngspice logs of
+that run (`scripts/cpu_times.py build/signoff/sante/spec tt ss_cold ss_hot ff_cold`), with the loading of the
+models included. Each run has one thread, so this is about its CPU time where no more runs than cores share the
+machine. The
+full run on c9ee846, before the merged extraction of linamp, took 83.7 minutes with `make crossed` running beside
+it. CPU time differs by up to seven times between machines.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| backfeed | 58 s, 2 runs | 60 s, 2 runs | 62 s, 2 runs | 63 s, 2 runs |
-| buck_off | 106 s, 1 run | 86 s, 1 run | 81 s, 1 run | 140 s, 1 run |
-| drivers | 306 s, 9 runs | 34 s, 1 run | 32 s, 1 run | 42 s, 1 run |
-| hyscomp_block | 62 s, 27 runs | 6 s, 3 runs | 6 s, 3 runs | 7 s, 3 runs |
-| idle | 32 s, 1 run |  |  |  |
-| iq | 85 s, 6 runs | 95 s, 6 runs | 85 s, 6 runs | 84 s, 6 runs |
-| linamp_block | 36 s, 1 run | 32 s, 1 run | 31 s, 1 run | 33 s, 1 run |
-| loop | 208 s, 6 runs | 218 s, 6 runs | 230 s, 6 runs | 216 s, 6 runs |
-| lvlshift | 3 s, 1 run | 2 s, 1 run | 2 s, 1 run | 2 s, 1 run |
-| rail_monitor | 3 s, 1 run | 3 s, 1 run | 4 s, 1 run | 3 s, 1 run |
-| resume | 85 s, 1 run | 89 s, 1 run | 97 s, 1 run | 92 s, 1 run |
-| ripple | 414 s, 3 runs | 361 s, 3 runs | 347 s, 3 runs | 518 s, 3 runs |
-| sine | 1013 s, 9 runs | 505 s, 4 runs | 647 s, 5 runs | 647 s, 4 runs |
-| startup | 303 s, 1 run | 222 s, 1 run | 220 s, 1 run | 388 s, 1 run |
-| trimcomp_block | 6 s, 1 run | 6 s, 1 run | 6 s, 1 run | 5 s, 1 run |
+| backfeed | 116 s, 2 runs | 114 s, 2 runs | 105 s, 2 runs | 116 s, 2 runs |
+| buck_off | 169 s, 1 run | 134 s, 1 run | 135 s, 1 run | 213 s, 1 run |
+| drivers | 851 s, 9 runs | 78 s, 1 run | 71 s, 1 run | 107 s, 1 run |
+| hyscomp_block | 163 s, 27 runs | 18 s, 3 runs | 19 s, 3 runs | 19 s, 3 runs |
+| idle | 68 s, 1 run |  |  |  |
+| iq | 220 s, 6 runs | 215 s, 6 runs | 198 s, 6 runs | 200 s, 6 runs |
+| linamp_block | 38 s, 1 run | 38 s, 1 run | 41 s, 1 run | 43 s, 1 run |
+| loop | 368 s, 6 runs | 400 s, 6 runs | 365 s, 6 runs | 395 s, 6 runs |
+| lvlshift | 5 s, 1 run | 3 s, 1 run | 5 s, 1 run | 5 s, 1 run |
+| rail_monitor | 9 s, 1 run | 9 s, 1 run | 9 s, 1 run | 9 s, 1 run |
+| resume | 180 s, 1 run | 182 s, 1 run | 173 s, 1 run | 191 s, 1 run |
+| ripple | 1267 s, 3 runs | 1108 s, 3 runs | 973 s, 3 runs | 1886 s, 3 runs |
+| sine | 1404 s, 9 runs | 583 s, 4 runs | 711 s, 5 runs | 607 s, 4 runs |
+| startup | 508 s, 1 run | 380 s, 1 run | 371 s, 1 run | 696 s, 1 run |
+| trimcomp_block | 17 s, 1 run | 18 s, 1 run | 16 s, 1 run | 16 s, 1 run |
 
-Total: 142.2 CPU minutes of analysis in 167 ngspice runs.
+Total: 272.7 minutes of ngspice run time in 167 ngspice runs.
 
-The slowest whole-circuit run, startup at ff_cold, takes 30 CPU seconds per simulated us against the 10 s of the
-design review's R8, and the analysis alone is 142 CPU minutes against R8's 100 for the whole run.
+The whole-circuit transients take about 27 to 54 s per simulated us (ripple at tt, 1267 s for three runs of two
+7.9 us transients each; startup at ff_cold, 696 s for its 13 us),
+against the 10 CPU s of the design review's R8, and the whole run takes 273 minutes of ngspice time against R8's
+100. Device evaluation takes most of it: the whole circuit has 526 transistor instances after the merge (195 of
+them in linamp), each a BSIM4 instance evaluated at every iteration (design notes, Benches and measures).
 
 ## Trim procedure
 

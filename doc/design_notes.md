@@ -278,11 +278,12 @@ parameter agree, so the end fingers of an array, with their larger outer diffusi
 capacitor is kept. `signoff/linamp.toml` still simulates its own extraction as written.
 
 The first merge wrote the count as ngspice's m alone, and the full run on that netlist (`.ci/run` on 7ddf50c)
-read iq_trimmed 0.8445 to 1.111 mA against 0.8798 to 1.131 mA in the run on c9ee846. The kit's models divide each
+read iq_trimmed 0.8445 to 1.111 mA against 0.8798 to 1.131 mA in the run on c9ee846. That shift was not traced
+sample by sample, but the netlist was wrong on its face: the kit's models divide each
 mismatch sigma by sqrt(l·w·mult), and m does not set mult, so a merged group was drawn once with the mismatch of a
 single finger, about ten times too much on the output stage's 90 fingers. The fingers of the extraction as written
 are drawn one by one and average theirs out, and the schematic gives both m and mult. The merged devices now carry
-mult as well as m. The ripple bench at tt on
+mult as well as m, and the full run on 3195878 reads iq_trimmed 0.8923 to 1.138 mA. The ripple bench at tt on
 the merged netlist (`signoff sim`, three runs side by side with two others on the machine's 8 cores) took 200, 562
 and 642 s at 3.5, 1.5 and 2.5 V.
 
