@@ -36,7 +36,7 @@ build/layout/linamp.gds: layout/linamp.tcl
 # circuit runs faster (design notes, Benches and measures). Every net and capacitor of the extraction is kept.
 extract: build/merged/linamp.spice
 
-build/merged/linamp.spice: build/layout/linamp.gds scripts/merge_parallel.py
+build/merged/linamp.spice: build/layout/linamp.gds cells/linamp.sp cells/lvlshift.sp signoff/linamp.toml scripts/merge_parallel.py
 	@echo "extract: linamp from its layout, parallel fingers merged"
 	@mkdir -p build/merged
 	signoff extract signoff/linamp.toml linamp
