@@ -56,7 +56,9 @@ where the row is missed). Every bench that contains linamp (the whole-circuit be
 and iq) simulates linamp as extracted from its layout, with wiring capacitance and no wiring resistance; the
 benches of `signoff/sante.toml` take that extraction with its equal parallel fingers merged (`make extract`). The
 other blocks are schematics with junction areas and estimated wire loads. No figure comes from the model yet.
-sante.toml ended SIGNOFF OPEN (every failure is in `signoff/pending`) and linamp.toml SIGNOFF PASS.
+sante.toml ended SIGNOFF OPEN (every failure is in `signoff/pending`) and linamp.toml SIGNOFF PASS. A second run
+on f6acca5, which changes only the Makefile's prerequisites of the merged netlist, gave the same verdicts and the
+same figures in 41.0 minutes.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
