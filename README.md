@@ -178,13 +178,12 @@ stays within 50 mV for the last 1 us of the run.
 
 The full run on 3195878 (the run of the results above) took 39.7 minutes on the 8 cores of its machine. Of that,
 the checks of the drawn linamp's own configuration (DRC, LVS, extraction, its fault and linamp_loop) report about
-4 minutes between them, and the specification rows of `signoff/sante.toml` 35 minutes. CI does not meet its 30-minute aim. The table below gives
-the elapsed time of each ngspice run at each corner, from the run's own `rusage` report in the ngspice logs of
-that run (`scripts/cpu_times.py build/signoff/sante/spec tt ss_cold ss_hot ff_cold`), with the loading of the
-models included. Each run has one thread, so this is about its CPU time where no more runs than cores share the
-machine. The
-full run on c9ee846, before the merged extraction of linamp, took 83.7 minutes with `make crossed` running beside
-it. CPU time differs by up to seven times between machines.
+4 minutes between them, and the specification rows of `signoff/sante.toml` 35 minutes. CI does not meet its
+30-minute aim. The table below gives the elapsed time of each ngspice run at each corner, from the run's own
+`rusage` report in the ngspice logs of that run (`scripts/cpu_times.py build/signoff/sante/spec tt ss_cold ss_hot
+ff_cold`), with the loading of the models included. Each run has one thread, so this is about its CPU time where no
+more runs than cores share the machine. The full run on c9ee846, before the merged extraction of linamp, took
+83.7 minutes with `make crossed` running beside it. CPU time differs by up to seven times between machines.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -207,9 +206,8 @@ it. CPU time differs by up to seven times between machines.
 Total: 272.7 minutes of ngspice run time in 167 ngspice runs.
 
 The whole-circuit transients take about 27 to 54 s per simulated us (ripple at tt, 1267 s for three runs of two
-7.9 us transients each; startup at ff_cold, 696 s for its 13 us),
-against the 10 CPU s of the design review's R8, and the whole run takes 273 minutes of ngspice time against R8's
-100. Device evaluation takes most of it: the whole circuit has 526 transistor instances after the merge (195 of
+7.9 us transients each; startup at ff_cold, 696 s for its 13 us), against the 10 CPU s of the design review's R8,
+and the whole run takes 273 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the whole circuit has 526 transistor instances after the merge (195 of
 them in linamp), each a BSIM4 instance evaluated at every iteration (design notes, Benches and measures).
 
 ## Trim procedure
