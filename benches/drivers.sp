@@ -9,7 +9,7 @@
 * Hold the floor below the lockout's lowest fall, 1.76 V at sf and 125 C.
 .param t_hold=5u t_floor=29.5u t_end=43.5u
 * the sweep's times again as vectors, for the battery sweep's analysis and measures
-.csparam t_hold={t_hold} t_floor={t_floor} t_end={t_end}
+.csparam t_hold={t_hold} t_floor={t_floor} t_end={t_end} comp_mid={vdd/2}
 vbatsrc vbats 0 pwl 0 {vbat} {t_hold} {vbat} {t_floor} 1.6 {t_end} 3.2
 rbat vbats vbat 0.1
 cbat vbat 0 100n
@@ -42,7 +42,11 @@ vvout vout_s 0 dc 2.5
 rvout vout_s vout 1
 cw_vout vout 0 2p $ wire estimate, output bus
 
-xdrv vbat vccd 0 en buck_en rail_ok comp lx gp gn gd gdb well gc gatedrv
+* Feed the driver through its own meters, so its switching energy is read apart from the switches' current.
+* The high side's gate driver runs from the switched well, so that supply is metered too.
+vdrvmeter vbat vbat_drv dc 0
+vwellmeter well well_drv dc 0
+xdrv vbat_drv vccd 0 en buck_en rail_ok comp lx gp gn gd gdb well_drv gc gatedrv
 xsw vbat 0 lx vout gp gn gd gdb well gc pswitch
 
 .control
@@ -70,6 +74,14 @@ let dead_lh_ns = dead_lh * 1e9
 echo "dead_ns = $&dead_hl_ns"
 echo "dead_ns = $&dead_lh_ns"
 
+* request to the high side's gate, opening from the high side and closing from the low side
+meas tran drv_off trig v(comp) val=$&comp_mid fall=1 td=1.1u targ v(gp) val=$&mid rise=1 td=1.1u
+meas tran drv_on trig v(comp) val=$&comp_mid rise=1 td=1.6u targ v(gp) val=$&mid fall=1 td=1.6u
+let drv_off_ns = drv_off * 1e9
+let drv_on_ns = drv_on * 1e9
+echo "drv_off_ns = $&drv_off_ns"
+echo "drv_on_ns = $&drv_on_ns"
+
 * detector trips: LX where each detector's output crosses mid-rail, and the current left when the low side opens
 meas tran zcd_lx find v(lx) when v(xdrv.zpos)=$&mid rise=1 td=2.1u
 meas tran zcd_i find i(vlx) when v(gn)=$&mid fall=1 td=2.1u
@@ -81,6 +93,15 @@ let rcd_trip_mv = (rcd_lx - rcd_vbat) * 1000
 echo "zcd_trip_mv = $&zcd_trip_mv"
 echo "zcd_left_ma = $&zcd_left_ma"
 echo "rcd_trip_mv = $&rcd_trip_mv"
+
+* driver energy for one whole cycle of both gates (request from 1.7 to 1.9 us), less its standing draw
+let drv_power = v(vbat) * i(vdrvmeter) + v(well) * i(vwellmeter)
+meas tran drv_standing avg drv_power from=1.3u to=1.65u
+meas tran drv_cycle integ drv_power from=1.65u to=2.05u
+let esw_nj = (drv_cycle - drv_standing * 0.4e-6) * 1e9
+let ibat_standing_ua = drv_standing / vbat_high * 1e6
+echo "esw_nj = $&esw_nj"
+echo "ibat_standing_ua = $&ibat_standing_ua"
 
 * damping path from LX to VOUT
 meas tran vlx_damp find v(lx) at=4.95u

@@ -39,6 +39,10 @@ cw_itrim itrim 0 0.2p $ wire estimate, Iq sense line to trimcomp
 * Leave the load open at Iq, so that the output pair idles at its quiescent current.
 rl vout 0 1e9
 iload vout 0 dc 0
+
+* Return a Thevenin load to the output's own level, so the loop is read at Iq with 50 Ohm of load
+vthev thev 0 dc 2.5
+rthev vout thev 1e9
 iinj 0 vout dc 0 ac 0
 
 .control
@@ -64,6 +68,17 @@ let induct_f2 = 5e6
 
 .control
 alter iinj ac = 0
+
+* Close the loop into the Thevenin load for the bandwidth at the in-service point
+alter rthev = 50
+alter venv ac = 1
+ac dec 100 100k 1g
+let service_db = db(v(vout) / v(env_s)) - db(v(vout)[0] / v(env_s)[0])
+meas ac service_hz when service_db=-3 fall=1
+let bw_mhz = service_hz / 1e6
+echo "bw_mhz = $&bw_mhz"
+alter venv ac = 0
+alter rthev = 1e9
 
 * Step the envelope into 50 Ohm for the slew rate
 alter rl = 50

@@ -1,0 +1,27 @@
+// Model parameters with the buck held off by its thresholds and a fast, stiff follower
+localparam real BW_HZ = 2.0e9;
+localparam real L_OUT = 1.0e-12;
+localparam real SLEW_RISE = 1.0e12;
+localparam real SLEW_FALL = 1.0e12;
+localparam real VOUT_HIGH = 4.7;
+localparam real VOUT_LOW = 0.2;
+localparam real OFFSET = 0.0;
+localparam real IQ = 1.0e-3;
+localparam real I_RAIL_IDLE = 2.5e-3;
+localparam real I_RISE = 10.0;
+localparam real I_FALL = -10.0;
+localparam real T_COMP = 20e-9;
+localparam real T_DRV_ON = 10e-9;
+localparam real T_DRV_OFF = 5e-9;
+localparam real T_DEAD_HL = 3e-9;
+localparam real T_DEAD_LH = 3e-9;
+localparam real RON_HIGH = 1.0;
+localparam real RON_LOW = 0.5;
+localparam real I_ZCD_TRIP = -8e-3;
+localparam real T_ZCD = 7e-9;
+localparam real V_RCD_TRIP = 7e-3;
+localparam real R_DAMP = 1e3;
+localparam real E_SWITCH = 0.25e-9;
+localparam real I_BAT_DRV = 0.0;
+localparam real L_IND = 10e-6;
+localparam real R_IND = 2.094;
