@@ -28,7 +28,7 @@ cw_isense isense 0 0.2p $ wire estimate, sense line across the macro
 cw_itrim itrim 0 0.2p $ wire estimate, Iq sense line to trimcomp
 
 * Drive the tester pins through source resistance
-vtest test_s 0 pwl(0 0 20n {trimming*vccd})
+vtest test_s 0 pwl(0 0 0.5u 0 0.502u {trimming*vccd})
 rtest test_s test 1k
 vpin4 pin4_s 0 dc 0
 vpin3 pin3_s 0 dc 0
@@ -41,10 +41,11 @@ vperiod period 0 dc {1/fripple}
 
 * search circuit begin
 * Run trim_ctrl in Icarus, clock and reset through source resistance
-* RST_N stays low for 3 us after TEST rises, because trimcomp needs up to 2 us to start.
+* RST_N pulses low once at power-up and is high when TEST rises at 0.5 us, as a tester may leave it. The
+* logic's own wait after TEST rises then covers trimcomp's start.
 vclk clk_s 0 pulse(0 {vccd} {0.25/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
 rclk clk_s clk 100
-vreset reset_s 0 pwl(0 {vccd} 0.1u {vccd} 0.102u 0 3u 0 3.002u {vccd})
+vreset reset_s 0 pwl(0 {vccd} 0.1u {vccd} 0.102u 0 0.3u 0 0.302u {vccd})
 rreset reset_s rst_n 1k
 rpin4 pin4_s pin4 1k
 rpin3 pin3_s pin3 1k
@@ -55,7 +56,9 @@ cw_clk clk 0 5f $ wire estimate, with the flop inputs
 cw_rst_n rst_n 0 5f $ wire estimate, with the flop inputs
 cw_trim_cmp trim_cmp 0 5f $ wire estimate, with the flop input
 
-.model to_logic adc_bridge in_low={0.3*vccd} in_high={0.7*vccd} rise_delay=10p fall_delay=10p
+* Give the input bridge one threshold at half VCCD. Between two thresholds every edge passes through an
+* unknown level, and Icarus counts 0 to x and x to 1 as two rising clock edges.
+.model to_logic adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=10p fall_delay=10p
 .model to_pins dac_bridge out_low=0 out_high={vccd} out_undef={0.5*vccd} t_rise=0.5n t_fall=0.5n
 .model trim_logic d_cosim simulation="ivlng" sim_args=["@VVP@"]
 abridge_in [clk rst_n test pin4 pin3 pin2 pin1 pin0 trim_cmp]
@@ -89,15 +92,24 @@ set num_threads=1
 * Run the search at 27 C and 5.0 V
 option temp=27
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vout) v(vccd) v(period) i(vgndo)
-tran 20n 10u
+tran 20n 15u
 let last = length(time) - 1
-if time[last] lt 9.99u
+if time[last] lt 14.99u
   echo "iq: the search run stopped early"
   quit 1
 end
 let logic_high = 0.5 * v(vccd)[last]
 let period = v(period)[0]
-let window = 10u - period
+let window = 15u - period
+
+* Time DONE
+let done_at = -1
+meas tran done_at when v(done)=$&logic_high rise=1
+if done_at le 0
+  echo "iq: DONE did not rise during the search"
+  quit 1
+end
+let done_us = done_at * 1e6
 
 * Read the code back from the pins
 * Comparisons use gt and le, because > and < redirect output in a control script.
@@ -110,12 +122,13 @@ let code = 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
 let done = v(done)[last] gt logic_high
 let iq_search = -1
 let vout_search = -1
-meas tran iq_search avg i(vgndo) from=$&window to=10u
-meas tran vout_search avg v(vout) from=$&window to=10u
+meas tran iq_search avg i(vgndo) from=$&window to=15u
+meas tran vout_search avg v(vout) from=$&window to=15u
 if done = 0
-  echo "iq: the search did not raise DONE within 10 us"
+  echo "iq: the search did not raise DONE within 15 us"
   quit 1
 end
+echo "iq: DONE rose at $&done_us us, code $&code"
 if iq_search le 0
   echo "iq: no Iq at the end of the search"
   quit 1

@@ -165,6 +165,7 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | backfeed | whole | battery at 0 V with the envelope at 2.5 V, or at 2.0 V with 3.5 V, everything else powered | ibat_charge_ma, irail_ma |
 | buck_off | whole | BUCK_EN falling while the low side carries current | lx_min_v |
 | iq | linamp, bias, trimcomp, trim_ctrl in Icarus | trim at 27 C and 5.0 V, then six points | iq_ma, code |
+| trim_logic | trim_ctrl in Icarus with a real-number model of Iq and trimcomp (`signoff/sante.toml`, no corners) | a search to every code and beyond both ends, RST_N and TEST dropped during searches, then a reset test | failures, unknown_after_reset |
 | linamp_block | linamp with bias, hyscomp and trimcomp | follower at Iq with no load, a 1.5 to 3.5 V step into 50 Ohm, the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
 | linamp_loop | linamp with bias (`signoff/linamp.toml`) | follower at 2.5 V into 50 Ohm | bw_mhz, pm_deg |
 | drivers | gatedrv and pswitch, LX driven through a source | switching, detector trips, battery swept down and up | dead_ns, zcd_trip_mv, zcd_left_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm, uvlo_rise_v, uvlo_fall_v |
@@ -216,9 +217,23 @@ Trim the output stage's quiescent current at 27 C with VRAIL at 5.0 V, under the
 disconnected, BUCK_EN low, ENV at 2.5 V. A connected load makes MNO carry less than Iq, and the search then ends
 high.
 
-1. Hold RST_N low and raise TEST. Keep RST_N low for at least 3 us, so that trimcomp's mirrors settle.
-2. Release RST_N. With a 2 MHz clock the search takes two clocks per bit and raises DONE after 5 us.
+1. With the clock running and RST_N high, raise TEST. trim_ctrl waits at least six clocks before it first samples
+   TRIM_CMP, because trimcomp needs about 2 us to start.
+2. Wait for DONE. The search takes four clocks per bit, so each trial code stands for two clocks before TRIM_CMP
+   is sampled, and two more clocks pass through the synchroniser. With a 2 MHz clock DONE rises 12.0 to 12.5 us
+   after TEST.
 3. Read TRIM[4:0], lower TEST, and apply the code on TRIM_PIN[4:0] from then on.
+
+trim_ctrl takes TEST and TRIM_CMP through two flops each, so either may change at any time. The clock edges below
+count from the first rising edge after TEST rises, or after RST_N rises where that comes later. TRIM follows
+TRIM_PIN as soon as TEST falls, and the logic is back in its reset state on the third rising edge after that.
+
+| Event | Rising clock edge | At 2 MHz, after TEST |
+|---|---|---|
+| TRIM_CMP first sampled, for the MSB | 7th | 3.0 to 3.5 us |
+| MSB decided | 9th | 4.0 to 4.5 us |
+| each later bit decided | every 4th | 2 us apart |
+| LSB decided, DONE high | 25th | 12.0 to 12.5 us |
 
 trimcomp trips half an LSB above the target (101.5 uA against 100 uA of Iq/10), so a plain search that keeps
 each bit while TRIM_CMP is low ends on the code nearest the target.
