@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
 BLOCK_BENCHES := lvlshift linamp_block hyscomp_block drivers trimcomp_block rail_monitor
 
-.PHONY: all build layout extract layout-png sim test measures signoff crossed clean
+.PHONY: all build layout extract layout-png sim test measures signoff crossed flow clean
 
 all: build
 
@@ -68,6 +68,10 @@ signoff: build layout extract
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: build layout extract
 	python3 scripts/crossed.py $(BLOCK_BENCHES)
+
+# run trim_ctrl through the stock OpenROAD flow, into build/flow/trim_ctrl/
+flow:
+	bash benches/trim_flow.sh
 
 clean:
 	rm -rf build
