@@ -32,5 +32,10 @@ let tian_cl = v(vout) / v(env_s)
 .endc
 .include measure/tian.inc
 
+* Write the loop gain, phase and closed-loop response for the datasheet
+.control
+wrdata loop_gain.txt tian_mag tian_ph tian_cl_db
+.endc
+
 .include end.inc
 .end
