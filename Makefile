@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
 BLOCK_BENCHES := lvlshift linamp_block hyscomp_block drivers trimcomp_block rail_monitor
 
-.PHONY: all build layout extract layout-png sim test measures signoff crossed clean
+.PHONY: all build layout extract layout-png sim test measures signoff crossed datasheet clean
 
 all: build
 
@@ -68,6 +68,12 @@ signoff: build layout extract
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: build layout extract
 	python3 scripts/crossed.py $(BLOCK_BENCHES)
+
+# datasheet table and curves from a full run, outside CI, into doc/datasheet/ and doc/datasheet.md
+SPEC ?= build/signoff/sante/spec
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, for example make datasheet RUN='.ci/run on abc1234'"; exit 1; }
+	python3 scripts/datasheet.py $(SPEC) --run "$(RUN)"
 
 clean:
 	rm -rf build
