@@ -1,0 +1,200 @@
+# Sante datasheet
+
+Sante is an envelope-tracking supply modulator for the LTE power amplifier of an automotive telematics and eCall
+unit, delivered as a hard macro on SKY130's 5 V devices. You supply it from the backup Li-ion cell (VBAT), a fixed
+5.0 V rail (VRAIL) and the host's logic supply (VCCD), and it drives the amplifier's supply (VOUT) so that it
+follows the envelope on ENV.
+
+Two stages share the work. A class-AB linear amplifier on VRAIL is a unity-gain follower, so it sets VOUT and
+supplies the fast part of the load current. A hysteretic buck on VBAT supplies the slow part through your external
+inductor. A replica of the output stage senses the linear stage's current. When the linear stage sources more than
+the comparator's threshold, the high-side switch closes, and when it sinks more than that threshold, the low-side
+switch takes over. The buck runs in discontinuous mode, so the inductor current never reverses. The low side opens
+when its current reaches zero, and the high side opens when its current would reverse, which happens whenever VOUT
+is above VBAT. With both switches open, a damping switch joins LX to VOUT. Envelope peaks above the battery (3.5 V
+out from a 3.0 V cell) therefore come from the rail through the linear stage. Because the linear stage never runs
+from the battery, battery droop moves neither its bias nor its headroom.
+
+```
+                    VRAIL (5 V)                                       VBAT (3.0 to 4.2 V)
+                        |                                                    |
+ ENV --[50 Ohm]--> +---------+   ISENSE    +---------+  COMP   +---------+  GP/GN/GD  +---------+
+                   | linamp  |-----------> | hyscomp |-------> | gatedrv |----------> | pswitch |-- LX --[10 uH]--+
+ VSENSE ---------> |         |             +---------+         +---------+            +---------+                 |
+ TRIM[4:0] ------> |         |-- VOUT ----------------------------------------------------------------------------+--> PA (50 Ohm)
+                   +---------+                                      ^ RAIL_OK, EN, BUCK_EN
+                     ^     | ITRIM   +----------+                   |
+ IREF --> bias ------+     +-------> | trimcomp |--> TRIM_CMP     bias
+                                     +----------+
+```
+
+The quiescent current of the output stage is trimmed in production with a 5-bit code. In tester mode the trim logic
+`trim_ctrl`, which sits beside the macro on VCCD, searches for the code with the trim comparator against the
+reference current (see Trim procedure).
+
+## Pins
+
+| Pin | Kind | Level | Function |
+|---|---|---|---|
+| VRAIL | supply | 4.75 to 5.25 V | linear stage, comparators and bias |
+| VBAT | supply | 3.0 to 4.2 V | buck power stage and its drivers only |
+| VCCD | supply | 1.6 to 1.95 V | logic interface |
+| GND | ground | 0 V | one ground for power and signal |
+| ENV | analog input | 1.5 to 3.5 V | envelope, through a 50 Ohm source |
+| VOUT | power output | 1.5 to 3.5 V | supply of the power amplifier (50 Ohm) |
+| VSENSE | analog input | equal to VOUT | Kelvin sense of VOUT at the load, the follower's feedback input |
+| LX | power | 0 to VBAT | switch node to the external inductor |
+| IREF | analog input | 10 uA | temperature-independent reference current into the pin |
+| EN | logic input | VCCD | enables the whole macro |
+| BUCK_EN | logic input | VCCD | enables the buck |
+| TEST | logic input | VCCD | tester mode, turns on the trim comparator |
+| TRIM[4:0] | logic input | VCCD | quiescent-current code, binary, 16 at mid-scale |
+| TRIM_CMP | logic output | VCCD | high when the output stage's quiescent current is above its target |
+
+The trim logic `trim_ctrl` runs on VCCD with these pins:
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | search clock, 2 MHz |
+| RST_N | input | reset, active low |
+| TEST | input | tester mode, shared with the macro's TEST |
+| TRIM_PIN[4:0] | input | the code that you store, passed to TRIM[4:0] while TEST is low |
+| TRIM_CMP | input | from the macro's TRIM_CMP |
+| TRIM[4:0] | output | to the macro's TRIM[4:0], the trial code while TEST is high |
+| DONE | output | high when the search has ended |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| VRAIL | 4.75 | 5.0 | 5.25 | V |
+| Ripple on VRAIL, amplitude at 680 kHz | | | 20 | mV |
+| VBAT | 3.0 | 3.6 | 4.2 | V |
+| VCCD | 1.6 | 1.8 | 1.95 | V |
+| Temperature | -40 | 27 | 125 | C |
+| ENV | 1.5 | | 3.5 | V |
+| Source impedance of ENV | | 50 | | Ohm |
+| Load on VOUT | | 50 | | Ohm |
+| IREF, into the pin | | 10 | | uA |
+| Inductor, LX to VOUT | | 10 | | uH |
+| Inductor Q at 1 MHz | | 30 | | |
+| CLK of `trim_ctrl` | | 2 | | MHz |
+
+## Electrical characteristics
+
+Every figure below is a simulation from one full sign-off run, and the first line of the table names that run.
+`scripts/datasheet.py` (`make datasheet RUN=... SPEC=...`) writes the table as
+`doc/datasheet/characteristics.md` from the run's `values.csv` and copies it here. Minimum and maximum are the
+extremes over the corners, conditions and mismatch samples of the run. They are simulated extremes, not production
+test limits. The Source column says whether a figure comes from the model, from the schematics or from the
+extracted linear amplifier. The corners are those of the specification:
+
+| Corner | Process | Temperature | VRAIL | VBAT | VCCD | Resistors and capacitors |
+|---|---|---|---|---|---|---|
+| tt | typical | 27 C | 5.0 V | 3.6 V | 1.8 V | typical |
+| ss_cold | slow | -40 C | 4.75 V | 3.0 V | 1.6 V | high |
+| ss_hot | slow | 125 C | 4.75 V | 3.0 V | 1.6 V | high |
+| ff_cold | fast | -40 C | 5.25 V | 4.2 V | 1.95 V | low |
+
+Where a row's condition names its own VBAT or VRAIL, that value replaces the corner's.
+
+<!-- characteristics begin -->
+`make datasheet` writes the table here from the full run.
+<!-- characteristics end -->
+
+## Trim procedure
+
+Trim the output stage's quiescent current at 27 C with VRAIL at 5.0 V, and only under these conditions: load
+disconnected, BUCK_EN low and ENV at 2.5 V. With a load connected, the output device carries less than the
+quiescent current, and the search then ends high.
+
+1. Hold RST_N low and raise TEST. Keep RST_N low for at least 3 us, so that the trim comparator's mirrors settle.
+2. Release RST_N. With a 2 MHz clock the search takes two clocks per bit and raises DONE after 5 us.
+3. Read TRIM[4:0], lower TEST, and apply the code on TRIM_PIN[4:0] from then on.
+
+| Step | Time |
+|---|---|
+| RST_N low after TEST rises | at least 3 us |
+| Each bit of the search | two clocks |
+| DONE after RST_N is released, 2 MHz clock | 5 us |
+
+The search decides the most significant bit first and keeps each bit while TRIM_CMP is low. The trim comparator
+trips half an LSB above the target (101.5 uA against 100 uA of Iq/10), so the search ends on the code nearest the
+target. While TEST is low, `trim_ctrl` holds its search at reset and passes TRIM_PIN[4:0] to TRIM[4:0].
+
+## Application notes
+
+### Inductor
+
+Connect a 10 uH inductor from LX to VOUT, with a Q of 30 at 1 MHz (about 2.1 Ohm in series). The whole-circuit
+benches use that inductor, modelled as an ideal inductance with its series resistance, so the part's saturation and
+self-resonance are in no figure. Choose a part whose saturation current is above the peak
+inductor current of your envelope. A smaller inductance is not recommended, because the step at VOUT each time the
+buck changes switch grows as VBAT/L. A larger one slows the buck and costs efficiency, because the rail then
+supplies more of the load.
+
+### Decoupling and wiring
+
+Place 10 uF from VBAT to GND at the pin. The figures assume a battery connection of 0.1 Ohm ahead of that
+capacitor. VRAIL was simulated with its 20 mV ripple at 680 kHz applied at the pin, so the rejection figures hold for
+ripple that reaches the pin. Connect VSENSE to VOUT at the load, since the follower regulates the voltage that VSENSE
+sees. Drive ENV through its 50 Ohm source and feed IREF with 10 uA. The logic inputs were driven through 1 kOhm.
+
+### Power-up order
+
+You can apply VRAIL, VBAT and VCCD in any order. While any of them is absent or out of range, both switches of the
+buck are open, the high-side switch cannot conduct from LX to VBAT, and the logic inputs read low. The buck runs only
+when BUCK_EN, EN, the rail monitor (RAIL_OK) and the battery lockout all allow it, and that enable sits in the
+battery domain, so it holds both switches open while its inputs are unpowered.
+
+| Case | What Sante does | Characteristics that show it |
+|---|---|---|
+| VRAIL rises last, BUCK_EN already high | Both switches stay open until RAIL_OK rises, so the battery cannot drive VOUT or feed the rail. | Start-up time, VOUT peak during start-up |
+| VRAIL ramps slowly through the RAIL_OK trip with its ripple | RAIL_OK has hysteresis, so the buck is enabled once and does not follow the ripple. | VRAIL monitor hysteresis |
+| VBAT connected last (0 V), or a deeply discharged cell | The high side's gate is held at the higher of VBAT and LX, so it stays off, and the battery lockout keeps the buck off. The linear stage carries the load from VRAIL, and the current into the cell stays near zero. | Current into VBAT and VRAIL current, flat and discharged battery |
+| VCCD lost while EN and BUCK_EN are high | Every level shifter's output falls without VCCD, so EN, BUCK_EN and TEST read low and the macro turns off. | None in the table |
+| EN, BUCK_EN, RAIL_OK or the lockout falls while the buck switches | The zero-current detector ends the last cycle before both switches open, so the low side's body diode does not conduct. | LX lowest level after BUCK_EN falls |
+
+### Outside the operating conditions
+
+Below the battery lockout the buck stays off and the linear stage supplies the whole load from VRAIL, so the rail
+current rises to the load current plus the quiescent current and the efficiency falls. The output stage is designed
+for 80 mA. Below the RAIL_OK trip the buck is held off as well. Sante has no output current limit yet, so it is not
+protected against a short of VOUT or a load much heavier than 50 Ohm. Below 1.6 V on VCCD the level shifters may
+read a high input as low. ENV outside 1.5 to 3.5 V, VRAIL above 5.25 V, VBAT above 4.2 V and temperatures outside
+-40 to 125 C are not simulated, so no figure here covers them. Run the trim only under the conditions of the Trim
+procedure. With a load connected the search ends high, and the trim is not simulated at other temperatures or
+rails.
+
+## Curves
+
+Each plot names, below its axes, the run that it comes from, which is the run named by the electrical
+characteristics. `make datasheet` draws them from that run.
+
+![Efficiency against VBAT at each corner and rail, 1 MHz sine envelope into 50 Ohm](datasheet/efficiency.png)
+
+Efficiency against VBAT on the 1 MHz sine envelope from 1.5 to 3.5 V into 50 Ohm, one line for each corner and
+VRAIL, with the specification's 55 % floor.
+
+![Loop gain and phase at VOUT 2.5 V, 50 Ohm and no load, every corner](datasheet/loop_gain.png)
+
+Loop gain and phase of the linear stage at VOUT 2.5 V with the buck disabled, into 50 Ohm (solid) and with the load
+disconnected (dashed), at every corner.
+
+![Rail ripple rejection against output level at each corner](datasheet/psrr.png)
+
+Rejection of the 20 mV, 680 kHz ripple on VRAIL at VOUT, against the output level, one line for each corner.
+
+![Trimmed quiescent current against temperature, every corner and sample](datasheet/iq_trimmed.png)
+
+Quiescent current of the output stage after the trim at 27 C and VRAIL 5.0 V, against temperature at VRAIL 4.75
+and 5.25 V, one line for each corner and mismatch sample, with the specification's limits of 0.75 and 1.25 mA.
+
+![The model against the transistors on the 1 MHz sine at tt](datasheet/model_sine.png)
+
+The real-number model against the transistors on the 1 MHz sine envelope at tt, over two envelope cycles after
+three of settling, with the tracking error VOUT less ENV of each below.
+
+![Layout of the linear amplifier](linamp_layout.png)
+
+The drawn linear amplifier, as `make layout-png` draws it from the layout.
