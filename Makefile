@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
 BLOCK_BENCHES := lvlshift linamp_block hyscomp_block drivers trimcomp_block rail_monitor
 
-.PHONY: all build layout extract layout-png sim test measures signoff crossed flow clean
+.PHONY: all build layout extract layout-png sim test measures signoff crossed flow datasheet clean
 
 all: build
 
@@ -72,6 +72,12 @@ crossed: build layout extract
 # run trim_ctrl through the stock OpenROAD flow, into build/flow/trim_ctrl/
 flow:
 	bash benches/trim_flow.sh
+
+# datasheet table and curves from a full run, outside CI, into doc/datasheet/ and doc/datasheet.md
+SPEC ?= build/signoff/sante/spec
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, for example make datasheet RUN='.ci/run on abc1234'"; exit 1; }
+	python3 scripts/datasheet.py $(SPEC) --run "$(RUN)"
 
 clean:
 	rm -rf build
