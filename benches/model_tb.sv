@@ -8,10 +8,12 @@ module model_tb;
   localparam real PI = 3.141592653589793;
   localparam real STEP = 0.25e-9;
   localparam real SWING = 2.0;
+  localparam real R_BATTERY = 0.1;  // battery wiring and decoupling, as the transistor benches have them
+  localparam real C_BATTERY = 10e-6;
 
   logic tick = 1'b0;
   logic buck_en = 1'b0;
-  real  env, vbat, vrail, g_load;
+  real  env, vbat, vbat_source, vrail, g_load;
   real  vout, vlx, il, i_lin, i_rail, i_bat;
   logic comp;
   int   cycles;
@@ -81,12 +83,13 @@ module model_tb;
     int  steps, cycles_from;
     logic sine;
 
-    if (!$value$plusargs("vbat=%f", vbat) || !$value$plusargs("vrail=%f", vrail) ||
+    if (!$value$plusargs("vbat=%f", vbat_source) || !$value$plusargs("vrail=%f", vrail) ||
         !$value$plusargs("rload=%f", g_load)) begin
       $display("model: give +vbat, +vrail and +rload");
       $fatal(1);
     end
     g_load = 1.0 / g_load;
+    vbat = vbat_source;
     sine = $test$plusargs("sine");
     if (!sine) begin
       if (!$value$plusargs("record=%s", record_file)) begin
@@ -116,13 +119,14 @@ module model_tb;
     il_from = 0.0;
     cycles_from = 0;
     $display("model: %s from %.2f to %.2f us, VBAT %.2f V, VRAIL %.2f V", sine ? "sine" : "record",
-             t_from * 1e6, t_to * 1e6, vbat, vrail);
+             t_from * 1e6, t_to * 1e6, vbat_source, vrail);
 
     // Enable the buck 20 ns in, as the transistor benches do
     for (t = 0.0; t < t_to; t = t + STEP) begin
       buck_en = t >= 20e-9;
       env = sine ? 2.5 + $sin(2.0 * PI * f_env * t) : record_at(t);
       step();
+      vbat = vbat + ((vbat_source - vbat) / R_BATTERY - i_bat) * STEP / C_BATTERY;
       if (wave != 0 && steps % 4 == 0) $fdisplay(wave, "%.4e %.5f %.5f %.5f", t, env, vout, il);
       steps = steps + 1;
       if (t >= t_from && t - STEP < t_from) begin

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by
 hand and reported only faults that they could show. Each finding below is fixed in the architecture, and the
 last column names the bench, row or test of ``signoff/sante.toml`` that now covers it. A second reading of the
-plan and the specification added the cases C1 and C2, and a review of the first landing added R9 to R11 and the
-last minor findings.
+plan and the specification added the cases C1 and C2, a review of the first landing added R9 to R11 and its minor
+findings, and a review of the corners-and-layout landing added R12 to R15, its minor findings and the sign-off
+cost.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +90,8 @@ last minor findings.
      - The model's loop parameters were taken with the buck off.
      - Minor
      - Taken at the in-service point, with a Thevenin load at VOUT's level.
-     - The model is not built yet (``model`` in ``signoff/pending``)
+     - ``model`` and ``agreement`` benches, which take the bandwidth from linamp_block into 50 Ohm returned to the
+       output's level (rows ``tracking_error``, ``model_agreement``, ``efficiency_model``)
    * - Minor
      - MPO left saturation at 80 mA and 3.5 V from a 4.75 V rail.
      - Minor
@@ -187,4 +189,66 @@ last minor findings.
        start.
      - Minor
      - Wait at least six clocks after TEST rises before the first decision.
-     - Not built yet: the logic's bench is listed in ``signoff/pending``
+     - ``trim_logic`` bench (rows ``logic_bench`` and ``logic_reset``), whose searches raise TEST with RST_N
+       high; ``iq`` bench, which raises TEST 0.2 us after its power-on reset (row ``iq_trimmed``)
+   * - R12
+     - rail_monitor at ss_cold with twelve samples: the rising trip of RAIL_OK is 4.701 V nominal and 4.612 to
+       4.802 V over the samples, so two samples never enable the buck on a 4.75 V rail. With the buck held off
+       the sine bench reads 54.91 % at ss_cold, VBAT 3.0 V, VRAIL 4.75 V.
+     - Serious
+     - A trip set by IREF into a kit resistor against the divided rail, near 4.3 V, and a comparator pair sized
+       for a few mV of offset.
+     - Not built yet (``rail-ok-trip`` in ``signoff/pending``)
+   * - R13
+     - The drivers bench ramps the low side's current at 0.15 A/us, against VOUT/L, up to 0.35 A/us, in service.
+       At 0.375 A/us and ss_cold the zero-current stop leaves -16.9 mA nominal and -15.6 to -19.4 mA over eight
+       samples, against the row's -15 mA.
+     - Serious
+     - The bench at the steepest service slope, and a detector that meets the row there.
+     - Not built yet (``zero-current-service-slope`` in ``signoff/pending``)
+   * - R14
+     - The layout pairs the translinear references, the replicas and the trim DAC's units with the wrong devices
+       or none. The replica's narrow fingers alone give ratio errors of +6 % at +10 mA, -8 % at -10 mA and +27 %
+       at +2 mA on the schematic at tt, which no row sees.
+     - Serious
+     - Translinear units and replicas inside the output arrays, the DAC in common centroid with dummies, and rows
+       on hyscomp's thresholds measured through the real replica.
+     - Not built yet (``linamp-matching`` in ``signoff/pending``), the next work on linamp
+   * - R15
+     - Loop bench at ss_hot and 2.5 V on the extracted linamp: the loop gain stays between -2 and -6 dB from
+       its first crossing to about 200 MHz, so the gain margin with the load disconnected is 5.0 to 6.1 dB and
+       the closed loop peaks +1.6 dB at 166 MHz.
+     - Serious
+     - A loop whose gain keeps falling through crossover, at least 10 dB of gain margin and at most 1 dB of
+       closed-loop peaking, loaded and unloaded.
+     - Not built yet (``linamp-gain-margin`` in ``signoff/pending``), the next work on linamp
+   * - Minor
+     - ``trim_ctrl`` samples TRIM_CMP, an analog comparator's output with no timing relation to CLK, with no
+       synchroniser, and takes its first decision before trimcomp starts when TEST rises with RST_N high.
+     - Minor
+     - Two-flop synchronisers on TEST and TRIM_CMP, four clocks a bit and a six-clock wait after TEST.
+     - ``trim_logic`` bench (rows ``logic_bench`` and ``logic_reset``), ``trim_flow`` bench (rows
+       ``logic_setup_slack``, ``logic_hold_slack`` and ``logic_route_violations``)
+   * - Minor
+     - buck_off prints il_off_ma and gn_off_v under no row, and at ff_cold the low side is already open when
+       BUCK_EN falls, so buck_off_lx passes without testing its case.
+     - Minor
+     - Time the fall into a low-side interval at every corner, under a row on il_off_ma.
+     - Not built yet
+   * - Minor
+     - dead_time has 0.1 ns of margin at ss_hot and no mismatch samples.
+     - Minor
+     - A dead-time row with eight samples at ss_hot.
+     - Not built yet
+   * - Minor
+     - The replica reads 53 mA at 80 mA of output current (3.5 V out, 4.75 V rail, ss_hot), because its drain
+       rides 0.53 V up on hyscomp's 10 kOhm.
+     - Minor
+     - None needed: the error lies above the threshold.
+     - None
+   * - Cost
+     - The corners-and-layout run took 273 minutes of ngspice time, 39.7 minutes on 8 cores, and would take more
+       than two hours on two cores, past CI's 120 minutes.
+     - Serious
+     - Cheaper loop, ripple and drivers benches that keep every row, corner and sample.
+     - Not built yet; the README gives the CPU time of each bench from the last full run

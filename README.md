@@ -30,7 +30,8 @@ envelope peaks above the battery come from the rail.
 | trimcomp | `cells/trimcomp.sp` | VRAIL, VCCD | Iq/10 against 10·IREF in tester mode |
 | lvlshift | `cells/lvlshift.sp` | VCCD to VRAIL or VBAT | logic inputs into the 5 V domains |
 | sante | `cells/sante.sp` | all | the top, with the pins below |
-| trim_ctrl | `rtl/trim_ctrl.sv` | VCCD | binary search of the trim code in tester mode |
+| trim_ctrl | `rtl/trim_ctrl.sv` | VCCD | binary search of the trim code in tester mode, TEST and TRIM_CMP through two-flop synchronisers |
+| model | `model/sante.sv` | | real-number model of the whole modulator, its parameters from the block benches at each corner |
 
 | Pin | Kind | Level |
 |---|---|---|
@@ -121,8 +122,9 @@ A start-up figure of 0 us means that the output was already inside the band when
 
 ## Getting started
 
-You need ngspice 45, Icarus Verilog, Yosys, Magic, the SKY130 PDK under `$PDK_ROOT`,
-Python 3 with pytest and NumPy, and `signoff`, the project's sign-off command. Only a last line of
+You need ngspice 45, Icarus Verilog, Yosys, Magic, OpenROAD with the stock ORFS flow under `$FLOW_HOME`, the
+SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, NumPy and matplotlib, and `signoff`, the project's sign-off
+command. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
@@ -132,6 +134,8 @@ make test    # what CI runs: build, layout, measure tests, then signoff run on e
 make layout  # draw linamp in Magic into build/layout/ (make layout-png redraws doc/linamp_layout.png)
 make extract # extract linamp from its layout and merge its equal parallel fingers, into build/merged/
 make crossed # every block bench at the crossed corners, outside CI, into doc/crossed_corners.md
+make flow    # trim_ctrl through the stock ORFS flow on sky130hd, into build/flow/trim_ctrl/
+make datasheet RUN="..."  # the datasheet's table and curves from a full run's build/signoff/sante/spec
 ```
 
 `signoff/sante.toml` judges the whole macro, with linamp extracted from its layout and the other blocks as
@@ -165,10 +169,13 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | backfeed | whole | battery at 0 V with the envelope at 2.5 V, or at 2.0 V with 3.5 V, everything else powered | ibat_charge_ma, irail_ma |
 | buck_off | whole | BUCK_EN falling while the low side carries current | lx_min_v |
 | iq | linamp, bias, trimcomp, trim_ctrl in Icarus | trim at 27 C and 5.0 V, then six points | iq_ma, code |
+| model | linamp_block, hyscomp_block, drivers and idle at the corner, then `model/sante.sv` in Icarus | the Gaussian envelope (100 us, seed 1) and the 1 MHz sine into 50 Ohm at the corner's battery and rail | track_err_pct, eff_model_pct, err_model_pct, fsw_model_mhz |
+| agreement | as model, then the sine deck on transistors at the same corner | the 1 MHz sine at the corner's battery and rail | eff_model_pct, eff_spice_pct, eff_delta_pp |
+| trim_flow | trim_ctrl through the stock ORFS flow on sky130hd (no corners) | 2 MHz clock, routed, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 | trim_logic | trim_ctrl in Icarus with a real-number model of Iq and trimcomp (`signoff/sante.toml`, no corners) | a search to every code and beyond both ends, RST_N and TEST dropped during searches, then a reset test | failures, unknown_after_reset |
-| linamp_block | linamp with bias, hyscomp and trimcomp | follower at Iq with no load, a 1.5 to 3.5 V step into 50 Ohm, the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
+| linamp_block | linamp with bias, hyscomp and trimcomp | follower at Iq with no load, the closed loop into 50 Ohm returned to 2.5 V, a 1.5 to 3.5 V step into 50 Ohm, the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, bw_mhz, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
 | linamp_loop | linamp with bias (`signoff/linamp.toml`) | follower at 2.5 V into 50 Ohm | bw_mhz, pm_deg |
-| drivers | gatedrv and pswitch, LX driven through a source | switching, detector trips, battery swept down and up | dead_ns, zcd_trip_mv, zcd_left_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm, uvlo_rise_v, uvlo_fall_v |
+| drivers | gatedrv and pswitch, LX driven through a source | switching, detector trips, battery swept down and up | dead_ns, drv_on_ns, drv_off_ns, esw_nj, ibat_standing_ua, zcd_trip_mv, zcd_left_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm, uvlo_rise_v, uvlo_fall_v |
 | hyscomp_block | hyscomp with bias | current step into the sense input at VOUT 1.5, 2.5 and 3.5 V | ih_rise_ma, ih_fall_ma, delay_ns |
 | trimcomp_block | trimcomp with bias | ITRIM ramped through the target, then stepped | trip_ua, decide_ns |
 | rail_monitor | bias | VRAIL ramped slowly through the trip with its ripple | rail_ok_rise_v, rail_ok_fall_v, ramp_edges |
@@ -240,6 +247,8 @@ each bit while TRIM_CMP is low ends on the code nearest the target.
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide, with its characteristics table and curves under `doc/datasheet/`, generated by
+  `scripts/datasheet.py` from a full run.
 - `doc/design_review.rst`: the findings of the design review and the bench or test that covers each.
 - `doc/design_notes.md`: design failures met, with cause and fix, attempts at missed limits, and the layout.
 - `doc/crossed_corners.md`: the block benches at the crossed corners, generated by `make crossed`.

@@ -223,8 +223,43 @@ process, with the found code on TRIM_PIN, and checks that Iq at the search point
 **Reset never reached the flops.** RST_N held low from t = 0 gave Icarus no falling edge. The bench pulses RST_N.
 
 **trimcomp started too slowly** with L = 20 um mirrors: the 10 uA reference took 4.5 us to charge about 15 pF of
-gate, and the first decisions read Iq high. The mirrors are L = 12 um and RST_N is held low for 3 us after TEST
-rises, which the trim procedure states.
+gate, and the first decisions read Iq high. The mirrors are L = 12 um. The iq bench first held RST_N low for 3 us
+after TEST rose. trim_ctrl now waits at least six clocks after TEST rises before it samples TRIM_CMP, so a tester
+may raise TEST with RST_N already high, and the iq bench does exactly that (a power-on reset from 0.1 to 0.3 us,
+TEST at 0.5 us).
+
+**trim_ctrl sampled TRIM_CMP with no synchroniser.** TRIM_CMP comes from an analog comparator with no timing
+relation to CLK. TEST and TRIM_CMP now pass two flops each, and each bit takes four clocks: the trial code stands
+two clocks before the first synchroniser flop takes TRIM_CMP, and two more pass through the synchroniser. At 2 MHz
+DONE rises 12.0 to 12.5 us after TEST, and the iq bench's search transient is 15 us instead of 10.
+
+**The iq bench clocked trim_ctrl twice per period.** Its analog-to-logic bridge had thresholds at 0.3 and 0.7 of
+VCCD, and Icarus counts both 0 to unknown and unknown to 1 as rising edges, so the logic saw a 4 MHz clock. DONE
+rose at 6.63 us instead of 12.63 us, and each bit had 0.5 us of settling, not the 1 us intended. The iq figures of
+the corners-and-layout run (README, run on 3195878) come from that bench. The bridge now has one threshold at half
+VCCD. The iq bench at tt with six samples (`signoff sim`) then read codes 11, 9, 12, 19, 14 and 14 and Iq from
+0.8998 to 1.1126 mA, against codes 11, 9, 13, 19, 14 and 14 from the earlier logic with the same bridge.
+
+**The last bit can follow the rail ripple.** In tt sample 3 at code 13, Iq/10 lies within the 680 kHz ripple's
+swing of trimcomp's trip, so TRIM_CMP follows the ripple and the bit's decision depends on the ripple's phase at
+the sample (code 12 in that run). The same happens at ss_cold sample 1 at code 12. Either code lies within half an
+LSB of the target, and Iq stays within the row in both runs.
+
+## Trim logic through the stock flow
+
+`benches/trim_flow.sh` runs trim_ctrl through the stock ORFS flow on sky130hd (`flow/trim_ctrl/config.mk`, the
+slang front end, 30 % utilisation, two threads), then times the routed design with OpenROAD at each corner with
+that corner's Liberty alone, the flow's parasitics and a 5 % derate. The slow corner is ss_n40C_1v60. On this block
+it gave less setup slack than ss_100C_1v60 (196.907 against 197.357 ns on the same routed design), and the kit
+has no sky130hd library above 100 C, so 125 C is not timed. The fast corner is ff_n40C_1v95. Both corners use the
+flow's one nominal parasitics file.
+
+The clock is the tester's 2 MHz (500 ns). TEST, RST_N and TRIM_PIN arrive 0 to 50 ns after the clock edge and
+TRIM_CMP 0 to 200 ns after it (trimcomp's decision budget), and the outputs must settle within 250 ns. These input
+and output budgets are the design's own assumptions about the tester. On the synchronised logic synthesis gives 88 cells
+(776 um2) with 15 flops, the die is 52.85 um square, and the worst hold path is the release of RST_N, whose least input delay is
+zero. The flow mends it with hold buffers. `signoff sim signoff/sante.toml trim_flow` on the synchronised logic read
+196.41 ns of setup slack, 0.117 ns of hold slack and no routing violation, in about 2.5 minutes on two threads.
 
 ## Benches and measures
 
@@ -781,6 +816,57 @@ trim codes of the six samples spread from 8 to 24, against 15 to 21 at the other
 
 `signoff run` on the linamp configuration ends SIGNOFF PASS with the layout change (DRC, LVS, linamp_loop and
 the planted GNDO fault). The cell grows from 815.1 to 832.8 um in width.
+
+## Model
+
+`model/sante.sv` is a real-number model of the whole modulator, stepped every 0.25 ns in Icarus. The follower is a
+first-order loop at its closed-loop bandwidth, slew-limited and clamped at its output limits, behind an inductive
+output impedance L_out. The output node is solved each step against the load and the inductor current. The
+replica current drives a comparator with two thresholds and a delay line. The buck has the request-to-gate delays
+of the driver, both dead times, both switches' resistance, the zero-current stop (its trip current and its delay),
+the reverse-current stop with its hold and 200 ns release, body diodes while both switches are open, the damping
+switch, and the driver's energy for each cycle and its standing draw. The inductor has the series resistance of
+its Q. The rail draws the idle current less Iq plus the output stage's upper half, taken from the net output
+current with the two halves' product held at Iq squared. `benches/model_tb.sv` adds the battery's 0.1 Ohm wiring
+and 10 uF decoupling of the test rig.
+
+`benches/model.py` (the model and agreement benches) runs linamp_block, hyscomp_block, drivers and idle through the
+corner's header and netlist, writes `sante_params.svh` in the run folder, and compiles and runs the model. Three
+figures were added to the block benches for it, with no change to any earlier figure: linamp_block's closed-loop
+bandwidth into 50 Ohm returned to the output's level (the in-service point, 72.5 MHz at tt), the driver's energy
+for one cycle of both gates and its standing draw on the drivers bench (0.245 nJ and 128 uA at tt, with the high
+side's gate supply from the switched well metered too), and the request-to-gate delays (6.0 ns on, 4.0 ns off at
+tt).
+
+**The follower diverged with a fast loop.** A forward Euler step of the first-order loop is unstable once
+2·pi·bandwidth·step passes 2, which the known-answer test with a 2 GHz loop showed (85 % efficiency where 52.4 % was
+worked out). The loop's step response is now taken exactly over each step.
+
+**The first model read 2.64 pp above the transistors at tt** (79.80 % against 77.16 %, agreement at tt, run by
+`signoff sim`). The model's buck delivered 2.8 mA more on average, so its linear stage drew 15.6 mW less from the
+rail. Applying the model's rail law to the transistor run's own output and inductor currents gives 10.50 mA against
+the 10.58 mA measured, so the rail law holds and the difference lies in the buck's timing and drops. The request-to-
+gate delays of the driver and the battery's wiring brought it to 2.01 pp (79.17 % against 77.16 %). The other
+corners then agree within 0.05 to 0.80 pp. At tt the envelope's peaks come within 0.1 V of the 3.6 V battery, where
+the inductor's current with the high side held on rests on a few mV across about 2.9 Ohm, and the model leaves out
+the LX node's capacitance and the replica's ratio error.
+
+**The envelope record is 100 us long.** The Gaussian envelope has a flat spectrum from one bin to 5 MHz and 0.4 V
+rms about 2.5 V before clipping, from a fixed seed (`benches/envelope.py`, seed 1, 1 ns samples). With the tt
+parameters of the model run the tracking error over eight seeds read 1.279 to 1.391 % with 25 us records,
+1.303 to 1.399 % with 50 us, and 1.309 to 1.384 % with 100 us (Icarus runs of `benches/model_tb.sv` by hand,
+seeds 1 to 8). The widest pair of seeds differs by 8.4 % of the figure at 25 us, 7.2 % at 50 us and 5.7 % at
+100 us, so two seeds agree within a tenth of the figure at each length, with the most room at 100 us. Such a record
+holds 2·5 MHz·100 us = 1000 independent samples and runs in about 17 s, so the bench uses it.
+
+**A dropped digit on MPH did not move the model's efficiency.** The first planted circuit fault wrote MPH with
+m = 8 in place of 84, about ten times its on resistance. The model with 8 Ohm on the high side read 68.7 % at
+ss_hot against 68.5 %: the buck then carries less of the load, and the linear stage takes over from a rail that,
+at a 3.0 V battery, costs little more per watt than the weakened buck. With 4, 8 and 12 Ohm the model read 68.4 to 74.0 % at
+the other corners (the model run by hand on each corner's parameters). That fault was never committed. The planted
+circuit fault is a digit in the bias block instead: the mirror that feeds linamp's bias written with w=200 in place
+of w=20. linamp_block then reads 8.5 mA of Iq and -39 mV of offset, the idle draw rises with it, and the model reads
+51.80 % at tt against the efficiency_model row's 55 % (model bench on a patched copy, `signoff sim` at tt).
 
 ## Layout
 
