@@ -198,14 +198,14 @@ cost.
      - Serious
      - A trip set by IREF into a kit resistor against the divided rail, near 4.3 V, and a comparator pair sized
        for a few mV of offset.
-     - Not built yet (``rail-ok-trip`` in ``signoff/pending``)
+     - Not built yet: the repairs outside linamp come next
    * - R13
      - The drivers bench ramps the low side's current at 0.15 A/us, against VOUT/L, up to 0.35 A/us, in service.
        At 0.375 A/us and ss_cold the zero-current stop leaves -16.9 mA nominal and -15.6 to -19.4 mA over eight
        samples, against the row's -15 mA.
      - Serious
      - The bench at the steepest service slope, and a detector that meets the row there.
-     - Not built yet (``zero-current-service-slope`` in ``signoff/pending``)
+     - Not built yet: the repairs outside linamp come next
    * - R14
      - The layout pairs the translinear references, the replicas and the trim DAC's units with the wrong devices
        or none. The replica's narrow fingers alone give ratio errors of +6 % at +10 mA, -8 % at -10 mA and +27 %
@@ -213,7 +213,7 @@ cost.
      - Serious
      - Translinear units and replicas inside the output arrays, the DAC in common centroid with dummies, and rows
        on hyscomp's thresholds measured through the real replica.
-     - Not built yet (``linamp-matching`` in ``signoff/pending``), the next work on linamp
+     - Not built yet: the next work on linamp, after the repairs outside it
    * - R15
      - Loop bench at ss_hot and 2.5 V on the extracted linamp: the loop gain stays between -2 and -6 dB from
        its first crossing to about 200 MHz, so the gain margin with the load disconnected is 5.0 to 6.1 dB and
@@ -221,7 +221,7 @@ cost.
      - Serious
      - A loop whose gain keeps falling through crossover, at least 10 dB of gain margin and at most 1 dB of
        closed-loop peaking, loaded and unloaded.
-     - Not built yet (``linamp-gain-margin`` in ``signoff/pending``), the next work on linamp
+     - Not built yet: the next work on linamp, after the repairs outside it
    * - Minor
      - ``trim_ctrl`` samples TRIM_CMP, an analog comparator's output with no timing relation to CLK, with no
        synchroniser, and takes its first decision before trimcomp starts when TEST rises with RST_N high.
