@@ -6,6 +6,7 @@ models and every analysis included. Each run has one thread, so with no more run
 run's CPU time; on a machine with more runs than cores it is longer.
 """
 
+import argparse
 import collections
 import pathlib
 import re
@@ -13,6 +14,7 @@ import sys
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 LOGS = ("run.log", "iq.log")
+DECKS = pathlib.Path(__file__).resolve().parents[1] / "benches"
 
 
 def corner_of(folder, corners):
@@ -23,16 +25,32 @@ def corner_of(folder, corners):
     return max(matches, key=len)
 
 
-def times(spec, corners):
-    """{(bench, corner): [seconds of each run]} under a run's spec folder."""
+def point_logs(point, decks):
+    """The ngspice logs of one run folder: the deck's own, or those of the decks that a command bench ran."""
+    logs = [point / name for name in LOGS if (point / name).is_file()]
+    if not logs and (point / "command.log").is_file():
+        logs = sorted(log for log in point.glob("*.log") if (decks / f"{log.stem}.sp").is_file())
+    if not logs:
+        raise SystemExit(f"cpu_times: no ngspice log in {point}")
+    return logs
+
+
+def times(spec, corners, without=(), decks=DECKS):
+    """{(bench, corner): [seconds of each run]} under a run's spec folder. Benches named in without run no
+    ngspice and are left out, but each must have run."""
     found = collections.defaultdict(list)
+    for name in without:
+        if not any(path.is_dir() for path in pathlib.Path(spec, name).glob("*")):
+            raise SystemExit(f"cpu_times: {name} has no run under {spec}")
     for point in sorted(path for path in pathlib.Path(spec).glob("*/*") if path.is_dir()):
-        logs = [point / name for name in LOGS if (point / name).is_file()]
-        if not logs:
-            raise SystemExit(f"cpu_times: no ngspice log in {point}")
-        seconds = [float(value) for log in logs for value in ELAPSED.findall(log.read_text(errors="replace"))]
-        if not seconds:
-            raise SystemExit(f"cpu_times: no elapsed time in {logs[0]}")
+        if point.parent.name in without:
+            continue
+        seconds = []
+        for log in point_logs(point, decks):
+            found_here = ELAPSED.findall(log.read_text(errors="replace"))
+            if not found_here:
+                raise SystemExit(f"cpu_times: no elapsed time in {log}")
+            seconds += map(float, found_here)
         found[(point.parent.name, corner_of(point.name, corners))].append(sum(seconds))
     if not found:
         raise SystemExit(f"cpu_times: no bench runs under {spec}")
@@ -50,7 +68,12 @@ def table(found, corners):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: cpu_times.py build/signoff/NAME/spec CORNER ...")
-    print("cpu_times: reading", sys.argv[1], file=sys.stderr)
-    print(table(times(sys.argv[1], sys.argv[2:]), sys.argv[2:]))
+    parser = argparse.ArgumentParser(description="Run time of each bench at each corner of a sign-off run.")
+    parser.add_argument("spec", help="build/signoff/NAME/spec")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--without", action="append", default=[], metavar="BENCH", help="a bench that runs no ngspice")
+    arguments = parser.parse_args()
+    print("cpu_times: reading", arguments.spec, file=sys.stderr)
+    print(table(times(arguments.spec, arguments.corners, arguments.without), arguments.corners))
+    if arguments.without:
+        print(f"Not counted, since they run no ngspice: {', '.join(sorted(arguments.without))}.")

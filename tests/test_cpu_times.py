@@ -13,14 +13,34 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
 def test_times_add_up_by_bench_and_corner():
-    found = cpu_times.times(CASES / "cpu_run", CORNERS)
+    found = cpu_times.times(CASES / "cpu_run", CORNERS, ["trim_logic"])
     assert found[("sine", "tt")] == [50.5]
     assert sorted(found[("sine", "ss_hot")]) == [30.0, 70.0]
     assert found[("iq", "ss_cold")] == [10.0]
     assert found[("loop", "tt")] == [2.25]
+    assert found[("model", "tt")] == [90.5]
+    assert ("trim_logic", "tt") not in found
     text = cpu_times.table(found, CORNERS)
     assert "| sine | 50 s, 1 run |  | 100 s, 2 runs |  |" in text
-    assert "Total: 2.7 minutes of ngspice run time in 5 ngspice runs." in text
+    assert "| model | 90 s, 1 run |  |  |  |" in text
+    assert "Total: 4.2 minutes of ngspice run time in 6 ngspice runs." in text
+
+
+def test_a_command_bench_without_ngspice_must_be_named():
+    with pytest.raises(SystemExit, match="no ngspice log in .*trim_logic"):
+        cpu_times.times(CASES / "cpu_run", CORNERS)
+    with pytest.raises(SystemExit, match="missing has no run"):
+        cpu_times.times(CASES / "cpu_run", CORNERS, ["trim_logic", "missing"])
+
+
+def test_a_command_bench_with_a_garbled_deck_log_fails(tmp_path):
+    point = tmp_path / "model" / "tt"
+    point.mkdir(parents=True)
+    (point / "command.log").write_text("model: running idle\n")
+    (point / "linamp_block.log").write_text("Total elapsed time (seconds) = 30.5\n")
+    (point / "idle.log").write_text("Total elapsed time (seconds) = \n")
+    with pytest.raises(SystemExit, match="no elapsed time in .*idle.log"):
+        cpu_times.times(tmp_path, CORNERS)
 
 
 def test_the_longest_corner_name_wins_in_either_order():

@@ -108,15 +108,25 @@ Trim the output stage's quiescent current at 27 C with VRAIL at 5.0 V, and only 
 disconnected, BUCK_EN low and ENV at 2.5 V. With a load connected, the output device carries less than the
 quiescent current, and the search then ends high.
 
-1. Hold RST_N low and raise TEST. Keep RST_N low for at least 3 us, so that the trim comparator's mirrors settle.
-2. Release RST_N. With a 2 MHz clock the search takes two clocks per bit and raises DONE after 5 us.
+1. With CLK running and RST_N high, raise TEST. `trim_ctrl` waits at least six clocks before it first samples
+   TRIM_CMP, because the trim comparator needs about 2 us to start.
+2. Wait for DONE. Each bit takes four clocks: the trial code stands for two clocks before TRIM_CMP is sampled, and
+   two more clocks pass through the synchroniser.
 3. Read TRIM[4:0], lower TEST, and apply the code on TRIM_PIN[4:0] from then on.
 
-| Step | Time |
-|---|---|
-| RST_N low after TEST rises | at least 3 us |
-| Each bit of the search | two clocks |
-| DONE after RST_N is released, 2 MHz clock | 5 us |
+The clock edges count from the first rising edge of CLK after TEST rises, or after RST_N rises where that comes
+later.
+
+| Event | Rising edge of CLK | At 2 MHz, after TEST rises |
+|---|---|---|
+| TRIM_CMP first sampled, for the MSB | 7th | 3.0 to 3.5 us |
+| MSB decided | 9th | 4.0 to 4.5 us |
+| Each later bit decided | every 4th | 2 us apart |
+| LSB decided, DONE high | 25th | 12.0 to 12.5 us |
+
+TEST and TRIM_CMP each pass two flops, so either may change at any time with respect to CLK. TRIM follows
+TRIM_PIN as soon as TEST falls, with or without a clock, and the search is back at its reset state on the third
+rising edge after that. Hold RST_N low at power-up until VCCD and CLK are stable.
 
 The search decides the most significant bit first and keeps each bit while TRIM_CMP is low. The trim comparator
 trips half an LSB above the target (101.5 uA against 100 uA of Iq/10), so the search ends on the code nearest the
@@ -159,7 +169,7 @@ battery domain, so it holds both switches open while its inputs are unpowered.
 
 Below the battery lockout the buck stays off and the linear stage supplies the whole load from VRAIL, so the rail
 current rises to the load current plus the quiescent current and the efficiency falls. The output stage is designed
-for 80 mA. Below the RAIL_OK trip the buck is held off as well. Sante has no output current limit yet, so it is not
+for 80 mA. Below the RAIL_OK trip the buck is held off as well. Sante has no output current limit, so it is not
 protected against a short of VOUT or a load much heavier than 50 Ohm. Below 1.6 V on VCCD the level shifters may
 read a high input as low. ENV outside 1.5 to 3.5 V, VRAIL above 5.25 V, VBAT above 4.2 V and temperatures outside
 -40 to 125 C are not simulated, so no figure here covers them. Run the trim only under the conditions of the Trim
