@@ -8,6 +8,7 @@ import math
 import pathlib
 import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -18,7 +19,19 @@ from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic", "extracted", "model"}
+CONFIG = ROOT / "signoff" / "sante.toml"
+
+# What each bench simulates. values.csv calls a whole-circuit run schematic because most blocks are, so the source
+# is taken from the bench: every bench that holds linamp simulates its extraction.
+BENCH_SOURCES = {
+    **dict.fromkeys(["sine", "loop", "ripple", "idle", "startup", "resume", "backfeed", "buck_off", "iq",
+                     "linamp_block", "linamp_loop"], "extracted"),
+    **dict.fromkeys(["drivers", "hyscomp_block", "trimcomp_block", "rail_monitor", "lvlshift"], "schematic"),
+    "model": "model",
+    "agreement": "model and extracted",
+    "trim_logic": "RTL",
+    "trim_flow": "routed layout",
+}
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 BEGIN = "<!-- characteristics begin -->"
 END = "<!-- characteristics end -->"
@@ -33,7 +46,7 @@ UNLOADED_OHM = 1e5
 SINE_WINDOW = (3e-6, 5e-6)
 
 Value = collections.namedtuple("Value", "row where corner conditions sample value unit netlist")
-Line = collections.namedtuple("Line", "parameter condition rows typical source", defaults=(None, None))
+Line = collections.namedtuple("Line", "parameter condition rows typical", defaults=(None,))
 
 SPECIFICATION = [
     Line("Efficiency", "1 MHz sine envelope from 1.5 to 3.5 V into 50 Ohm, VBAT 3.0 to 4.2 V, VRAIL 4.75 to "
@@ -42,7 +55,7 @@ SPECIFICATION = [
          "mismatch, minimum and maximum over mismatch samples", ["efficiency_3v6", "efficiency_mismatch"],
          ["efficiency_3v6"]),
     Line("RMS tracking error, noise envelope", "Gaussian envelope flat to 5 MHz, 0.4 V rms about 2.5 V, clipped at "
-         "1.5 and 3.5 V, share of the 2 V swing", ["tracking_error"], source="model"),
+         "1.5 and 3.5 V, share of the 2 V swing", ["tracking_error"]),
     Line("Closed-loop bandwidth (-3 dB)", "VOUT 2.5 V into 50 Ohm, buck disabled", ["bandwidth"]),
     Line("Phase margin", "VOUT 1.5, 2.5 and 3.5 V into 50 Ohm, buck disabled", ["phase_margin"]),
     Line("Rail ripple rejection", "20 mV at 680 kHz on VRAIL, ENV held at 1.5, 2.5 and 3.5 V into 50 Ohm, buck "
@@ -58,6 +71,8 @@ FURTHER = [
     Line("RMS tracking error at the nominal point", "As above with VBAT 3.6 V and VRAIL 5.0 V, typical without "
          "mismatch, minimum and maximum over mismatch samples", ["tracking_tt", "tracking_mismatch"],
          ["tracking_tt"]),
+    Line("Efficiency, model", "1 MHz sine envelope from 1.5 to 3.5 V into 50 Ohm at each corner's VBAT and "
+         "VRAIL", ["efficiency_model"]),
     Line("Phase margin without load", "VOUT 1.5, 2.5 and 3.5 V, load disconnected, buck disabled",
          ["phase_margin_unloaded"]),
     Line("Slew rate", "ENV step from 1.5 to 3.5 V and back into 50 Ohm, 20 to 80 %, linear stage alone", ["slew"]),
@@ -122,8 +137,27 @@ def parse_where(where, origin):
     return words[0], conditions, sample
 
 
-def read_values(spec):
-    """Every line of SPEC/values.csv, checked."""
+def row_sources(config):
+    """{row: source} for every row of a configuration and the files that it includes."""
+    sources, files = {}, [pathlib.Path(config)]
+    while files:
+        path = files.pop()
+        if not path.is_file():
+            fail(f"no configuration {path}")
+        with open(path, "rb") as handle:
+            settings = tomllib.load(handle)
+        if "include" in settings:
+            files.append(ROOT / settings["include"])
+        for row in settings.get("spec", []):
+            bench = row["figure"].split(".")[0]
+            if bench not in BENCH_SOURCES:
+                fail(f"row {row['name']} reads bench {bench}, whose source is not known")
+            sources[row["name"]] = BENCH_SOURCES[bench]
+    return sources
+
+
+def read_values(spec, sources):
+    """Every line of SPEC/values.csv, checked, each with the source of its row's bench."""
     path = pathlib.Path(spec) / "values.csv"
     if not path.is_file():
         fail(f"no values.csv in {spec}")
@@ -147,10 +181,12 @@ def read_values(spec):
                 fail(f"{origin}: value '{text}' is not a number")
             if not math.isfinite(value):
                 fail(f"{origin}: value '{text}' is not finite")
-            if netlist not in NETLISTS:
-                fail(f"{origin}: netlist '{netlist}' is none of {', '.join(sorted(NETLISTS))}")
+            if not re.fullmatch(r"[a-z]+", netlist):
+                fail(f"{origin}: netlist '{netlist}' is not a word")
+            if row not in sources:
+                fail(f"{origin}: row {row} is in no row of the configuration")
             corner, conditions, sample = parse_where(where, origin)
-            values.append(Value(row, where, corner, conditions, sample, value, unit, netlist))
+            values.append(Value(row, where, corner, conditions, sample, value, unit, sources[row]))
     if not values:
         fail(f"{path} holds no values")
     print(f"datasheet: {len(values)} values of {len({value.row for value in values})} rows")
@@ -207,7 +243,7 @@ def table_line(line, values):
     if len(units) != 1:
         fail(f"rows {', '.join(line.rows)} of '{line.parameter}' mix the units {', '.join(sorted(units))}")
     numbers = [value.value for value in chosen]
-    source = line.source or source_of(chosen)
+    source = source_of(chosen)
     cells = [line.parameter, line.condition, number(min(numbers)), typical(line, values), number(max(numbers)),
              units.pop(), source]
     return "| " + " | ".join(cells) + " |", True
@@ -240,8 +276,10 @@ def characteristics(values, run):
     corners = ", ".join(corners_of(values))
     note = [f"Minimum and maximum are the lowest and highest values over the corners ({corners}), conditions and "
             "mismatch samples of the run. Typical is the value at tt, or the range of its values where tt has "
-            "several conditions or samples, and is blank for a row that is not run at tt. Every figure is simulated, and Source says whether it comes from the "
-            "model, the schematics or the extracted linear amplifier."]
+            "several conditions or samples, and is blank for a row that is not run at tt. Every figure is "
+            "simulated. Source says where it comes from: model is the real-number model with its parameters from "
+            "the block benches at the same corner, extracted is the linear amplifier as extracted from its layout "
+            "with the other blocks as schematics, and schematic is a block bench of schematics alone."]
     if checks:
         note.append("Rows left out as checks of the design that mean little to a user: "
                     + ", ".join(f"`{row}`" for row in checks) + ".")
@@ -518,12 +556,13 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the name of the run, printed on every table and plot")
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet", help="folder for the table and the plots")
     parser.add_argument("--datasheet", default=ROOT / "doc" / "datasheet.md", help="document to fill in")
+    parser.add_argument("--config", default=CONFIG, help="the configuration whose rows the run holds")
     args = parser.parse_args(argv)
     if not args.run.strip():
         fail("the run needs a name")
 
     # Read and check every input before anything is written
-    values = read_values(args.spec)
+    values = read_values(args.spec, row_sources(args.config))
     corners = corners_of(values)
     print(f"datasheet: corners {', '.join(corners)}")
     table = characteristics(values, args.run)

@@ -13,6 +13,8 @@ sys.path.insert(0, str(SCRIPT.parent))
 import datasheet  # noqa: E402
 
 CASE = pathlib.Path(__file__).parent / "cases" / "datasheet_run"
+CONFIG = pathlib.Path(__file__).parent / "cases" / "datasheet_config.toml"
+SOURCES = datasheet.row_sources(CONFIG)
 PLOTS = ["efficiency.png", "loop_gain.png", "psrr.png", "iq_trimmed.png", "model_sine.png"]
 DOCUMENT = "# Datasheet\n\n<!-- characteristics begin -->\nold table\n<!-- characteristics end -->\n\nCurves.\n"
 
@@ -27,7 +29,8 @@ def run(tmp_path, spec):
     document = tmp_path / "datasheet.md"
     if not document.exists():
         document.write_text(DOCUMENT)
-    datasheet.main([str(spec), "--run", "case run", "--out", str(tmp_path / "out"), "--datasheet", str(document)])
+    datasheet.main([str(spec), "--run", "case run", "--out", str(tmp_path / "out"), "--datasheet", str(document),
+                    "--config", str(CONFIG)])
     return tmp_path / "out", document
 
 
@@ -70,14 +73,14 @@ def test_typical_is_tt_and_extremes_in_either_order(tmp_path, reverse):
     spec = copy_case(tmp_path)
     header, *lines = (spec / "values.csv").read_text().splitlines(True)
     (spec / "values.csv").write_text(header + "".join(reversed(lines) if reverse else lines))
-    table = datasheet.characteristics(datasheet.read_values(spec), "case run")
+    table = datasheet.characteristics(datasheet.read_values(spec, SOURCES), "case run")
     assert cells(table, "Efficiency at the nominal point (stretch)")[2:5] == ["75.84", "79", "80.12"]
     assert cells(table, "Closed-loop bandwidth (-3 dB)")[2:5] == ["37.12", "53.68", "53.68"]
     assert cells(table, "Efficiency")[2:5] == ["63.6", "76.9 to 79.3", "79.3"]
 
 
 def test_left_out_and_missing_rows_are_named(tmp_path):
-    table = datasheet.characteristics(datasheet.read_values(CASE), "case run")
+    table = datasheet.characteristics(datasheet.read_values(CASE, SOURCES), "case run")
     note = table.splitlines()[-1]
     assert "checks of the design that mean little to a user: `dead_time`." in note
     assert "no line for them yet: `gain_margin`." in note
@@ -92,7 +95,8 @@ def test_left_out_and_missing_rows_are_named(tmp_path):
     ("row,where,value,unit,netlist\nbandwidth,tt vout=2.5,nan,MHz,extracted\n", "'nan' is not finite"),
     ("row,where,value,unit,netlist\nbandwidth,vout=2.5,53.68,MHz,extracted\n", "no corner"),
     ("row,where,value,unit,netlist\nbandwidth,tt vout 2.5,53.68,MHz,extracted\n", "cannot read 'vout'"),
-    ("row,where,value,unit,netlist\nbandwidth,tt vout=2.5,53.68,MHz,layout\n", "netlist 'layout'"),
+    ("row,where,value,unit,netlist\nbandwidth,tt vout=2.5,53.68,MHz,x y\n", "netlist 'x y' is not a word"),
+    ("row,where,value,unit,netlist\nslew,tt,55.9,V/us,schematic\n", "row slew is in no row of the configuration"),
     ("row,where,value,unit,netlist\nbandwidth,tt vout=2.5,53.68\n", "3 fields"),
     ("row,where,value,unit,netlist\n", "holds no values"),
 ])
@@ -162,3 +166,20 @@ def test_a_datasheet_without_markers_fails(tmp_path):
     with pytest.raises(SystemExit, match="needs exactly one"):
         run(tmp_path, CASE)
     assert not (tmp_path / "out").exists()
+
+
+def test_the_source_follows_the_bench_not_the_netlist_column(tmp_path):
+    spec = copy_case(tmp_path)
+    path = spec / "values.csv"
+    path.write_text(path.read_text().replace(",extracted\n", ",schematic\n"))
+    table = datasheet.characteristics(datasheet.read_values(spec, SOURCES), "case run")
+    assert cells(table, "Closed-loop bandwidth (-3 dB)")[6] == "extracted"
+    assert datasheet.row_sources(datasheet.CONFIG)["tracking_error"] == "model"
+    assert datasheet.row_sources(datasheet.CONFIG)["dead_time"] == "schematic"
+
+
+def test_a_row_of_an_unknown_bench_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "noise"\nfigure = "noise_bench.vn_uv"\n')
+    with pytest.raises(SystemExit, match="bench noise_bench, whose source is not known"):
+        datasheet.row_sources(config)

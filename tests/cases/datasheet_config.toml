@@ -1,0 +1,40 @@
+# Rows of the datasheet's test run, each with the bench that gives it
+[[spec]]
+name = "efficiency"
+figure = "sine.eff_pct"
+
+[[spec]]
+name = "efficiency_3v6"
+figure = "sine.eff_pct"
+
+[[spec]]
+name = "efficiency_mismatch"
+figure = "sine.eff_pct"
+
+[[spec]]
+name = "bandwidth"
+figure = "loop.bw_mhz"
+
+[[spec]]
+name = "gain_margin"
+figure = "loop.gm_db"
+
+[[spec]]
+name = "phase_margin_unloaded"
+figure = "loop.pm_deg"
+
+[[spec]]
+name = "psrr"
+figure = "ripple.psrr_db"
+
+[[spec]]
+name = "iq_trimmed"
+figure = "iq.iq_ma"
+
+[[spec]]
+name = "dead_time"
+figure = "drivers.dead_ns"
+
+[[spec]]
+name = "tracking_error"
+figure = "model.track_err_pct"

@@ -50,16 +50,18 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit 3195878, at
-the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst over the
-corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit (negative
-where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block, linamp_loop
-and iq) simulates linamp as extracted from its layout, with wiring capacitance and no wiring resistance; the
-benches of `signoff/sante.toml` take that extraction with its equal parallel fingers merged (`make extract`). The
-other blocks are schematics with junction areas and estimated wire loads. No figure comes from the model yet.
-sante.toml ended SIGNOFF OPEN (every failure is in `signoff/pending`) and linamp.toml SIGNOFF PASS. A second run
-on f6acca5, which changes only the Makefile's prerequisites of the merged netlist, gave the same verdicts and the
-same figures in 41.0 minutes.
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit a770ccf with an
+empty HOME, at the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst
+over the corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit
+(negative where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block,
+linamp_loop, iq and the transistor half of agreement) simulates linamp as extracted from its layout, with wiring
+capacitance and no wiring resistance; the benches of `signoff/sante.toml` take that extraction with its equal
+parallel fingers merged (`make extract`). The other blocks are schematics with junction areas and estimated wire
+loads. The rows marked model come from the real-number model `model/sante.sv`, whose parameters the model and
+agreement benches take from linamp_block, hyscomp_block, drivers and idle at the same corner. The logic rows come
+from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. sante.toml ended SIGNOFF OPEN,
+with lx_overshoot as its one failure, which stands in `signoff/pending`, and linamp.toml SIGNOFF PASS. The run took
+48.0 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
@@ -67,26 +69,27 @@ same figures in 41.0 minutes.
 | bandwidth | at least 15 MHz | 37.12 MHz | +22.1 MHz | ss_hot vout=2.5; 37.12 to 78.52 over 4 values | met |
 | phase_margin | at least 50 deg | 90.45 deg | +40.5 deg | ss_hot vout=3.5; 90.45 to 97.5 over 12 values | met |
 | psrr | at least 26 dB | 42.79 dB | +16.8 dB | ss_hot vout=3.5; 42.79 to 49.22 over 12 values | met |
-| iq_trimmed | at least 0.75, at most 1.25 mA | 1.138 mA | +0.112 mA | ff_cold sample 4; 0.8923 to 1.138 over 144 values | met |
+| iq_trimmed | at least 0.75, at most 1.25 mA | 1.138 mA | +0.112 mA | ff_cold sample 4; 0.8922 to 1.138 over 144 values | met |
 | rail_current | at most 4 mA | 2.497 mA | +1.5 mA | tt | met |
-| tracking_error | | none | | | not built, in `signoff/pending` |
+| tracking_error (model) | at most 6 % | 2.075 % | +3.92 % | ss_hot; 0.8542 to 2.075 over 4 values | met |
 | tracking_tt | at most 6 % | 0.5462 % | +5.45 % | tt vbat=3.6 | met |
 | tracking | at most 6 % | 0.8588 % | +5.14 % | ss_hot vbat=3.0 vdd=4.75; 0.387 to 0.8588 over 16 values | met |
 | startup | at most 10 us | 0 us | +10 us | tt; 0 to 0 over 4 values | met |
-| model_agreement | | none | | | not built, in `signoff/pending` |
-| logic_bench | | none | | | not built, in `signoff/pending` |
-| logic_reset | | none | | | not built, in `signoff/pending` |
-| logic_setup_slack | | none | | | not built, in `signoff/pending` |
-| logic_hold_slack | | none | | | not built, in `signoff/pending` |
-| logic_route_violations | | none | | | not built, in `signoff/pending` |
+| model_agreement (model against extracted) | at most 3 pp | 2.007 pp | +0.993 pp | tt; 0.0482 to 2.007 over 4 values | met |
+| logic_bench | at most 0 | 0 | +0 | tt | met |
+| logic_reset | at most 0 | 0 | +0 | tt | met |
+| logic_setup_slack | at least 0 ns | 196.4 ns | +196 ns | tt | met |
+| logic_hold_slack | at least 0 ns | 0.117 ns | +0.117 ns | tt | met |
+| logic_route_violations | at most 0 | 0 | +0 | tt | met |
 | linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 37.02 MHz | +22 MHz | ss_hot vout=2.5; 37.02 to 77.84 over 4 values | met |
 
-The project's own rows, from the same run:
+The stretch row efficiency_3v6 (at least 70 % at tt and a 3.6 V battery) reads 77.16 %. The project's own rows, from
+the same run:
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
 | startup_peak | at most 3 V | 2.555 V | +0.445 V | ff_cold; 2.522 to 2.554 over 4 values | met |
-| lx_overshoot | at most 0.6 V | 0.6811 V | -0.0811 V | ss_hot vbat=3.0; 0.5683 to 0.6811 over 4 values | missed, in `signoff/pending` |
+| lx_overshoot | at most 0.6 V | 0.6811 V | -0.0811 V | ss_hot vbat=3.0; 0.5683 to 0.6811 over 4 values, 3 outside the limit | missed, in `signoff/pending` |
 | resume_switching | at least 25 mA | 47.82 mA | +22.8 mA | ff_cold vbat=3.0; 47.82 to 48.94 over 4 values | met |
 | shifter_high | at least 90 % | 100 % | +10 % | tt; 100 to 100 over 4 values | met |
 | shifter_unpowered | at most 0.5 V | 5.203e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
@@ -95,7 +98,7 @@ The project's own rows, from the same run:
 | efficiency_mismatch | at least 55 % | 75.84 % | +20.8 % | tt vbat=3.6 sample 3; 75.84 to 80.12 over 4 values | met |
 | tracking_mismatch | at most 6 % | 0.5506 % | +5.45 % | tt vbat=3.6 sample 1; 0.536 to 0.5506 over 4 values | met |
 | lout_slow | at most 0.12 uH | 0.09128 uH | +0.0287 uH | ss_hot | met |
-| lout_fast | at most 0.08 uH | 0.03546 uH | +0.0445 uH | ff_cold | met |
+| lout_fast | at most 0.08 uH | 0.03547 uH | +0.0445 uH | ff_cold | met |
 | slew | at least 30 V/us | 55.95 V/us | +25.9 V/us | ss_hot; 55.95 to 80.92 over 8 values | met |
 | shifter_lost | at most 0.5 V | 5.202e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
 | backfeed_flat | at least -0.1, at most 0.1 mA | 7.891e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.926e-07 to 7.891e-05 over 4 values | met |
@@ -116,9 +119,13 @@ The project's own rows, from the same run:
 | hyscomp_fall_corners | at least -15, at most -5 mA | -11 mA | +4 mA | ff_cold vout=3.5; -11 to -10.6 over 12 values | met |
 | trim_threshold | at least 100.5, at most 102.5 uA | 101.7 uA | +0.803 uA | ff_cold temp=27 vdd=5.0; 101.6 to 101.7 over 4 values | met |
 | trim_decision | at most 200 ns | 48.86 ns | +151 ns | ss_cold temp=27 vdd=5.0; 35.33 to 48.86 over 4 values | met |
+| efficiency_model (model) | at least 55 % | 68.53 % | +13.5 % | ss_hot; 68.53 to 79.17 over 4 values | met |
 
-A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %.
-`doc/crossed_corners.md` gives the block benches at the crossed corners, which CI does not run.
+A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %. The four
+planted faults were each caught in the same run: trim_keeps_high_bit by logic_bench (51 failed checks),
+rcd_widths_swapped by reverse_current_trip (-5.421 mV at tt sample 7), bias_mirror_digit by efficiency_model
+(49.08 to 51.80 % over the corners) and gndo_substrate_tap by LVS. `doc/crossed_corners.md` gives the block
+benches at the crossed corners, which CI does not run.
 
 ## Getting started
 
@@ -184,39 +191,46 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
 
-The full run on 3195878 (the run of the results above) took 39.7 minutes on the 8 cores of its machine. Of that,
+The full run on a770ccf (the run of the results above) took 48.0 minutes on the 8 cores of its machine. Of that,
 the checks of the drawn linamp's own configuration (DRC, LVS, extraction, its fault and linamp_loop) report about
-4 minutes between them, and the specification rows of `signoff/sante.toml` 35 minutes. CI does not meet its
-30-minute aim. The table below gives the elapsed time of each ngspice run at each corner, from the run's own
-`rusage` report in the ngspice logs of that run (`scripts/cpu_times.py build/signoff/sante/spec tt ss_cold ss_hot
-ff_cold`), with the loading of the models included. Each run has one thread, so this is about its CPU time where no
-more runs than cores share the machine. The full run on c9ee846, before the merged extraction of linamp, took
-83.7 minutes with `make crossed` running beside it. CPU time differs by up to seven times between machines.
+4 minutes between them, the specification rows of `signoff/sante.toml` 38.9 minutes and its three faults 6.3
+minutes. CI does not meet its 30-minute aim. The table below gives the elapsed time of each ngspice run at each
+corner, from the run's own `rusage` report in the ngspice logs of that run (`scripts/cpu_times.py
+build/signoff/sante/spec tt ss_cold ss_hot ff_cold --without trim_logic --without trim_flow`), with the loading of
+the models included. For the model and agreement benches it adds up the ngspice runs of the decks that they run;
+their Icarus runs (about 20 s a corner for model, 3 s for agreement) are not counted, nor is trim_flow's
+run of the stock flow (about 2.5 minutes on two threads). Each ngspice run has one thread, so this is about its CPU
+time where no more runs than cores share the machine. The previous full run, on 3195878 before the model, took
+39.7 minutes and 272.7 minutes of ngspice time. CPU time differs by up to seven times between machines.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| backfeed | 116 s, 2 runs | 114 s, 2 runs | 105 s, 2 runs | 116 s, 2 runs |
-| buck_off | 169 s, 1 run | 134 s, 1 run | 135 s, 1 run | 213 s, 1 run |
-| drivers | 851 s, 9 runs | 78 s, 1 run | 71 s, 1 run | 107 s, 1 run |
-| hyscomp_block | 163 s, 27 runs | 18 s, 3 runs | 19 s, 3 runs | 19 s, 3 runs |
-| idle | 68 s, 1 run |  |  |  |
-| iq | 220 s, 6 runs | 215 s, 6 runs | 198 s, 6 runs | 200 s, 6 runs |
-| linamp_block | 38 s, 1 run | 38 s, 1 run | 41 s, 1 run | 43 s, 1 run |
-| loop | 368 s, 6 runs | 400 s, 6 runs | 365 s, 6 runs | 395 s, 6 runs |
-| lvlshift | 5 s, 1 run | 3 s, 1 run | 5 s, 1 run | 5 s, 1 run |
-| rail_monitor | 9 s, 1 run | 9 s, 1 run | 9 s, 1 run | 9 s, 1 run |
-| resume | 180 s, 1 run | 182 s, 1 run | 173 s, 1 run | 191 s, 1 run |
-| ripple | 1267 s, 3 runs | 1108 s, 3 runs | 973 s, 3 runs | 1886 s, 3 runs |
-| sine | 1404 s, 9 runs | 583 s, 4 runs | 711 s, 5 runs | 607 s, 4 runs |
-| startup | 508 s, 1 run | 380 s, 1 run | 371 s, 1 run | 696 s, 1 run |
-| trimcomp_block | 17 s, 1 run | 18 s, 1 run | 16 s, 1 run | 16 s, 1 run |
+| agreement | 370 s, 1 run | 345 s, 1 run | 331 s, 1 run | 435 s, 1 run |
+| backfeed | 92 s, 2 runs | 99 s, 2 runs | 88 s, 2 runs | 93 s, 2 runs |
+| buck_off | 118 s, 1 run | 104 s, 1 run | 89 s, 1 run | 147 s, 1 run |
+| drivers | 585 s, 9 runs | 57 s, 1 run | 49 s, 1 run | 74 s, 1 run |
+| hyscomp_block | 129 s, 27 runs | 14 s, 3 runs | 16 s, 3 runs | 14 s, 3 runs |
+| idle | 93 s, 1 run |  |  |  |
+| iq | 218 s, 6 runs | 228 s, 6 runs | 235 s, 6 runs | 295 s, 6 runs |
+| linamp_block | 31 s, 1 run | 28 s, 1 run | 26 s, 1 run | 32 s, 1 run |
+| loop | 379 s, 6 runs | 394 s, 6 runs | 326 s, 6 runs | 371 s, 6 runs |
+| lvlshift | 5 s, 1 run | 6 s, 1 run | 5 s, 1 run | 5 s, 1 run |
+| model | 226 s, 1 run | 197 s, 1 run | 189 s, 1 run | 221 s, 1 run |
+| rail_monitor | 8 s, 1 run | 8 s, 1 run | 7 s, 1 run | 8 s, 1 run |
+| resume | 177 s, 1 run | 172 s, 1 run | 157 s, 1 run | 173 s, 1 run |
+| ripple | 1332 s, 3 runs | 1131 s, 3 runs | 1057 s, 3 runs | 1931 s, 3 runs |
+| sine | 1293 s, 9 runs | 536 s, 4 runs | 715 s, 5 runs | 665 s, 4 runs |
+| startup | 519 s, 1 run | 394 s, 1 run | 359 s, 1 run | 646 s, 1 run |
+| trimcomp_block | 11 s, 1 run | 12 s, 1 run | 11 s, 1 run | 10 s, 1 run |
 
-Total: 272.7 minutes of ngspice run time in 167 ngspice runs.
+Total: 301.5 minutes of ngspice run time in 175 ngspice runs.
+Not counted, since they run no ngspice: trim_flow, trim_logic.
 
-The whole-circuit transients take about 27 to 54 s per simulated us (ripple at tt, 1267 s for three runs of two
-7.9 us transients each; startup at ff_cold, 696 s for its 13 us), against the 10 CPU s of the design review's R8,
-and the whole run takes 273 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the whole circuit has 526 transistor instances after the merge (195 of
-them in linamp), each a BSIM4 instance evaluated at every iteration (design notes, Benches and measures).
+The whole-circuit transients take about 28 to 50 s per simulated us in this run (ripple at tt, 1332 s for three runs
+of two 7.9 us transients each; startup at ff_cold, 646 s for its 13 us), against the 10 CPU s of the design review's
+R8, and the whole run takes 302 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
+whole circuit has 526 transistor instances after the merge (195 of them in linamp), each a BSIM4 instance evaluated
+at every iteration (design notes, Benches and measures).
 
 ## Trim procedure
 
