@@ -28,7 +28,7 @@ cw_isense isense 0 0.2p $ wire estimate, sense line across the macro
 cw_itrim itrim 0 0.2p $ wire estimate, Iq sense line to trimcomp
 
 * Drive the tester pins through source resistance
-vtest test_s 0 pwl(0 0 0.5u 0 0.502u {trimming*vccd})
+vtest test_s 0 pwl(0 0 2u 0 2.002u {trimming*vccd})
 rtest test_s test 1k
 vpin4 pin4_s 0 dc 0
 vpin3 pin3_s 0 dc 0
@@ -41,11 +41,11 @@ vperiod period 0 dc {1/fripple}
 
 * search circuit begin
 * Run trim_ctrl in Icarus, clock and reset through source resistance
-* RST_N pulses low once at power-up and is high when TEST rises at 0.5 us, as a tester may leave it. The
-* logic's own wait after TEST rises then covers trimcomp's start.
+* RST_N is held high from the start, with no pulse, as a tester may leave it. Four clock edges with TEST low
+* bring the logic to its reset state, and its own wait after TEST rises at 2 us covers trimcomp's start.
 vclk clk_s 0 pulse(0 {vccd} {0.25/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
 rclk clk_s clk 100
-vreset reset_s 0 pwl(0 {vccd} 0.1u {vccd} 0.102u 0 0.3u 0 0.302u {vccd})
+vreset reset_s 0 dc {vccd}
 rreset reset_s rst_n 1k
 rpin4 pin4_s pin4 1k
 rpin3 pin3_s pin3 1k
@@ -92,15 +92,15 @@ set num_threads=1
 * Run the search at 27 C and 5.0 V
 option temp=27
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vout) v(vccd) v(period) i(vgndo)
-tran 20n 15u
+tran 20n 17u
 let last = length(time) - 1
-if time[last] lt 14.99u
+if time[last] lt 16.99u
   echo "iq: the search run stopped early"
   quit 1
 end
 let logic_high = 0.5 * v(vccd)[last]
 let period = v(period)[0]
-let window = 15u - period
+let window = 17u - period
 
 * Time DONE
 let done_at = -1
@@ -122,10 +122,10 @@ let code = 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
 let done = v(done)[last] gt logic_high
 let iq_search = -1
 let vout_search = -1
-meas tran iq_search avg i(vgndo) from=$&window to=15u
-meas tran vout_search avg v(vout) from=$&window to=15u
+meas tran iq_search avg i(vgndo) from=$&window to=17u
+meas tran vout_search avg v(vout) from=$&window to=17u
 if done = 0
-  echo "iq: the search did not raise DONE within 15 us"
+  echo "iq: the search did not raise DONE within 17 us"
   quit 1
 end
 echo "iq: DONE rose at $&done_us us, code $&code"

@@ -6,7 +6,9 @@ hand and reported only faults that they could show. Each finding below is fixed 
 last column names the bench, row or test of ``signoff/sante.toml`` that now covers it. A second reading of the
 plan and the specification added the cases C1 and C2, a review of the first landing added R9 to R11 and its minor
 findings, and a review of the corners-and-layout landing added R12 to R15, its minor findings and the sign-off
-cost.
+cost. Every bench, row and fault named in the last column ran in the full run on a770ccf (``.ci/run`` in a fresh
+clone, 48.0 minutes on 8 cores), whose figures the README and the datasheet give; the tests named there run in the
+same CI. Every covering row passed in that run except ``lx_overshoot``, which stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

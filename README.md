@@ -61,7 +61,9 @@ loads. The rows marked model come from the real-number model `model/sante.sv`, w
 agreement benches take from linamp_block, hyscomp_block, drivers and idle at the same corner. The logic rows come
 from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. sante.toml ended SIGNOFF OPEN,
 with lx_overshoot as its one failure, which stands in `signoff/pending`, and linamp.toml SIGNOFF PASS. The run took
-48.0 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
+48.0 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum. After
+that run the iq bench was changed to hold RST_N high with no pulse; `signoff sim` of iq at the four corners gave
+the same codes and every Iq within 0.02 uA of the figures below.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
@@ -175,7 +177,7 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | resume | whole | battery 3.0 V, envelope 2.5 V, 3.5 V from 1 to 3 us, then 2.5 V | il_high_ma, il_low_ma, lx_over_vbat_v, edges |
 | backfeed | whole | battery at 0 V with the envelope at 2.5 V, or at 2.0 V with 3.5 V, everything else powered | ibat_charge_ma, irail_ma |
 | buck_off | whole | BUCK_EN falling while the low side carries current | lx_min_v |
-| iq | linamp, bias, trimcomp, trim_ctrl in Icarus | trim at 27 C and 5.0 V, then six points | iq_ma, code |
+| iq | linamp, bias, trimcomp, trim_ctrl in Icarus | RST_N held high, TEST raised at 2 us, trim at 27 C and 5.0 V, then six points | iq_ma, code |
 | model | linamp_block, hyscomp_block, drivers and idle at the corner, then `model/sante.sv` in Icarus | the Gaussian envelope (100 us, seed 1) and the 1 MHz sine into 50 Ohm at the corner's battery and rail | track_err_pct, eff_model_pct, err_model_pct, fsw_model_mhz |
 | agreement | as model, then the sine deck on transistors at the same corner | the 1 MHz sine at the corner's battery and rail | eff_model_pct, eff_spice_pct, eff_delta_pp |
 | trim_flow | trim_ctrl through the stock ORFS flow on sky130hd (no corners) | 2 MHz clock, routed, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |

@@ -225,13 +225,17 @@ process, with the found code on TRIM_PIN, and checks that Iq at the search point
 **trimcomp started too slowly** with L = 20 um mirrors: the 10 uA reference took 4.5 us to charge about 15 pF of
 gate, and the first decisions read Iq high. The mirrors are L = 12 um. The iq bench first held RST_N low for 3 us
 after TEST rose. trim_ctrl now waits at least six clocks after TEST rises before it samples TRIM_CMP, so a tester
-may raise TEST with RST_N already high, and the iq bench does exactly that (a power-on reset from 0.1 to 0.3 us,
-TEST at 0.5 us).
+may raise TEST with RST_N already high. The iq bench holds RST_N high from the start with no pulse at all, and TEST
+low for the first four clock edges brings the logic to its reset state before TEST rises at 2 us. After the full
+run on a770ccf, which raised TEST at 0.5 us after a power-on pulse of RST_N, the iq bench was changed to this
+form, and `signoff sim signoff/sante.toml iq` at the four corners with six samples each gave the same 24 codes and
+every Iq within 0.02 uA of that run.
 
 **trim_ctrl sampled TRIM_CMP with no synchroniser.** TRIM_CMP comes from an analog comparator with no timing
 relation to CLK. TEST and TRIM_CMP now pass two flops each, and each bit takes four clocks: the trial code stands
 two clocks before the first synchroniser flop takes TRIM_CMP, and two more pass through the synchroniser. At 2 MHz
-DONE rises 12.0 to 12.5 us after TEST, and the iq bench's search transient is 15 us instead of 10.
+DONE rises 12.0 to 12.5 us after TEST (14.13 us into the iq bench's search, whose transient is now 17 us instead
+of 10).
 
 **The iq bench clocked trim_ctrl twice per period.** Its analog-to-logic bridge had thresholds at 0.3 and 0.7 of
 VCCD, and Icarus counts both 0 to unknown and unknown to 1 as rising edges, so the logic saw a 4 MHz clock. DONE
