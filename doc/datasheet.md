@@ -164,7 +164,8 @@ later.
 
 TEST and TRIM_CMP each pass two flops, so either may change at any time with respect to CLK. TRIM follows
 TRIM_PIN as soon as TEST falls, with or without a clock, and the search is back at its reset state on the third
-rising edge after that. Hold RST_N low at power-up until VCCD and CLK are stable.
+rising edge after that. RST_N need not be pulsed: three rising edges of CLK with TEST low bring `trim_ctrl` to its reset state from any
+state at power-up.
 
 The search decides the most significant bit first and keeps each bit while TRIM_CMP is low. The trim comparator
 trips half an LSB above the target (101.5 uA against 100 uA of Iq/10), so the search ends on the code nearest the
