@@ -8,7 +8,8 @@ plan and the specification added the cases C1 and C2, a review of the first land
 findings, and a review of the corners-and-layout landing added R12 to R15, its minor findings and the sign-off
 cost. Every bench, row and fault named in the last column ran in the full run on a770ccf (``.ci/run`` in a fresh
 clone, 48.0 minutes on 8 cores), whose figures the README and the datasheet give; the tests named there run in the
-same CI. Every covering row passed in that run except ``lx_overshoot``, which stands in ``signoff/pending``.
+same CI. Every covering row passed in that run except ``lx_overshoot``, which stands in ``signoff/pending``, and the
+full run on aee3a40 gave the same verdicts and figures.
 
 .. list-table::
    :header-rows: 1

@@ -61,9 +61,9 @@ loads. The rows marked model come from the real-number model `model/sante.sv`, w
 agreement benches take from linamp_block, hyscomp_block, drivers and idle at the same corner. The logic rows come
 from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. sante.toml ended SIGNOFF OPEN,
 with lx_overshoot as its one failure, which stands in `signoff/pending`, and linamp.toml SIGNOFF PASS. The run took
-48.0 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum. After
-that run the iq bench was changed to hold RST_N high with no pulse; `signoff sim` of iq at the four corners gave
-the same codes and every Iq within 0.02 uA of the figures below.
+48.0 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum. A second
+run in a fresh clone of aee3a40, whose iq bench holds RST_N high with no pulse and whose other changes are to
+documents, scripts and their tests, gave the same verdicts and the same figure for every row in 44.4 minutes.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|

@@ -229,7 +229,7 @@ may raise TEST with RST_N already high. The iq bench holds RST_N high from the s
 low for the first four clock edges brings the logic to its reset state before TEST rises at 2 us. After the full
 run on a770ccf, which raised TEST at 0.5 us after a power-on pulse of RST_N, the iq bench was changed to this
 form, and `signoff sim signoff/sante.toml iq` at the four corners with six samples each gave the same 24 codes and
-every Iq within 0.02 uA of that run.
+every Iq within 0.02 uA of that run. The full run on aee3a40 then read iq_trimmed 0.8922 to 1.138 mA, as before.
 
 **trim_ctrl sampled TRIM_CMP with no synchroniser.** TRIM_CMP comes from an analog comparator with no timing
 relation to CLK. TEST and TRIM_CMP now pass two flops each, and each bit takes four clocks: the trial code stands
