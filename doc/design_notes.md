@@ -863,15 +863,15 @@ seeds 1 to 8). The widest pair of seeds differs by 8.4 % of the figure at 25 us,
 100 us, so two seeds agree within a tenth of the figure at each length, with the most room at 100 us. Such a record
 holds 2·5 MHz·100 us = 1000 independent samples and runs in about 17 s, so the bench uses it.
 
-**A dropped digit on MPH did not move the model's efficiency.** The first planted circuit fault wrote MPH with m =
-8 in place of 84, about ten times its on resistance. The model with 8 Ohm on the high side read 68.7 % at ss_hot
-against 68.5 %: the buck then carries less of the load, and the linear stage takes over from a rail that, at a 3.0
-V battery, costs little more per watt than the weakened buck. With 4, 8 and 12 Ohm the model read 68.4 to 74.0 % at
-the other corners (the model run by hand on each corner's parameters). That fault was replaced before any full run.
-The planted circuit fault is a digit in the bias block instead: the mirror that feeds linamp's bias written with
-w=200 in place of w=20. linamp_block then reads 8.5 mA of Iq and -39 mV of offset, the idle draw rises with it, and
-the model reads 51.80 % at tt against the efficiency_model row's 55 % (model bench on a patched copy, `signoff sim`
-at tt).
+**A dropped digit on MPH did not move the model's efficiency.** The first planted circuit fault wrote MPH with m=8
+in place of m=84, about ten times its on resistance. The model with 8 Ohm on the high side read 68.7 % at ss_hot
+against 68.5 %: the buck then carries less of the load, and the linear stage takes over from a rail that, at a
+3.0 V battery, costs little more per watt than the weakened buck. With 4, 8 and 12 Ohm the model read 68.4 to 74.0
+% at the other corners (the model run by hand on each corner's parameters). That fault was replaced before any full
+run. The planted circuit fault is a digit in the bias block instead: the mirror that feeds linamp's bias written
+with w=200 in place of w=20. linamp_block then reads 8.5 mA of Iq and -39 mV of offset, the idle draw rises with
+it, and the model reads 51.80 % at tt against the efficiency_model row's 55 % (model bench on a patched copy,
+`signoff sim` at tt).
 
 ## Layout
 
