@@ -67,8 +67,13 @@ def simulate(name, header, netlist, folder, extra=()):
               or re.search(r"(?i)^\s*\.?meas\w*\s.*failed|^error: measure", line)]
     if done.returncode != 0 or errors:
         fail(f"{name} failed ({errors[0] if errors else f'exit {done.returncode}'}), see {log}")
+    return figures_of(done.stdout)
+
+
+def figures_of(text):
+    """{name: [values]} of the lines 'name = number' in a run's output."""
     figures = {}
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures.setdefault(match[1].lower(), []).append(float(match[2]))
@@ -141,7 +146,7 @@ def write_parameters(parameters, folder):
 
 
 def run_model(folder, arguments):
-    """Compile and run the model bench, and return its figures."""
+    """Compile and run the model bench, and return its figures, {name: [values]}."""
     vvp = folder / "model_tb.vvp"
     compile_line = ["iverilog", "-g2012", "-I", str(folder), "-o", str(vvp),
                     str(ROOT / "model/sante.sv"), str(BENCHES / "model_tb.sv")]
@@ -153,12 +158,7 @@ def run_model(folder, arguments):
     (folder / f"model_{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
         fail(f"the model run failed, see {folder}/model_{name}.log")
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
+    return figures_of(done.stdout)
 
 
 def main():
@@ -181,9 +181,7 @@ def main():
 
     # Run the model on the sine, with its waveform for the datasheet
     sine = run_model(folder, [*supplies, "+sine", f"+wave={folder}/sine_model.txt"])
-    efficiency = sine.get("eff_model_pct", math.nan)
-    if not math.isfinite(efficiency):
-        fail("the model printed no efficiency")
+    efficiency = figure(sine, "the model", "eff_model_pct")
 
     if arguments.bench == "model":
         # Run the model on the Gaussian record
@@ -193,13 +191,11 @@ def main():
         if done.returncode != 0:
             fail(f"the envelope generator failed: {done.stderr.strip()}")
         progress(done.stdout.strip())
-        tracking = run_model(folder, [*supplies, f"+record={record}"]).get("track_err_pct", math.nan)
-        if not math.isfinite(tracking):
-            fail("the model printed no tracking error")
+        tracking = figure(run_model(folder, [*supplies, f"+record={record}"]), "the model", "track_err_pct")
         print(f"track_err_pct = {tracking:.4f}")
         print(f"eff_model_pct = {efficiency:.4f}")
-        print(f"err_model_pct = {sine['err_model_pct']:.4f}")
-        print(f"fsw_model_mhz = {sine['fsw_model_mhz']:.4f}")
+        print(f"err_model_pct = {figure(sine, 'the model', 'err_model_pct'):.4f}")
+        print(f"fsw_model_mhz = {figure(sine, 'the model', 'fsw_model_mhz'):.4f}")
         return
 
     # Run the transistor sine deck at the same corner, with its waveform for the datasheet

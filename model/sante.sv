@@ -62,7 +62,7 @@ module sante_model #(
 
   switch_state_t state;
   conduction_t   path;
-  real  vcore, i_lin_last, t_state, t_zcd, t_clear;
+  real  vcore, t_state, t_zcd, t_clear;
   logic decided, zcd_armed, rcd_hold, low_was_on;
   logic comp_line [COMP_STEPS];
   int   comp_head, cycles_last;
@@ -73,7 +73,6 @@ module sante_model #(
     vlx         = env;
     il          = 0.0;
     i_lin       = 0.0;
-    i_lin_last  = 0.0;
     state       = OFF;
     path        = DAMPED;
     t_state     = 0.0;
@@ -110,9 +109,9 @@ module sante_model #(
     vcore = limit(vcore + rate * STEP, VOUT_LOW, VOUT_HIGH);
 
     // Solve the output node: inductive output impedance, load and inductor current (backward Euler)
-    vout  = (vcore + L_OUT / STEP * (il + i_lin_last)) / (1.0 + g_load * L_OUT / STEP);
+    // i_lin still holds the last step's current here.
+    vout  = (vcore + L_OUT / STEP * (il + i_lin)) / (1.0 + g_load * L_OUT / STEP);
     i_lin = g_load * vout - il;
-    i_lin_last = i_lin;
 
     // Compare the replica current with the two thresholds, then delay the decision
     if (!decided && i_lin > I_RISE) decided = 1'b1;
