@@ -13,7 +13,12 @@ rrail rail_src vrail 0.1
 iref 0 iref dc {iref}
 ven en 0 dc {vdd}
 
-xbias vrail 0 iref en ib_lin ib_hys ib_trim rail_ok bias
+xbias vrail 0 iref en ib_lin_out ib_hys_out ib_trim_out rail_ok bias
+
+* output current probes
+vib_lin ib_lin ib_lin_out 0
+vib_hys ib_hys ib_hys_out 0
+vib_trim ib_trim ib_trim_out 0
 
 * next stages: the mirror inputs of linamp, hyscomp and trimcomp
 xlin_diode ib_lin ib_lin vrail vrail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ linamp's reference diode
@@ -31,6 +36,12 @@ cw_ok rail_ok 0 0.1p $ wire estimate
 .meas tran rail_ok_rise_v find v(rail_mean) when v(rail_ok)=2.2 rise=1 td={t_up}
 .meas tran rail_ok_fall_v find v(rail_mean) when v(rail_ok)=2.2 fall=1 td={t_up}
 .meas tran rail_ok_hys_mv param='(rail_ok_rise_v-rail_ok_fall_v)*1000'
+
+* output and rail currents at the top of the ramp
+.meas tran ib_lin_ua avg par('i(vib_lin)*1e6') from={t_top-10u} to={t_top}
+.meas tran ib_hys_ua avg par('i(vib_hys)*1e6') from={t_top-10u} to={t_top}
+.meas tran ib_trim_ua avg par('i(vib_trim)*1e6') from={t_top-10u} to={t_top}
+.meas tran irail_ua avg par('-i(vramp)*1e6') from={t_top-10u} to={t_top}
 
 * count RAIL_OK edges on the slow ramp up
 .control
