@@ -67,6 +67,46 @@ Note that the rising trip at ss_cold is 49 mV below the lowest rail of that corn
 ripple's amplitude. The figures move by up to 10 mV with the ripple's phase at the trip, so they changed by that
 much when the ramp's floor moved from 3.8 to 3.6 V (see Crossed corners). It was 4.69 V before the change, so the spread of the trip is the landed design's.
 
+**RAIL_OK's rising trip reached 4.80 V on a sample at ss_cold** (design review R12). With twelve mismatch samples
+the trip above read 4.701 V nominal and 4.612 to 4.802 V, so a part above the 4.77 V crest of a 4.75 V rail would
+never enable the buck. It hung from a PMOS diode's Vsg below the rail, which process and temperature move by
+hundreds of mV, and the comparator's 4/2 um pair carried every mV of offset onto the rail several times over. The
+trip is now a 10 uA copy of IREF through a high-resistance poly resistor hung from the rail (0.82 V), against a
+divider whose top is narrow plain poly and whose bottom is high-resistance poly, with the same switched hysteresis
+resistor. The comparator pair is 40/4 um with 8/8 um loads, and every mirror unit of bias below its cascode is
+20/16 um, because at 10/2 um the reference diode and one copy differed by 3 % sigma, which the trip carries in
+full. IB_LIN, IB_HYS and IB_TRIM moved by less than 0.3 % and the bias block draws 80 uA from the rail against 95
+uA before. rail_monitor by `signoff sim`, eight samples at each corner:
+
+| Corner | rail_ok_rise_v | Over 8 samples | rail_ok_fall_v | rail_ok_hys_mv | ramp_edges |
+|---|---|---|---|---|---|
+| tt | 4.378 | 4.362 to 4.378 | 4.231 | 146 | 1 |
+| ss_cold | 4.319 | 4.303 to 4.332 | 4.174 | 145 | 1 |
+| ss_hot | 4.494 | 4.479 to 4.495 | 4.336 | 158 | 1 |
+| ff_cold | 4.128 | 4.113 to 4.141 | 3.983 | 145 | 1 |
+
+At ss_cold with twelve samples the trip reads 4.288 to 4.348 V (sigma 16 mV). startup at tt and ff_cold read the
+same peak as the last full run within 0.2 mV, and idle at tt 2.484 mA against 2.497 mA.
+
+A trip from IREF into one kit resistor cannot hold 4.0 to 4.6 V (plus or minus 7 %) by itself. An operating point
+of each resistor at each corner file gives these values, normalised to tt at 27 C:
+
+| Resistor | Resistor corner low, high | Temperature -40, 125 C | Transistor corner ss, ff |
+|---|---|---|---|
+| high-resistance poly, 0.35 um | -15 %, +14 % | -3 %, +6 % | -3 %, +3 % |
+| extra-high-resistance poly, 0.35 um | -15 %, +15 % | 0 | 0 |
+| plain poly, 0.33 um | -13 %, +15 % | -6 %, +10 % | +9 %, -7 % |
+
+Every kit resistor moves by about 14 % with the resistor corner, so any product of resistances with the dimension
+of one resistance does too. The trip here goes as the high-resistance poly squared over the narrow plain poly, and
+the specification's corners pair slow transistors with high resistors and fast with low, where the narrow plain
+poly's width moves against the high-resistance poly and most of the spread cancels. The crossed corners that split
+that pairing miss badly: at ff_cold_rc_high RAIL_OK does not rise on the bench's ramp to 5.0 V (about 5.7 V from
+the table), so the buck would never run there, and at ss_hot_rc_low it rises below the ramp's 3.6 V floor (about
+3.3 V). The trip before this change rose at 4.715 and 3.936 V at those two corners. Holding the trip at those
+corners needs a reference that does not rest on one resistor's absolute value, a bandgap or a trimmed trip, which
+the plan's Blocks section does not call for.
+
 ## Buck
 
 **An internal node named comp was the port COMP.** SPICE ignores case. The node is comp_bat now.
