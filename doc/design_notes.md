@@ -101,9 +101,9 @@ Every kit resistor moves by about 14 % with the resistor corner, so any product 
 of one resistance does too. The trip here goes as the high-resistance poly squared over the narrow plain poly, and
 the specification's corners pair slow transistors with high resistors and fast with low, where the narrow plain
 poly's width moves against the high-resistance poly and most of the spread cancels. The crossed corners that split
-that pairing miss badly: at ff_cold_rc_high RAIL_OK does not rise on the bench's ramp to 5.0 V (about 5.7 V from
+that pairing miss badly: at ff_cold_rc_high RAIL_OK does not rise on the bench's ramp to 5.0 V (about 5.6 V from
 the table), so the buck would never run there, and at ss_hot_rc_low it rises below the ramp's 3.6 V floor (about
-3.3 V). The trip before this change rose at 4.715 and 3.936 V at those two corners. Holding the trip at those
+3.4 V). The trip before this change rose at 4.715 and 3.936 V at those two corners. Holding the trip at those
 corners needs a reference that does not rest on one resistor's absolute value, a bandgap or a trimmed trip, which
 the plan's Blocks section does not call for.
 
