@@ -4,13 +4,10 @@
 .include ../cells/lvlshift.sp
 .param vdd=5.0 vbat=3.6 vccd=1.8
 
-* battery through its wiring, held during the switching part, then swept down to 1.6 V in 24.5 us and up to
-* 3.2 V in 14 us
-* Hold the floor below the lockout's lowest fall, 1.76 V at sf and 125 C.
-.param t_hold=5u t_floor=29.5u t_end=43.5u
-* the sweep's times again as vectors, for the battery sweep's analysis and measures
-.csparam t_hold={t_hold} t_floor={t_floor} t_end={t_end} comp_mid={vdd/2}
-vbatsrc vbats 0 pwl 0 {vbat} {t_hold} {vbat} {t_floor} 1.6 {t_end} 3.2
+* battery through its wiring
+.param t_end=5.8u
+.csparam t_end={t_end} comp_mid={vdd/2}
+vbatsrc vbats 0 dc {vbat}
 rbat vbats vbat 0.1
 cbat vbat 0 100n
 vccdsrc vccd 0 dc {vccd}
@@ -25,15 +22,19 @@ rrailok ok_s rail_ok 1k
 
 * comparator output as hyscomp drives it, through about its output resistance
 vcomp comp_s 0 pwl 0 0 0.5u 0 0.502u {vdd} 1.2u {vdd} 1.202u 0 1.7u 0 1.702u {vdd} 1.9u {vdd} 1.902u 0
-+ 3u 0 3.002u {vdd} 4.6u {vdd} 4.602u 0
++ 3u 0 3.002u {vdd} 4.6u {vdd} 4.602u 0 5u 0 5.002u {vdd} 5.2u {vdd} 5.202u 0
 rcomp comp_s comp 1k
 cw_comp comp 0 0.1p $ wire estimate, comparator to the driver
 
 * LX through 10 ohm: high-side on resistance, low-side on resistance, then a zero-current ramp of 0.15 A/us
-* with the low side on, a reverse-current ramp of 0.1 A/us up to 100 mA with the high side on, and LX 0.2 V
-* above VOUT through the damping switch once both switches are open
+* with the low side on, a reverse-current ramp of 0.1 A/us up to 100 mA with the high side on, LX 0.2 V above
+* VOUT through the damping switch once both switches are open, and a last cycle with a zero-current ramp of
+* 0.375 A/us
+* The ramps bracket the service slopes VOUT/L, 1.5 and 3.5 V over 10 uH. Both count the 10 ohm alone, so the
+* low side's own resistance makes them 3 to 7 % gentler.
 vlx lx_s 0 pwl 0 2.5 0.5u 2.5 0.52u {vbat-0.6} 1.18u {vbat-0.6} 1.19u -0.5 2.1u -0.5 2.6u 0.25
 + 2.8u 0.25 2.82u {vbat-0.3} 3.1u {vbat-0.3} 4.4u {vbat+1.0} 4.6u {vbat+1.0} 4.62u 2.7
++ 4.98u 2.7 5u {vbat-0.6} 5.18u {vbat-0.6} 5.19u -0.5 5.4u -0.5 5.6u 0.25
 rlx lx_s lx 10
 cw_lx lx 0 1p $ wire estimate, switch node to the pad
 
@@ -52,7 +53,7 @@ xsw vbat 0 lx vout gp gn gd gdb well gc pswitch
 .control
 
 * switching part at a fine step
-tran 0.5n $&t_hold
+tran 0.5n $&t_end
 
 * on resistances
 meas tran vlx_high find v(lx) at=1.1u
@@ -82,7 +83,8 @@ let drv_on_ns = drv_on * 1e9
 echo "drv_off_ns = $&drv_off_ns"
 echo "drv_on_ns = $&drv_on_ns"
 
-* detector trips: LX where each detector's output crosses mid-rail, and the current left when the low side opens
+* detector trips: LX where each detector's output crosses mid-rail, and the current left when the low side opens,
+* on the gentle ramp
 meas tran zcd_lx find v(lx) when v(xdrv.zpos)=$&mid rise=1 td=2.1u
 meas tran zcd_i find i(vlx) when v(gn)=$&mid fall=1 td=2.1u
 meas tran rcd_lx find v(lx) when v(xdrv.rpos)=$&mid rise=1 td=3.1u
@@ -93,6 +95,14 @@ let rcd_trip_mv = (rcd_lx - rcd_vbat) * 1000
 echo "zcd_trip_mv = $&zcd_trip_mv"
 echo "zcd_left_ma = $&zcd_left_ma"
 echo "rcd_trip_mv = $&rcd_trip_mv"
+
+* zero-current trip and current left at the steep ramp
+meas tran zcd_lx_steep find v(lx) when v(xdrv.zpos)=$&mid rise=1 td=5.4u
+meas tran zcd_i_steep find i(vlx) when v(gn)=$&mid fall=1 td=5.4u
+let zcd_trip_steep_mv = zcd_lx_steep * 1000
+let zcd_left_steep_ma = zcd_i_steep * 1000
+echo "zcd_trip_steep_mv = $&zcd_trip_steep_mv"
+echo "zcd_left_steep_ma = $&zcd_left_steep_ma"
 
 * driver energy for one whole cycle of both gates (request from 1.7 to 1.9 us), less its standing draw
 let drv_power = v(vbat) * i(vdrvmeter) + v(well) * i(vwellmeter)
@@ -109,15 +119,6 @@ meas tran vout_damp find v(vout) at=4.95u
 meas tran ilx_damp find i(vlx) at=4.95u
 let damp_kohm = (vlx_damp - vout_damp) / (-ilx_damp) / 1000
 echo "damp_kohm = $&damp_kohm"
-
-* battery sweep at a coarse step
-tran 10n $&t_end 0 10n
-meas tran uvlo_fall_v find v(vbat) when v(xdrv.uv_ok)=1.0 fall=1 td=$&t_hold
-meas tran uvlo_rise_v find v(vbat) when v(xdrv.uv_ok)=1.0 rise=1 td=$&t_floor
-let uvlo_hys_mv = (uvlo_rise_v - uvlo_fall_v) * 1000
-echo "uvlo_fall_v = $&uvlo_fall_v"
-echo "uvlo_rise_v = $&uvlo_rise_v"
-echo "uvlo_hys_mv = $&uvlo_hys_mv"
 .endc
 .include end.inc
 .end

@@ -53,25 +53,29 @@ xmp_comp0 comp_s0 comp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.1
 xmp_comp1 comp_bat disable comp_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * detect low-side zero current
+* Run the zero-current branches at twice the bias, with the trip close to zero. The sense node swings 15 to
+* 30 ns after the zero crossing, so the current left grows with the slope. At the bias alone and with the trip
+* about 1.3 mV after zero, the low side opened 14 to 17 mA into the reverse current at 0.35 A/us, the steepest
+* service slope.
 * Read each detector's sense node with a scaled copy of its reference branch, not with a logic inverter. The
 * sense branch then trips at the reference's own drain voltages, so neither the stage's finite gain nor the
 * battery level moves the trip. An inverter at half the battery put up to 6 mV of offset on LX at 4.2 V.
 xmnzref zref zref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode of xmnzsense, 80 um2 against mismatch
-xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 25 uA, W/L of xmpbias at four times its area against mismatch
-xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=40.8 l=2 ad=11.832 as=11.832 pd=82.18 ps=82.18 $ 2 % wider than xmnzref, trips with LX about 1 mV above GND
-xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmpzref
+xmpzref zref pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 50 uA, twice the W/L of xmpbias at twice its area against mismatch
+xmnzsense zsense zref LX GND sky130_fd_pr__nfet_g5v0d10v5 w=40.2 l=2 ad=11.658 as=11.658 pd=80.98 ps=80.98 $ 0.5 % wider than xmnzref, trips with LX about 0.3 mV above GND at tt
+xmpzload zsense pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmpzref
 
 * Hold the detector output low while the low side is open. It then starts from the right state when the
 * low side closes, instead of slewing down from VBAT on a few microamps.
-xmnzclamp zsense gn_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the 25 uA load
+xmnzclamp zsense gn_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the 50 uA load
 * Keep it low through the blanking as well. Released with the low side's edge, zsense rose past zref for about
 * 4 ns while zref recovered from LX's fall, and the replica reader takes that for a zero crossing.
 xmnzhold zsense blank1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmnzclamp
 xmn_zpos_b zpos_b zsense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ W/L of an eighth of xmnzref, so it trips with zsense near zref; short L loads zsense least
-xmp_zpos_b zpos_b pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of xmpbias, about 3 uA
-* Reset the reader while the detector is blanked. Its 3 uA pull-up alone takes about 10 ns to bring zpos_b
-* back after a stop, longer than the shortest high-side period.
-xmp_zreset zpos_b blank2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, overrides the 3 uA reader at once
+xmp_zpos_b zpos_b pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of xmpzref, about 6 uA
+* Reset the reader while the detector is blanked. Its few-uA pull-up alone is slow to bring zpos_b back after
+* a stop, and the next low-side interval can begin within the shortest high-side period.
+xmp_zreset zpos_b blank2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, overrides the 6 uA reader at once
 xmn_zpos zpos zpos_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_zpos zpos zpos_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
@@ -178,14 +182,15 @@ xmp_lowon0 lowon_s0 low_req_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 a
 xmp_lowon1 low_on gp_low lowon_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
 
 * delay turn-on for dead time
-xmn_gpdly1 gp_delay1 high_on_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gpdly1 gp_delay1 high_on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gpdly2 gp_delay2 gp_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gpdly2 gp_delay2 gp_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gndly1 gn_delay1 low_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gndly1 gn_delay1 low_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-xmn_gndly2 gn_delay2 gn_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
-xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+* Keep these at L = 1.5 um. At 2 um the dead time reached 4.9 ns at ss_hot against its 5 ns limit.
+xmn_gpdly1 gp_delay1 high_on_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gpdly1 gp_delay1 high_on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gpdly2 gp_delay2 gp_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gpdly2 gp_delay2 gp_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gndly1 gn_delay1 low_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gndly1 gn_delay1 low_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_gndly2 gn_delay2 gn_delay1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, sets about half the dead time
+xmp_gndly2 gn_delay2 gn_delay1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * drive high side
 * Return the last stage to the switched well, so GP's off level is max(VBAT, LX) and MPH stays off with LX

@@ -26,7 +26,8 @@ CONFIG = ROOT / "signoff" / "sante.toml"
 BENCH_SOURCES = {
     **dict.fromkeys(["sine", "loop", "ripple", "idle", "startup", "resume", "backfeed", "buck_off", "iq",
                      "linamp_block", "linamp_loop"], "extracted"),
-    **dict.fromkeys(["drivers", "hyscomp_block", "trimcomp_block", "rail_monitor", "lvlshift"], "schematic"),
+    **dict.fromkeys(["drivers", "lockout", "hyscomp_block", "trimcomp_block", "rail_monitor", "lvlshift"],
+                    "schematic"),
     "model": "model",
     "agreement": "model and extracted",
     "trim_logic": "RTL",
