@@ -35,15 +35,15 @@ def point_logs(point, decks):
     return logs
 
 
-def times(spec, corners, without=(), decks=DECKS):
-    """{(bench, corner): [seconds of each run]} under a run's spec folder. Benches named in without run no
-    ngspice and are left out, but each must have run."""
-    found = collections.defaultdict(list)
+def point_times(spec, corners, without=(), decks=DECKS, only=None):
+    """{(bench, corner, run folder): seconds} under a run's spec folder, or of its run folders named in only
+    ({(bench, run folder)}). Benches named in without run no ngspice and are left out, but each must have run."""
+    found = {}
     for name in without:
         if not any(path.is_dir() for path in pathlib.Path(spec, name).glob("*")):
             raise SystemExit(f"cpu_times: {name} has no run under {spec}")
     for point in sorted(path for path in pathlib.Path(spec).glob("*/*") if path.is_dir()):
-        if point.parent.name in without:
+        if point.parent.name in without or (only is not None and (point.parent.name, point.name) not in only):
             continue
         seconds = []
         for log in point_logs(point, decks):
@@ -51,9 +51,17 @@ def times(spec, corners, without=(), decks=DECKS):
             if not found_here:
                 raise SystemExit(f"cpu_times: no elapsed time in {log}")
             seconds += map(float, found_here)
-        found[(point.parent.name, corner_of(point.name, corners))].append(sum(seconds))
+        found[(point.parent.name, corner_of(point.name, corners), point.name)] = sum(seconds)
     if not found:
         raise SystemExit(f"cpu_times: no bench runs under {spec}")
+    return found
+
+
+def times(spec, corners, without=(), decks=DECKS):
+    """{(bench, corner): [seconds of each run]} under a run's spec folder."""
+    found = collections.defaultdict(list)
+    for (bench, corner, _), seconds in point_times(spec, corners, without, decks).items():
+        found[(bench, corner)].append(seconds)
     return found
 
 
@@ -67,13 +75,43 @@ def table(found, corners):
     return "\n".join(lines)
 
 
+def compare(before, after, corners):
+    """Before and after of the run folders in after, each found in before, by bench and corner."""
+    missing = sorted(key for key in after if key not in before)
+    if missing:
+        bench, _, point = missing[0]
+        raise SystemExit(f"cpu_times: {bench}/{point} has no run in the earlier folder")
+    pairs = collections.defaultdict(lambda: [0.0, 0.0, 0])
+    for key, seconds in after.items():
+        pair = pairs[key[:2]]
+        pair[0] += before[key]
+        pair[1] += seconds
+        pair[2] += 1
+    lines = ["| Bench | Corner | Runs | Before | After | Change |", "|---|---|---|---|---|---|"]
+    for bench, corner in sorted(pairs, key=lambda key: (key[0], corners.index(key[1]))):
+        first, then, runs = pairs[(bench, corner)]
+        lines.append(f"| {bench} | {corner} | {runs} | {first:.0f} s | {then:.0f} s | {100 * (then / first - 1):+.0f} % |")
+    first = sum(pair[0] for pair in pairs.values())
+    then = sum(pair[1] for pair in pairs.values())
+    lines.append(f"\nTotal: {first / 60:.1f} minutes before and {then / 60:.1f} after, {100 * (then / first - 1):+.0f} %, "
+                 f"over {sum(pair[2] for pair in pairs.values())} ngspice runs.")
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Run time of each bench at each corner of a sign-off run.")
     parser.add_argument("spec", help="build/signoff/NAME/spec")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--without", action="append", default=[], metavar="BENCH", help="a bench that runs no ngspice")
+    parser.add_argument("--before", metavar="SPEC", help="an earlier run's spec folder, to compare the same run folders")
     arguments = parser.parse_args()
     print("cpu_times: reading", arguments.spec, file=sys.stderr)
-    print(table(times(arguments.spec, arguments.corners, arguments.without), arguments.corners))
+    if arguments.before:
+        print("cpu_times: comparing with", arguments.before, file=sys.stderr)
+        after = point_times(arguments.spec, arguments.corners, arguments.without)
+        before = point_times(arguments.before, arguments.corners, only={(bench, point) for bench, _, point in after})
+        print(compare(before, after, arguments.corners))
+    else:
+        print(table(times(arguments.spec, arguments.corners, arguments.without), arguments.corners))
     if arguments.without:
         print(f"Not counted, since they run no ngspice: {', '.join(sorted(arguments.without))}.")

@@ -62,3 +62,21 @@ def test_an_unknown_corner_fails():
 def test_an_empty_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="no bench runs"):
         cpu_times.times(tmp_path, CORNERS)
+
+
+def test_a_later_run_compares_with_the_same_run_folders():
+    after = cpu_times.point_times(CASES / "cpu_later", CORNERS)
+    before = cpu_times.point_times(CASES / "cpu_run", CORNERS, only={(bench, point) for bench, _, point in after})
+    assert ("sine", "ss_hot", "ss_hot_vbat_4.2_vdd_4.75") not in before
+    text = cpu_times.compare(before, after, CORNERS)
+    assert "| loop | tt | 1 | 2 s | 1 s | -44 % |" in text
+    assert "| sine | tt | 1 | 50 s | 40 s | -20 % |" in text
+    assert "| sine | ss_hot | 1 | 70 s | 35 s | -50 % |" in text
+    assert "Total: 2.0 minutes before and 1.3 after, -37 %, over 3 ngspice runs." in text
+
+
+def test_a_later_run_folder_missing_before_fails():
+    after = cpu_times.point_times(CASES / "cpu_unmatched", CORNERS)
+    before = cpu_times.point_times(CASES / "cpu_run", CORNERS, ["trim_logic"])
+    with pytest.raises(SystemExit, match="sine/ff_cold_vbat_4.2_vdd_5.25 has no run in the earlier folder"):
+        cpu_times.compare(before, after, CORNERS)
