@@ -46,8 +46,11 @@ def known_loop():
 
 def test_loop_gain_of_a_known_loop():
     log, figures = run("tian_known")
-    for name, expected in known_loop().items():
-        assert figures[name] == pytest.approx(expected, rel=0.01), name
+    expected = known_loop()
+    for name in ("ugf_mhz", "bw_mhz"):
+        assert figures[name] == pytest.approx(expected[name], rel=0.001), name
+    for name in ("pm_deg", "gm_db"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.05), name
 
 
 def test_tone_amplitudes_and_rejection():

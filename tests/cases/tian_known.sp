@@ -21,13 +21,13 @@ cfb fb 0 2p
 alter vi ac = 1
 alter ii ac = 0
 alter vin ac = 0
-ac dec 1000 10k 1g
+ac dec 100 10k 1g
 alter vi ac = 0
 alter ii ac = 1
-ac dec 1000 10k 1g
+ac dec 100 10k 1g
 alter ii ac = 0
 alter vin ac = 1
-ac dec 1000 10k 1g
+ac dec 100 10k 1g
 let tian_vb = ac1.v(x)
 let tian_ib = ac2.i(vsns)
 let tian_cl = v(out) / v(vin)

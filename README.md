@@ -170,7 +170,7 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | Bench | Circuit | Conditions | Prints |
 |---|---|---|---|
 | sine | whole | 1 MHz sine 1.5 to 3.5 V into 50 Ohm, two whole cycles after three of settling | eff_pct, err_pct, ripple_mv, fsw_mhz, lx_over_vbat_v |
-| loop | whole | buck disabled, inductor and LX in place, loop broken at VSENSE, 1000 points a decade from 100 kHz to 1 GHz | bw_mhz, ugf_mhz, pm_deg, gm_db |
+| loop | whole | buck disabled, inductor and LX in place, loop broken at VSENSE, 100 points a decade from 100 kHz to 1 GHz, crossings interpolated | bw_mhz, ugf_mhz, pm_deg, gm_db |
 | ripple | whole | envelope held, one run with the rail ripple and one without, Hann-windowed DFT of the difference at 680 kHz over four periods | psrr_db |
 | idle | whole | load off, envelope at 2.5 V, buck enabled | irail_ma, edges |
 | startup | whole | rail ramping from 0 in 2 us, buck enabled from the start | settle_us, vout_peak_v |
