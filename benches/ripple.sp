@@ -17,6 +17,11 @@ renvr env_s env {renv}
 rl vout 0 {rload}
 rkelvin vout vsense 10m
 
+* keep the measured vectors only
+.save v(vout) v(vrail)
+
+* Keep the default solver. The difference of the two runs is mostly the shift of the switching edges between
+* them, so KLU's rounding alone moved psrr_db by up to 1 dB at tt.
 .ic v(vout)={vout}
 .tran 1n 7.9u
 
