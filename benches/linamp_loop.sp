@@ -44,15 +44,18 @@ vinj vout x dc 0 ac 0
 iinj 0 x dc 0 ac 0
 vsns x vsense dc 0
 
+* keep the probe and closed-loop vectors only
+.save v(x) i(vsns) v(vout) v(env_s)
+
 .control
 alter vinj ac = 1
-ac dec 200 100k 1g
+ac dec 100 100k 1g
 alter vinj ac = 0
 alter iinj ac = 1
-ac dec 200 100k 1g
+ac dec 100 100k 1g
 alter iinj ac = 0
 alter venv ac = 1
-ac dec 200 100k 1g
+ac dec 100 100k 1g
 let tian_vb = ac1.v(x)
 let tian_ib = ac2.i(vsns)
 let tian_cl = v(vout) / v(env_s)
