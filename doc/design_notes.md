@@ -254,6 +254,45 @@ trimcomp gives no trip at ss_cold. At -40 C and 4.75 V its target source deliver
 ITRIM falls to 40 mV and TRIM_CMP stays high. The trim procedure runs at 27 C only, so this does not reach the iq
 bench, but the comparator cannot trim at that corner.
 
+**The zero-current stop was late at the service slope** (design review R13). The drivers bench ramped the low
+side's current through zero at 0.15 A/us, but in service it falls at VOUT/L, 0.35 A/us at 3.5 V out. With the ramp
+at 0.375 A/us the stop left -16.9 mA at ss_cold against the row's -15 mA. The delay was not the reader's: with the
+detector's branches at 25 uA its sense node took 35 to 60 ns to swing once LX crossed zero, against 5 to 7 ns for
+the reader and logic, and the trip lay about 1.3 mV past zero. The branches now run at about 50 uA (reference and
+load 16/2 um, reader 2/2 um) and the sense device is 0.5 % wider than its reference instead of 2 %, which puts the
+trip about 0.3 mV above ground at tt. The drivers deck keeps its 0.15 A/us cycle and adds a last cycle at 0.375
+A/us. zero_current_left and its corner row read the steep cycle, and a new row holds the gentle one, where a stop
+ahead of zero would leave a positive current in MNL's body diode. drivers by `signoff sim`, eight samples at each
+corner:
+
+| Corner | zcd_left_steep_ma | Over 8 samples | zcd_left_ma (0.15 A/us) | Over 8 samples |
+|---|---|---|---|---|
+| tt | -9.17 | -13.25 to -7.46 | -5.05 | -9.14 to -3.33 |
+| ss_cold | -8.10 | -12.23 to -6.42 | -4.36 | -8.49 to -2.67 |
+| ss_hot | -8.32 | -10.92 to -7.22 | -4.38 | not read |
+| ff_cold | -7.52 | -12.98 to -5.23 | -4.09 | up to -1.78 |
+
+The smaller loads spread the current left more, sigma 1.9 mA at tt against 1.26 mA before, and the worst steep
+sample keeps 1.75 mA of margin. The detector draws about 50 uA more from the battery (180 uA of standing draw at
+tt against 128 uA). The reverse-current rows and the planted fault on its widths did not move: with the fault
+applied to a scratch copy, reverse_current_trip read -5.42 mV at tt (four of eight samples below zero).
+
+**Dead time reached 4.9 ns at ss_hot** (design review, third minor list), 0.1 ns inside the limit and with no
+mismatch samples. The four dead-time delay stages are now L = 1.5 um in place of 2 um, which gives 4.26 ns at
+ss_hot (4.28 ns at most over eight samples) and 1.83 ns at ff_cold, and a row holds eight samples at ss_hot.
+
+**buck_off tested nothing at ff_cold** (design review, third minor list). BUCK_EN fell at a fixed time, after the
+low side had already opened at that corner (gn_off_v 0 V). The bench now lowers BUCK_EN once GN has been high for
+100 ns in all after the envelope step, and a row holds the inductor's current at that moment to at least 10 mA.
+buck_off by `signoff sim`:
+
+| Corner | il_off_ma | gn_off_v | lx_min_v |
+|---|---|---|---|
+| tt | 46.4 | 3.60 | -0.039 |
+| ss_cold | 31.5 | 3.00 | -0.067 |
+| ss_hot | 30.3 | 3.00 | -0.022 |
+| ff_cold | 34.7 | 4.20 | -0.143 |
+
 ## Trim
 
 **Icarus runs only once in an ngspice process**, so a second analysis with d_cosim hangs. The iq bench runs the
@@ -1032,7 +1071,8 @@ with the battery at 3.0 V.
 | 2 | Clamp closed from the GP chain (gp2, then GP itself) | 0.775 V, then 0.750 V at tt |
 | 3 | Clamp gate driver returned to VBAT | 0.691 V at tt, 0.671 V at ss_cold, 0.661 V at ss_hot, 0.648 V at ff_cold |
 | 4 | Switch and replica-biased clamp from LX into VBAT (4800 um, gate one replica Vsg below VOUT, 10 pF to VOUT), gated by the battery lockout | 0.589 V at tt, 0.633 V at ss_cold, 0.675 V at ss_hot, 0.547 V at ff_cold |
-| 5 | Attempt 3 with the clamp narrowed from 2400 to 600 um (the design now) | 0.648 V at tt, 0.620 V at ss_cold, 0.653 V at ss_hot, 0.573 V at ff_cold |
+| 5 | Attempt 3 with the clamp narrowed from 2400 to 600 um | 0.648 V at tt, 0.620 V at ss_cold, 0.653 V at ss_hot, 0.573 V at ff_cold |
+| 6 | Attempt 5 with the zero-current detector at twice its bias and a 0.5 % sense ratio (the design now) | 0.642 V at tt, 0.635 V at ss_cold, 0.681 V at ss_hot, 0.568 V at ff_cold |
 
 In attempt 1 the clamp closed while MPH was still on, so VOUT fell to 3.13 V through the clamp and MPH into the
 battery and then overshot to 4.07 V. In attempt 2 the clamp's gate still fell early, because its off level came
@@ -1045,6 +1085,9 @@ buck_off at tt. Attempt 4 was withdrawn and attempt 3 kept. Attempt 5 narrowed t
 device coupled LX's hard-switched edges into VOUT and lost the start-up row (see "Start-up row"). The residual
 current now leaves the clamp about 0.1 V above VOUT instead of 30 mV, but VOUT's step is smaller too, and the
 row reads lower than with attempt 3 (resume bench at each corner, `signoff sim`).
+Attempt 6 made the zero-current stop faster (see Buck) and did not move the row, because the peak follows the
+reverse-current stop, not the zero-current one (resume bench at each corner, `signoff sim`, il_low_ma 47.9 to 48.9
+mA).
 
 The row is near its limit by construction. With the envelope at 3.5 V and the battery at 3.0 V, LX settles at
 VOUT through the damping switch or the clamp once both switches are open, which is already 0.5 V above the
