@@ -14,9 +14,6 @@ renvr env_s env {renv}
 rl vout 0 {rload}
 rkelvin vout vsense 10m
 
-* Solve with KLU, about a fifth faster than the default solver. The figures are the same at tt and move by
-* at most 0.3 mV and 0.5 uA at ff_cold.
-.option klu
 .ic v(vout)=2.5
 .tran 1n 6u
 .meas tran il_high avg i(lbuck) from=2u to=3u

@@ -16,9 +16,6 @@ renvr env_s env {renv}
 rl vout 0 {rload}
 rkelvin vout vsense 10m
 
-* Solve with KLU, about a quarter faster than the default solver. The figures are the same at tt and move
-* by at most 0.013 pp of efficiency and 0.1 mV of ripple at ff_cold.
-.option klu
 .ic v(vout)=2.5
 .tran 1n 5u
 

@@ -16,8 +16,6 @@ renvr env_s env {renv}
 rl vout 0 {rload}
 rkelvin vout vsense 10m
 
-* Solve with KLU, about 20 % faster than the default solver at tt and with the same figures
-.option klu
 .tran 1n 13u
 .meas tran vout_peak_v max v(vout)
 
