@@ -1115,3 +1115,51 @@ Dead time at ss_hot now reaches 4.9 ns against the 5 ns limit (earlier notes giv
 low-side delay stage (a 1 um, L = 2 um inverter) with 7 um of gate. A buffer or a later tap is needed before any
 further load goes on that node. The drivers bench was not rerun at ss_cold and ff_cold, and the loop bench only at
 tt and 2.5 V.
+The dead-time delay stages have since been shortened, which gives 4.26 ns at ss_hot (see Buck).
+
+## Sign-off cost
+
+The full run on aee3a40 (`.ci/run` in a fresh clone, 44.4 minutes on 8 cores) took 269.1 minutes of ngspice time
+in the specification's rows, 9.8 and 9.8 minutes in the two circuit faults and 1.6 minutes in linamp's own
+linamp_loop, 290 minutes in all (`scripts/cpu_times.py` on that run's folders, and the `rusage` lines of the faults'
+and linamp's logs). The plan's Simulation paragraph asks for two thirds of that or less, with every row, corner,
+condition and sample kept and no coarser time step in a switching bench. Each change below was compared with that
+run's figures.
+
+**Loop sweeps at 100 points a decade.** loop and linamp_loop swept 1000 and 200 points a decade. At 100 points a
+decade, with each crossing interpolated between the two points around it and only the probe vectors saved, loop
+takes 8.8 minutes over the four corners against 21.1 (`signoff sim` of loop at every corner, all six conditions).
+The largest change of any of its 72 figures:
+
+| Figure | Tolerance | Largest change | Where |
+|---|---|---|---|
+| bw_mhz | 1 % | +0.021 % | ff_cold, 2.5 V, 50 Ohm |
+| pm_deg | 0.5 degree | -0.005 degree | tt, 3.5 V, no load |
+| gm_db | 0.5 dB | -0.001 dB | tt, 3.5 V, 50 Ohm |
+
+linamp_loop moved by 0.006 %, 0.002 degree and 0.001 dB at tt and ff_cold. The known-answer case of Tian's method
+now runs at 100 points a decade and is held to 0.1 % and 0.05 degree or dB.
+
+**KLU.** The configuration now solves every deck with KLU except ripple. Side by side at tt without samples (`signoff
+sim` of drivers, lockout, buck_off, backfeed, iq, idle, hyscomp_block, linamp_block, trimcomp_block, lvlshift,
+rail_monitor, model, agreement and loop, once with each solver) the fourteen benches took 875 s against 1026 s.
+25 of their 38 figures came out the same, and of the rest the largest changes were 2.9 mV on buck_off_lx (-0.043
+against -0.040 V), 0.02 mA on buck_off_current and hyscomp's thresholds, 0.0004 pp on efficiency_model and
+model_agreement and 0.0002 degree on a phase margin. drivers, lvlshift, rail_monitor and trimcomp_block, the small
+circuits, ran no faster. sine, resume and startup run 20 to 25 % faster with the same figures at tt, and at ff_cold
+sine moved by 0.013 pp of efficiency and resume by 0.27 mV of LX overshoot.
+
+**The ripple deck keeps its record and its solver.** Its figure is the difference of two 7.9 us runs, with and
+without the rail's ripple, and most of that difference is the shift of the buck's switching edges between them,
+so any change of rounding moves it. With KLU psrr_db went from 46.18 to 47.15 dB at tt and 1.5 V and from 46.56
+to 46.02 dB at 2.5 V. Shorter windows inside the same record moved it by up to 0.8 dB, for example 1.5 us of
+settling and three periods (ending at 5.9 us) read 0.78 dB lower at tt and 1.5 V and 0.14 dB higher at ss_hot and
+2.5 V. Both miss the 0.5 dB tolerance, so ripple, 76 minutes of the starting run, is unchanged. Saving only its
+two vectors gave no speed.
+
+**The drivers bench's battery sweep** moved to a lockout bench of its own, so the mismatch samples skip it. It
+saves less than the plan expected: the sweep at a 10 ns step took about 15 s of a 70 s run, and the switching part
+at 0.5 ns takes the rest, so drivers at tt took 519 s for nine runs against 650 s (`signoff sim`, one job).
+
+**Saving only the measured vectors** broke the sine deck's `par()` measures, which need every vector saved, and
+gave no speed there (54.2 against 55.3 s), so only loop, linamp_loop and ripple save fewer vectors.
