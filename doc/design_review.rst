@@ -201,14 +201,16 @@ full run on aee3a40 gave the same verdicts and figures.
      - Serious
      - A trip set by IREF into a kit resistor against the divided rail, near 4.3 V, and a comparator pair sized
        for a few mV of offset.
-     - Not built yet: the repairs outside linamp come next
+     - ``rail_monitor`` bench, rows ``rail_ok_rise`` (every corner) and ``rail_ok_rise_mismatch`` (eight samples
+       at every corner), 4.0 to 4.6 V. The crossed passive corners still miss (design notes, Bias)
    * - R13
      - The drivers bench ramps the low side's current at 0.15 A/us, against VOUT/L, up to 0.35 A/us, in service.
        At 0.375 A/us and ss_cold the zero-current stop leaves -16.9 mA nominal and -15.6 to -19.4 mA over eight
        samples, against the row's -15 mA.
      - Serious
      - The bench at the steepest service slope, and a detector that meets the row there.
-     - Not built yet: the repairs outside linamp come next
+     - ``drivers`` bench at 0.375 A/us, rows ``zero_current_left`` (eight samples) and
+       ``zero_current_left_corners``; row ``zero_current_left_gentle`` at 0.15 A/us
    * - R14
      - The layout pairs the translinear references, the replicas and the trim DAC's units with the wrong devices
        or none. The replica's narrow fingers alone give ratio errors of +6 % at +10 mA, -8 % at -10 mA and +27 %
@@ -216,7 +218,7 @@ full run on aee3a40 gave the same verdicts and figures.
      - Serious
      - Translinear units and replicas inside the output arrays, the DAC in common centroid with dummies, and rows
        on hyscomp's thresholds measured through the real replica.
-     - Not built yet: the next work on linamp, after the repairs outside it
+     - Not built yet: the next work on linamp covers it, with the loop of R15, in one redrawing
    * - R15
      - Loop bench at ss_hot and 2.5 V on the extracted linamp: the loop gain stays between -2 and -6 dB from
        its first crossing to about 200 MHz, so the gain margin with the load disconnected is 5.0 to 6.1 dB and
@@ -224,7 +226,7 @@ full run on aee3a40 gave the same verdicts and figures.
      - Serious
      - A loop whose gain keeps falling through crossover, at least 10 dB of gain margin and at most 1 dB of
        closed-loop peaking, loaded and unloaded.
-     - Not built yet: the next work on linamp, after the repairs outside it
+     - Not built yet: the next work on linamp covers it, with the matching of R14, in one redrawing
    * - Minor
      - ``trim_ctrl`` samples TRIM_CMP, an analog comparator's output with no timing relation to CLK, with no
        synchroniser, and takes its first decision before trimcomp starts when TEST rises with RST_N high.
@@ -237,12 +239,13 @@ full run on aee3a40 gave the same verdicts and figures.
        BUCK_EN falls, so buck_off_lx passes without testing its case.
      - Minor
      - Time the fall into a low-side interval at every corner, under a row on il_off_ma.
-     - Not built yet
+     - ``buck_off`` bench, which lowers BUCK_EN 100 ns into the low side's interval, row ``buck_off_current``
+       (at least 10 mA, every corner)
    * - Minor
      - dead_time has 0.1 ns of margin at ss_hot and no mismatch samples.
      - Minor
      - A dead-time row with eight samples at ss_hot.
-     - Not built yet
+     - ``drivers`` bench, row ``dead_time_samples`` (the delay stages shortened to L = 1.5 um)
    * - Minor
      - The replica reads 53 mA at 80 mA of output current (3.5 V out, 4.75 V rail, ss_hot), because its drain
        rides 0.53 V up on hyscomp's 10 kOhm.

@@ -176,7 +176,7 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | startup | whole | rail ramping from 0 in 2 us, buck enabled from the start | settle_us, vout_peak_v |
 | resume | whole | battery 3.0 V, envelope 2.5 V, 3.5 V from 1 to 3 us, then 2.5 V | il_high_ma, il_low_ma, lx_over_vbat_v, edges |
 | backfeed | whole | battery at 0 V with the envelope at 2.5 V, or at 2.0 V with 3.5 V, everything else powered | ibat_charge_ma, irail_ma |
-| buck_off | whole | BUCK_EN falling while the low side carries current | lx_min_v |
+| buck_off | whole | BUCK_EN falling 100 ns into the low side's interval after the envelope steps down | lx_min_v, il_off_ma, gn_off_v |
 | iq | linamp, bias, trimcomp, trim_ctrl in Icarus | RST_N held high, TEST raised at 2 us, trim at 27 C and 5.0 V, then six points | iq_ma, code |
 | model | linamp_block, hyscomp_block, drivers and idle at the corner, then `model/sante.sv` in Icarus | the Gaussian envelope (100 us, seed 1) and the 1 MHz sine into 50 Ohm at the corner's battery and rail | track_err_pct, eff_model_pct, err_model_pct, fsw_model_mhz |
 | agreement | as model, then the sine deck on transistors at the same corner | the 1 MHz sine at the corner's battery and rail | eff_model_pct, eff_spice_pct, eff_delta_pp |
@@ -184,10 +184,11 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | trim_logic | trim_ctrl in Icarus with a real-number model of Iq and trimcomp (`signoff/sante.toml`, no corners) | a search to every code and beyond both ends, RST_N and TEST dropped during searches, then a reset test | failures, unknown_after_reset |
 | linamp_block | linamp with bias, hyscomp and trimcomp | follower at Iq with no load, the closed loop into 50 Ohm returned to 2.5 V, a 1.5 to 3.5 V step into 50 Ohm, the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, bw_mhz, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
 | linamp_loop | linamp with bias (`signoff/linamp.toml`) | follower at 2.5 V into 50 Ohm | bw_mhz, pm_deg |
-| drivers | gatedrv and pswitch, LX driven through a source | switching, detector trips, battery swept down and up | dead_ns, drv_on_ns, drv_off_ns, esw_nj, ibat_standing_ua, zcd_trip_mv, zcd_left_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm, uvlo_rise_v, uvlo_fall_v |
+| drivers | gatedrv and pswitch, LX driven through a source | switching, zero-current stops at 0.15 and 0.375 A/us, reverse-current trip | dead_ns, drv_on_ns, drv_off_ns, esw_nj, ibat_standing_ua, zcd_trip_mv, zcd_left_ma, zcd_trip_steep_mv, zcd_left_steep_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm |
+| lockout | gatedrv and pswitch, driver idle | battery swept down to 1.6 V and up to 3.2 V | uvlo_fall_v, uvlo_rise_v, uvlo_hys_mv |
 | hyscomp_block | hyscomp with bias | current step into the sense input at VOUT 1.5, 2.5 and 3.5 V | ih_rise_ma, ih_fall_ma, delay_ns |
 | trimcomp_block | trimcomp with bias | ITRIM ramped through the target, then stepped | trip_ua, decide_ns |
-| rail_monitor | bias | VRAIL ramped slowly through the trip with its ripple | rail_ok_rise_v, rail_ok_fall_v, ramp_edges |
+| rail_monitor | bias | VRAIL ramped slowly through the trip with its ripple | rail_ok_rise_v, rail_ok_fall_v, ramp_edges, ib_lin_ua, ib_hys_ua, ib_trim_ua, irail_ua |
 | lvlshift | level shifter | VCCD rising after its 5 V domain, then VCCD and the input removed while high | out_high_pct, out_unpowered_v, out_lost_v |
 
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
