@@ -95,6 +95,9 @@ FURTHER = [
          ["backfeed_flat_rail"]),
     Line("VRAIL current, discharged battery", "As for the discharged battery, the linear stage carrying the load "
          "alone", ["backfeed_low_rail"]),
+    Line("VRAIL monitor rising trip", "VRAIL at which RAIL_OK rises, ramped at 10 mV/us with its ripple, typical "
+         "without mismatch, minimum and maximum over mismatch samples at every corner",
+         ["rail_ok_rise", "rail_ok_rise_mismatch"], ["rail_ok_rise"]),
     Line("VRAIL monitor hysteresis", "Rising less falling trip of RAIL_OK, VRAIL ramped at 10 mV/us with its ripple",
          ["rail_ok_hysteresis"]),
     Line("TRIM_CMP threshold, Iq/10", "Rising edge of TRIM_CMP, 27 C, VRAIL 5.0 V, TEST high", ["trim_threshold"]),
@@ -105,8 +108,8 @@ FURTHER = [
 # Rows that check the design and say little to a user of the macro
 DESIGN_CHECKS = [
     "model_agreement", "resume_switching", "shifter_high", "shifter_unpowered", "shifter_lost", "rail_ok_edges",
-    "dead_time", "reverse_current_trip", "reverse_current_trip_corners", "zero_current_left",
-    "zero_current_left_corners", "hyscomp_rise", "hyscomp_rise_corners", "hyscomp_fall", "hyscomp_fall_corners",
+    "dead_time", "dead_time_samples", "reverse_current_trip", "reverse_current_trip_corners", "zero_current_left",
+    "zero_current_left_corners", "zero_current_left_gentle", "buck_off_current", "hyscomp_rise", "hyscomp_rise_corners", "hyscomp_fall", "hyscomp_fall_corners",
     "logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack", "logic_route_violations",
 ]
 
