@@ -7,7 +7,7 @@ project row of those benches is judged there against its own limit, including th
 one corner alone. That includes lout_slow and lout_fast, whose limits hold at one battery each (0.12 uH at 3.0 V,
 0.08 uH at 4.2 V, for about the same step L_out·VBAT/L), so a corner with another battery is held to the wrong one of
 them. These figures are from the schematics, or from the extracted linamp where `signoff/sante.toml` gives it a
-layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimcomp_block`, `rail_monitor`.
+layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockout`, `trimcomp_block`, `rail_monitor`.
 
 | Corner | Process | Temperature | VRAIL | VBAT | VCCD | Passives | Result |
 |---|---|---|---|---|---|---|---|
@@ -18,31 +18,35 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 | fs_cold | fs | -40 C | 5.0 V | 3.6 V | 1.8 V | nominal R, nominal C | every row met |
 | fs_hot | fs | 125 C | 5.0 V | 3.6 V | 1.8 V | nominal R, nominal C | rows missed or not measured |
 | ss_hot_rc_low | ss | 125 C | 4.75 V | 3.0 V | 1.6 V | low R, low C | rows missed or not measured |
-| ff_cold_rc_high | ff | -40 C | 5.25 V | 4.2 V | 1.95 V | high R, high C | every row met |
+| ff_cold_rc_high | ff | -40 C | 5.25 V | 4.2 V | 1.95 V | high R, high C | rows missed or not measured |
 
 ## ss_cold_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ss_cold_high | 100 | 100 | met on the schematic |
-| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 8.8744e-09 | V | ss_cold_high | 8.8744e-09 | 8.8744e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.03675 | uH | ss_cold_high | 0.03675 | 0.03675 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.03675 | uH | ss_cold_high | 0.03675 | 0.03675 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 60.34 | V/us | ss_cold_high | 60.34 | 61.664 | met on the schematic |
+| Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 8.8745e-09 | V | ss_cold_high | 8.8745e-09 | 8.8745e-09 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.036839 | uH | ss_cold_high | 0.036839 | 0.036839 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.036839 | uH | ss_cold_high | 0.036839 | 0.036839 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 60.239 | V/us | ss_cold_high | 60.239 | 61.515 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 8.8745e-09 | V | ss_cold_high | 8.8745e-09 | 8.8745e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ss_cold_high | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 144.21 | mV | ss_cold_high | 144.21 | 144.21 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.2288 | ns | ss_cold_high | 2.2288 | 2.4287 | met on the schematic |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 145.18 | mV | ss_cold_high | 145.18 | 145.18 | met on the schematic |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 | 4.319 | V | ss_cold_high | 4.319 | 4.319 | met on the schematic |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 | 4.3323 | V | ss_cold_high sample 8 | 4.3032 | 4.3323 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 1.9598 | ns | ss_cold_high | 1.9598 | 2.2105 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 1.957 | ns | ss_cold_high sample 2 | 1.957 | 2.2214 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 1.068 | mV | ss_cold_high sample 7 | 1.068 | 9.848 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.359 | mV | ss_cold_high | 6.359 | 6.359 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -13.072 | mA | ss_cold_high sample 6 | -13.072 | -8.4322 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.9103 | mA | ss_cold_high | -9.9103 | -9.9103 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.152 | mA | ss_cold_high vout=1.5 sample 8 | 9.8464 | 11.152 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.841 | mA | ss_cold_high vout=1.5 | 10.513 | 10.841 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.589 | mA | ss_cold_high vout=3.5 sample 2 | -11.589 | -10.16 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.111 | mA | ss_cold_high vout=3.5 | -11.111 | -10.724 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.36 | mV | ss_cold_high | 6.36 | 6.36 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -3.5858 | mA | ss_cold_high sample 8 | -10.857 | -3.5858 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -5.691 | mA | ss_cold_high | -5.691 | -5.691 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -3.0815 | mA | ss_cold_high | -3.0815 | -3.0815 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.1 | mA | ss_cold_high vout=1.5 sample 2 | 10.093 | 11.1 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.82 | mA | ss_cold_high vout=1.5 | 10.492 | 10.82 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.865 | mA | ss_cold_high vout=3.5 sample 3 | -11.865 | -10.092 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.094 | mA | ss_cold_high vout=3.5 | -11.094 | -10.702 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.63 | uA | ss_cold_high temp=27 vdd=5.0 | 101.63 | 101.63 | met on the schematic |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 48.806 | ns | ss_cold_high temp=27 vdd=5.0 | 48.806 | 48.806 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 48.807 | ns | ss_cold_high temp=27 vdd=5.0 | 48.807 | 48.807 | met on the schematic |
 
 ## ff_hot_low
 
@@ -50,23 +54,27 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ff_hot_low | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 1.7127e-07 | V | ff_hot_low | 1.7127e-07 | 1.7127e-07 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.089889 | uH | ff_hot_low | 0.089889 | 0.089889 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.089889 | uH | ff_hot_low | 0.089889 | 0.089889 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.992 | V/us | ff_hot_low | 64.992 | 66.782 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.089543 | uH | ff_hot_low | 0.089543 | 0.089543 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.089543 | uH | ff_hot_low | 0.089543 | 0.089543 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 65.166 | V/us | ff_hot_low | 65.166 | 67.067 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 1.7127e-07 | V | ff_hot_low | 1.7127e-07 | 1.7127e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ff_hot_low | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 127.6 | mV | ff_hot_low | 127.6 | 127.6 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.3667 | ns | ff_hot_low | 3.8971 | 4.3667 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.786 | mV | ff_hot_low sample 7 | 3.786 | 12.277 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 8.933 | mV | ff_hot_low | 8.933 | 8.933 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.217 | mA | ff_hot_low sample 6 | -10.217 | -7.6999 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.4035 | mA | ff_hot_low | -8.4035 | -8.4035 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.917 | mA | ff_hot_low vout=1.5 sample 3 | 9.5042 | 10.917 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.656 | mA | ff_hot_low vout=1.5 | 10.328 | 10.656 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.484 | mA | ff_hot_low vout=3.5 sample 2 | -11.484 | -9.9856 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.81 | mA | ff_hot_low vout=3.5 | -10.81 | -10.533 | met on the schematic |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 157.68 | mV | ff_hot_low | 157.68 | 157.68 | met on the schematic |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 | 4.2883 | V | ff_hot_low | 4.2883 | 4.2883 | met on the schematic |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 | 4.2735 | V | ff_hot_low sample 1 | 4.2735 | 4.2887 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.8369 | ns | ff_hot_low | 3.2559 | 3.8369 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 3.8527 | ns | ff_hot_low sample 8 | 3.2529 | 3.8527 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.787 | mV | ff_hot_low sample 7 | 3.787 | 12.277 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 8.932 | mV | ff_hot_low | 8.932 | 8.932 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -11.245 | mA | ff_hot_low sample 6 | -11.245 | -7.1318 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -8.3568 | mA | ff_hot_low | -8.3568 | -8.3568 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.4386 | mA | ff_hot_low | -4.4386 | -4.4386 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.205 | mA | ff_hot_low vout=1.5 sample 2 | 9.7461 | 11.205 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.697 | mA | ff_hot_low vout=1.5 | 10.368 | 10.697 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.621 | mA | ff_hot_low vout=3.5 sample 3 | -11.621 | -9.8335 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.849 | mA | ff_hot_low vout=3.5 | -10.849 | -10.574 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.71 | uA | ff_hot_low temp=27 vdd=5.0 | 101.71 | 101.71 | met on the schematic |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 35.337 | ns | ff_hot_low temp=27 vdd=5.0 | 35.337 | 35.337 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 35.338 | ns | ff_hot_low temp=27 vdd=5.0 | 35.338 | 35.338 | met on the schematic |
 
 ## sf_cold
 
@@ -74,21 +82,25 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | sf_cold | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.2107e-09 | V | sf_cold | 7.2107e-09 | 7.2107e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.037609 | uH | sf_cold | 0.037609 | 0.037609 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.037609 | uH | sf_cold | 0.037609 | 0.037609 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 63.925 | V/us | sf_cold | 63.925 | 68.936 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.03723 | uH | sf_cold | 0.03723 | 0.03723 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.03723 | uH | sf_cold | 0.03723 | 0.03723 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.523 | V/us | sf_cold | 64.523 | 69.64 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.2107e-09 | V | sf_cold | 7.2107e-09 | 7.2107e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_cold | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 157.58 | mV | sf_cold | 157.58 | 157.58 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.3781 | ns | sf_cold | 2.3781 | 2.6096 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.832 | mV | sf_cold sample 7 | 0.832 | 9.769 | met on the schematic |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.04 | mV | sf_cold | 158.04 | 158.04 | met on the schematic |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 | 4.362 | V | sf_cold | 4.362 | 4.362 | met on the schematic |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 | 4.364 | V | sf_cold sample 8 | 4.3355 | 4.364 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.0536 | ns | sf_cold | 2.0536 | 2.3643 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 2.0461 | ns | sf_cold sample 2 | 2.0461 | 2.3729 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.831 | mV | sf_cold sample 7 | 0.831 | 9.77 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.245 | mV | sf_cold | 6.245 | 6.245 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -11.795 | mA | sf_cold sample 6 | -11.795 | -7.2369 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.6877 | mA | sf_cold | -8.6877 | -8.6877 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.963 | mA | sf_cold vout=1.5 sample 8 | 9.5739 | 10.963 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.652 | mA | sf_cold vout=1.5 | 10.305 | 10.652 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.439 | mA | sf_cold vout=3.5 sample 2 | -11.439 | -9.9306 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.893 | mA | sf_cold vout=3.5 | -10.893 | -10.523 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -12.974 | mA | sf_cold sample 6 | -12.974 | -5.9036 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -7.9924 | mA | sf_cold | -7.9924 | -7.9924 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.1692 | mA | sf_cold | -4.1692 | -4.1692 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.08 | mA | sf_cold vout=1.5 sample 2 | 9.9313 | 11.08 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.75 | mA | sf_cold vout=1.5 | 10.411 | 10.75 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.788 | mA | sf_cold vout=3.5 sample 3 | -11.788 | -9.9517 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.995 | mA | sf_cold vout=3.5 | -10.995 | -10.618 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.61 | uA | sf_cold temp=27 vdd=5.0 | 101.61 | 101.61 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.821 | ns | sf_cold temp=27 vdd=5.0 | 40.821 | 40.821 | met on the schematic |
 
@@ -98,21 +110,25 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | sf_hot | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 3.211e-08 | V | sf_hot | 3.211e-08 | 3.211e-08 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.087922 | uH | sf_hot | 0.087922 | 0.087922 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.087922 | uH | sf_hot | 0.087922 | 0.087922 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 62.434 | V/us | sf_hot | 62.434 | 63.072 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.087419 | uH | sf_hot | 0.087419 | 0.087419 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.087419 | uH | sf_hot | 0.087419 | 0.087419 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 62.785 | V/us | sf_hot | 62.785 | 63.342 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 3.211e-08 | V | sf_hot | 3.211e-08 | 3.211e-08 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_hot | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 143.28 | mV | sf_hot | 143.28 | 143.28 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.6989 | ns | sf_hot | 3.5174 | 3.6989 | met on the schematic |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.95 | mV | sf_hot | 158.95 | 158.95 | met on the schematic |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 | 4.5248 | V | sf_hot | 4.5248 | 4.5248 | met on the schematic |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 | 4.5253 | V | sf_hot sample 4 | 4.5096 | 4.5253 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.2643 | ns | sf_hot | 2.9779 | 3.2643 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 3.274 | ns | sf_hot sample 5 | 2.9598 | 3.274 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.798 | mV | sf_hot sample 7 | 3.798 | 12.403 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 9.017 | mV | sf_hot | 9.017 | 9.017 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.16 | mA | sf_hot sample 6 | -10.16 | -7.315 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.1345 | mA | sf_hot | -8.1345 | -8.1345 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.888 | mA | sf_hot vout=1.5 sample 8 | 9.6385 | 10.888 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.669 | mA | sf_hot vout=1.5 | 10.352 | 10.669 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.474 | mA | sf_hot vout=3.5 sample 2 | -11.474 | -10.101 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.909 | mA | sf_hot vout=3.5 | -10.909 | -10.597 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -10.978 | mA | sf_hot sample 6 | -10.978 | -6.3593 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -7.7177 | mA | sf_hot | -7.7177 | -7.7177 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.0119 | mA | sf_hot | -4.0119 | -4.0119 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.139 | mA | sf_hot vout=1.5 sample 2 | 9.9025 | 11.139 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.73 | mA | sf_hot vout=1.5 | 10.412 | 10.73 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.68 | mA | sf_hot vout=3.5 sample 3 | -11.68 | -10.01 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.966 | mA | sf_hot vout=3.5 | -10.966 | -10.653 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.61 | uA | sf_hot temp=27 vdd=5.0 | 101.61 | 101.61 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.821 | ns | sf_hot temp=27 vdd=5.0 | 40.821 | 40.821 | met on the schematic |
 
@@ -122,23 +138,27 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | fs_cold | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.5947e-09 | V | fs_cold | 7.5947e-09 | 7.5947e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.037798 | uH | fs_cold | 0.037798 | 0.037798 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.037798 | uH | fs_cold | 0.037798 | 0.037798 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.517 | V/us | fs_cold | 64.517 | 71.622 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.037928 | uH | fs_cold | 0.037928 | 0.037928 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.037928 | uH | fs_cold | 0.037928 | 0.037928 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.228 | V/us | fs_cold | 64.228 | 71.234 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.5947e-09 | V | fs_cold | 7.5947e-09 | 7.5947e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_cold | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 131.76 | mV | fs_cold | 131.76 | 131.76 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.3858 | ns | fs_cold | 2.3858 | 2.8563 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.969 | mV | fs_cold sample 7 | 0.969 | 9.79 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.316 | mV | fs_cold | 6.316 | 6.316 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -13.127 | mA | fs_cold sample 6 | -13.127 | -8.8281 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -10.188 | mA | fs_cold | -10.188 | -10.188 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.175 | mA | fs_cold vout=1.5 sample 8 | 9.7788 | 11.175 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.851 | mA | fs_cold vout=1.5 | 10.514 | 10.851 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.588 | mA | fs_cold vout=3.5 sample 2 | -11.588 | -10.095 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.035 | mA | fs_cold vout=3.5 | -11.035 | -10.697 | met on the schematic |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 146.98 | mV | fs_cold | 146.98 | 146.98 | met on the schematic |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 | 4.3503 | V | fs_cold | 4.3503 | 4.3503 | met on the schematic |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 | 4.3627 | V | fs_cold sample 8 | 4.3338 | 4.3627 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.0851 | ns | fs_cold | 2.0851 | 2.595 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 2.0749 | ns | fs_cold sample 2 | 2.0749 | 2.6076 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.969 | mV | fs_cold sample 7 | 0.969 | 9.789 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.317 | mV | fs_cold | 6.317 | 6.317 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -14.845 | mA | fs_cold sample 6 | -14.845 | -8.106 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -10.11 | mA | fs_cold | -10.11 | -10.11 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -5.716 | mA | fs_cold | -5.716 | -5.716 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.131 | mA | fs_cold vout=1.5 sample 2 | 9.9825 | 11.131 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.796 | mA | fs_cold vout=1.5 | 10.466 | 10.796 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.798 | mA | fs_cold vout=3.5 sample 3 | -11.798 | -9.9665 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.981 | mA | fs_cold vout=3.5 | -10.981 | -10.645 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.73 | uA | fs_cold temp=27 vdd=5.0 | 101.73 | 101.73 | met on the schematic |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.974 | ns | fs_cold temp=27 vdd=5.0 | 40.974 | 40.974 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.978 | ns | fs_cold temp=27 vdd=5.0 | 40.978 | 40.978 | met on the schematic |
 
 ## fs_hot
 
@@ -146,23 +166,27 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | fs_hot | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.091778 | uH | fs_hot | 0.091778 | 0.091778 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.091778 | uH | fs_hot | 0.091778 | 0.091778 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 59.042 | V/us | fs_hot | 59.042 | 62.416 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.092111 | uH | fs_hot | 0.092111 | 0.092111 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.092111 | uH | fs_hot | 0.092111 | 0.092111 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 58.881 | V/us | fs_hot | 58.881 | 62.187 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_hot | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 128.43 | mV | fs_hot | 128.43 | 128.43 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.947 | ns | fs_hot | 3.5452 | 3.947 | met on the schematic |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.94 | mV | fs_hot | 158.94 | 158.94 | met on the schematic |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 | 4.5239 | V | fs_hot | 4.5239 | 4.5239 | met on the schematic |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 | 4.5244 | V | fs_hot sample 4 | 4.5088 | 4.5244 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 3.4902 | ns | fs_hot | 3.0262 | 3.4902 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 3.4979 | ns | fs_hot sample 8 | 3.018 | 3.4979 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.834 | mV | fs_hot sample 7 | 3.834 | 12.288 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 8.963 | mV | fs_hot | 8.963 | 8.963 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -11.656 | mA | fs_hot sample 6 | -11.656 | -9.0182 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.7548 | mA | fs_hot | -9.7548 | -9.7548 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.04 | mA | fs_hot vout=1.5 sample 8 | 9.797 | 11.04 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.805 | mA | fs_hot vout=1.5 | 10.518 | 10.805 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.548 | mA | fs_hot vout=3.5 sample 2 | -11.548 | -10.199 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.975 | mA | fs_hot vout=3.5 | -10.975 | -10.703 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -13.027 | mA | fs_hot sample 6 | -13.027 | -8.6597 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -9.9589 | mA | fs_hot | -9.9589 | -9.9589 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -5.6675 | mA | fs_hot | -5.6675 | -5.6675 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.187 | mA | fs_hot vout=1.5 sample 2 | 9.9615 | 11.187 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.77 | mA | fs_hot vout=1.5 | 10.478 | 10.77 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.661 | mA | fs_hot vout=3.5 sample 3 | -11.661 | -10.006 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.936 | mA | fs_hot vout=3.5 | -10.936 | -10.666 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.73 | uA | fs_hot temp=27 vdd=5.0 | 101.73 | 101.73 | met on the schematic |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.974 | ns | fs_hot temp=27 vdd=5.0 | 40.974 | 40.974 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.978 | ns | fs_hot temp=27 vdd=5.0 | 40.978 | 40.978 | met on the schematic |
 
 ## ss_hot_rc_low
 
@@ -170,23 +194,27 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ss_hot_rc_low | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 5.2025e-08 | V | ss_hot_rc_low | 5.2025e-08 | 5.2025e-08 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.090164 | uH | ss_hot_rc_low | 0.090164 | 0.090164 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.090164 | uH | ss_hot_rc_low | 0.090164 | 0.090164 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 65.109 | V/us | ss_hot_rc_low | 65.109 | 68.547 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.090171 | uH | ss_hot_rc_low | 0.090171 | 0.090171 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.090171 | uH | ss_hot_rc_low | 0.090171 | 0.090171 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.986 | V/us | ss_hot_rc_low | 64.986 | 68.44 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 5.2023e-08 | V | ss_hot_rc_low | 5.2023e-08 | 5.2023e-08 | met on the schematic |
-| RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ss_hot_rc_low | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 113.45 | mV | ss_hot_rc_low | 113.45 | 113.45 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.8981 | ns | ss_hot_rc_low | 4.3637 | 4.8981 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.831 | mV | ss_hot_rc_low sample 7 | 3.831 | 12.32 | met on the schematic |
+| RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 |  | edges |  |  |  | not measured |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 |  | mV |  |  |  | not measured |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 |  | V |  |  |  | not measured |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 |  | V |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 4.2553 | ns | ss_hot_rc_low | 3.6346 | 4.2553 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 4.2727 | ns | ss_hot_rc_low sample 8 | 3.6178 | 4.2727 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 3.831 | mV | ss_hot_rc_low sample 7 | 3.831 | 12.319 | met on the schematic |
 | LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 8.947 | mV | ss_hot_rc_low | 8.947 | 8.947 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -10.53 | mA | ss_hot_rc_low sample 6 | -10.53 | -8.2876 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -8.9364 | mA | ss_hot_rc_low | -8.9364 | -8.9364 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 10.994 | mA | ss_hot_rc_low vout=1.5 sample 3 | 9.5686 | 10.994 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.724 | mA | ss_hot_rc_low vout=1.5 | 10.402 | 10.724 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.559 | mA | ss_hot_rc_low vout=3.5 sample 2 | -11.559 | -10.06 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.873 | mA | ss_hot_rc_low vout=3.5 | -10.873 | -10.616 | met on the schematic |
-| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.62 | uA | ss_hot_rc_low temp=27 vdd=5.0 | 101.62 | 101.62 | met on the schematic |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 38.613 | ns | ss_hot_rc_low temp=27 vdd=5.0 | 38.613 | 38.613 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -10.121 | mA | ss_hot_rc_low sample 6 | -10.121 | -6.4737 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -7.564 | mA | ss_hot_rc_low | -7.564 | -7.564 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.0044 | mA | ss_hot_rc_low | -4.0044 | -4.0044 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.22 | mA | ss_hot_rc_low vout=1.5 sample 2 | 9.7374 | 11.22 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.7 | mA | ss_hot_rc_low vout=1.5 | 10.377 | 10.7 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.617 | mA | ss_hot_rc_low vout=3.5 sample 3 | -11.617 | -9.8419 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.85 | mA | ss_hot_rc_low vout=3.5 | -10.85 | -10.594 | met on the schematic |
+| Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.63 | uA | ss_hot_rc_low temp=27 vdd=5.0 | 101.63 | 101.63 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 38.606 | ns | ss_hot_rc_low temp=27 vdd=5.0 | 38.606 | 38.606 | met on the schematic |
 
 ## ff_cold_rc_high
 
@@ -194,20 +222,24 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `trimco
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ff_cold_rc_high | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.035821 | uH | ff_cold_rc_high | 0.035821 | 0.035821 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.035821 | uH | ff_cold_rc_high | 0.035821 | 0.035821 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 61.386 | V/us | ff_cold_rc_high | 61.386 | 61.741 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.035587 | uH | ff_cold_rc_high | 0.035587 | 0.035587 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.035587 | uH | ff_cold_rc_high | 0.035587 | 0.035587 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 61.791 | V/us | ff_cold_rc_high | 61.791 | 62.128 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
-| RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ff_cold_rc_high | 1 | 1 | met on the schematic |
-| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.35 | mV | ff_cold_rc_high | 158.35 | 158.35 | met on the schematic |
-| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 2.0662 | ns | ff_cold_rc_high | 2.0662 | 2.2445 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.85 | mV | ff_cold_rc_high sample 7 | 0.85 | 9.736 | met on the schematic |
-| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.232 | mV | ff_cold_rc_high | 6.232 | 6.232 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode | at least -15, at most 0 | -12.604 | mA | ff_cold_rc_high sample 6 | -12.604 | -7.6681 | met on the schematic |
-| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us: a positive current would freewheel through MNL's body diode, without mismatch at every corner | at least -15, at most 0 | -9.2138 | mA | ff_cold_rc_high | -9.2138 | -9.2138 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.079 | mA | ff_cold_rc_high vout=1.5 sample 8 | 9.7776 | 11.079 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.763 | mA | ff_cold_rc_high vout=1.5 | 10.431 | 10.763 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.502 | mA | ff_cold_rc_high vout=3.5 sample 2 | -11.502 | -10.074 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.039 | mA | ff_cold_rc_high vout=3.5 | -11.039 | -10.63 | met on the schematic |
+| RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 |  | edges |  |  |  | not measured |
+| RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 |  | mV |  |  |  | not measured |
+| Rail level at which RAIL_OK rises on the 10 mV/us ramp with its ripple, read on the ramp's mean level, so that a 4.75 V rail enables the buck (design review R12) | at least 4, at most 4.6 |  | V |  |  |  | not measured |
+| RAIL_OK's rising trip over eight mismatch samples at each corner, comparator offset and mirror and resistor mismatch included (design review R12) | at least 4, at most 4.6 |  | V |  |  |  | not measured |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges (drivers bench) | at least 1, at most 5 | 1.8297 | ns | ff_cold_rc_high | 1.8297 | 2.0615 | met on the schematic |
+| Dead time between the high-side gate and the low-side gate crossing mid-battery, at both edges, with mismatch at ss_hot, where it is longest: it read 4.9 ns there without mismatch, 0.1 ns inside the limit, before the delay stages were shortened (design review, third minor list) | at least 1, at most 5 | 1.8269 | ns | ff_cold_rc_high sample 2 | 1.8269 | 2.0682 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter | at least 0 | 0.851 | mV | ff_cold_rc_high sample 7 | 0.851 | 9.737 | met on the schematic |
+| LX above VBAT where the high side's reverse-current detector trips, with the high side on and the reverse current ramping at 0.1 A/us; a trip below VBAT brings back MPH's chatter, without mismatch at every corner | at least 0 | 6.233 | mV | ff_cold_rc_high | 6.233 | 6.233 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -13.822 | mA | ff_cold_rc_high sample 6 | -13.822 | -6.0755 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -8.3552 | mA | ff_cold_rc_high | -8.3552 | -8.3552 | met on the schematic |
+| Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.5108 | mA | ff_cold_rc_high | -4.5108 | -4.5108 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.095 | mA | ff_cold_rc_high vout=1.5 sample 8 | 10.117 | 11.095 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.832 | mA | ff_cold_rc_high vout=1.5 | 10.503 | 10.832 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.889 | mA | ff_cold_rc_high vout=3.5 sample 3 | -11.889 | -10.094 | met on the schematic |
+| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.101 | mA | ff_cold_rc_high vout=3.5 | -11.101 | -10.693 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.71 | uA | ff_cold_rc_high temp=27 vdd=5.0 | 101.71 | 101.71 | met on the schematic |
-| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 42.635 | ns | ff_cold_rc_high temp=27 vdd=5.0 | 42.635 | 42.635 | met on the schematic |
+| TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 42.661 | ns | ff_cold_rc_high temp=27 vdd=5.0 | 42.661 | 42.661 | met on the schematic |

@@ -569,6 +569,11 @@ rail, which is the load plus the quiescent current.
 ## Crossed corners
 
 `make crossed` runs every block bench once at eight crossed corners and writes `doc/crossed_corners.md`.
+The table was last written after the repairs of RAIL_OK's trip, the zero-current detector and the dead time, with
+the lockout bench added. There every row is met except lout_fast at ff_hot_low, sf_hot, fs_hot and ss_hot_rc_low
+(0.087 to 0.092 uH, as before, see below), and the rail_monitor rows at ss_hot_rc_low and ff_cold_rc_high, where
+RAIL_OK rises below the ramp's 3.6 V floor and not at all up to 5.0 V (see Bias). The rising trip is 4.29 to 4.52 V
+at the other six crossed corners, and zero_current_left holds at all eight.
 Five cases failed there. All five are repaired as follows, with linamp's output inductance at 125 C under its own
 heading. The detectors' repair at ss, -40 C and a 4.2 V battery was withdrawn once and stands again since the
 sixth attempt, which lengthened the zero-current blanking.
