@@ -100,6 +100,9 @@ FURTHER = [
          ["rail_ok_rise", "rail_ok_rise_mismatch"], ["rail_ok_rise"]),
     Line("VRAIL monitor hysteresis", "Rising less falling trip of RAIL_OK, VRAIL ramped at 10 mV/us with its ripple",
          ["rail_ok_hysteresis"]),
+    Line("Battery lockout release", "VBAT at which the buck is enabled again, VBAT swept down to 1.6 V and up at "
+         "about 0.11 V/us", ["lockout_release"]),
+    Line("Battery lockout hysteresis", "Release less trip on the same sweep", ["lockout_hysteresis"]),
     Line("TRIM_CMP threshold, Iq/10", "Rising edge of TRIM_CMP, 27 C, VRAIL 5.0 V, TEST high", ["trim_threshold"]),
     Line("TRIM_CMP decision time", "Iq/10 stepped from 85 to 115 uA, 27 C, VRAIL 5.0 V, TEST high",
          ["trim_decision"]),

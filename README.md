@@ -50,7 +50,7 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit a770ccf with an
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit b4ad0c7 with an
 empty HOME, at the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst
 over the corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit
 (negative where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block,
@@ -61,72 +61,75 @@ loads. The rows marked model come from the real-number model `model/sante.sv`, w
 agreement benches take from linamp_block, hyscomp_block, drivers and idle at the same corner. The logic rows come
 from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. sante.toml ended SIGNOFF OPEN,
 with lx_overshoot as its one failure, which stands in `signoff/pending`, and linamp.toml SIGNOFF PASS. The run took
-48.0 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum. A second
-run in a fresh clone of aee3a40, whose iq bench holds RST_N high with no pulse and whose other changes are to
-documents, scripts and their tests, gave the same verdicts and the same figure for every row in 44.4 minutes.
+37.2 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 55 % | 63.57 % | +8.57 % | ss_hot vbat=3.0 vdd=5.25; 63.57 to 79.27 over 16 values | met |
-| bandwidth | at least 15 MHz | 37.12 MHz | +22.1 MHz | ss_hot vout=2.5; 37.12 to 78.52 over 4 values | met |
-| phase_margin | at least 50 deg | 90.45 deg | +40.5 deg | ss_hot vout=3.5; 90.45 to 97.5 over 12 values | met |
-| psrr | at least 26 dB | 42.79 dB | +16.8 dB | ss_hot vout=3.5; 42.79 to 49.22 over 12 values | met |
-| iq_trimmed | at least 0.75, at most 1.25 mA | 1.138 mA | +0.112 mA | ff_cold sample 4; 0.8922 to 1.138 over 144 values | met |
-| rail_current | at most 4 mA | 2.497 mA | +1.5 mA | tt | met |
-| tracking_error (model) | at most 6 % | 2.075 % | +3.92 % | ss_hot; 0.8542 to 2.075 over 4 values | met |
-| tracking_tt | at most 6 % | 0.5462 % | +5.45 % | tt vbat=3.6 | met |
-| tracking | at most 6 % | 0.8588 % | +5.14 % | ss_hot vbat=3.0 vdd=4.75; 0.387 to 0.8588 over 16 values | met |
+| efficiency | at least 55 % | 63.75 % | +8.75 % | ss_hot vbat=3.0 vdd=5.25; 63.75 to 79.1 over 16 values | met |
+| bandwidth | at least 15 MHz | 37.09 MHz | +22.1 MHz | ss_hot vout=2.5; 37.09 to 78.79 over 4 values | met |
+| phase_margin | at least 50 deg | 90.42 deg | +40.4 deg | ss_hot vout=3.5; 90.42 to 97.53 over 12 values | met |
+| psrr | at least 26 dB | 42.78 dB | +16.8 dB | ss_hot vout=3.5; 42.78 to 52.31 over 12 values | met |
+| iq_trimmed | at least 0.75, at most 1.25 mA | 1.128 mA | +0.122 mA | ff_cold sample 1; 0.9098 to 1.128 over 144 values | met |
+| rail_current | at most 4 mA | 2.487 mA | +1.51 mA | tt | met |
+| tracking_error (model) | at most 6 % | 2.077 % | +3.92 % | ss_hot; 0.8502 to 2.077 over 4 values | met |
+| tracking_tt | at most 6 % | 0.5442 % | +5.46 % | tt vbat=3.6 | met |
+| tracking | at most 6 % | 0.8588 % | +5.14 % | ss_hot vbat=3.0 vdd=4.75; 0.3846 to 0.8588 over 16 values | met |
 | startup | at most 10 us | 0 us | +10 us | tt; 0 to 0 over 4 values | met |
-| model_agreement (model against extracted) | at most 3 pp | 2.007 pp | +0.993 pp | tt; 0.0482 to 2.007 over 4 values | met |
+| model_agreement (model against extracted) | at most 3 pp | 2.057 pp | +0.943 pp | tt; 0.1 to 2.057 over 4 values | met |
 | logic_bench | at most 0 | 0 | +0 | tt | met |
 | logic_reset | at most 0 | 0 | +0 | tt | met |
 | logic_setup_slack | at least 0 ns | 196.4 ns | +196 ns | tt | met |
 | logic_hold_slack | at least 0 ns | 0.117 ns | +0.117 ns | tt | met |
 | logic_route_violations | at most 0 | 0 | +0 | tt | met |
-| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 37.02 MHz | +22 MHz | ss_hot vout=2.5; 37.02 to 77.84 over 4 values | met |
+| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 36.98 MHz | +22 MHz | ss_hot vout=2.5; 36.98 to 78.11 over 4 values | met |
 
-The stretch row efficiency_3v6 (at least 70 % at tt and a 3.6 V battery) reads 77.16 %. The project's own rows, from
+The stretch row efficiency_3v6 (at least 70 % at tt and a 3.6 V battery) reads 77.34 %. The project's own rows, from
 the same run:
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
 | startup_peak | at most 3 V | 2.555 V | +0.445 V | ff_cold; 2.522 to 2.554 over 4 values | met |
-| lx_overshoot | at most 0.6 V | 0.6811 V | -0.0811 V | ss_hot vbat=3.0; 0.5683 to 0.6811 over 4 values, 3 outside the limit | missed, in `signoff/pending` |
-| resume_switching | at least 25 mA | 47.82 mA | +22.8 mA | ff_cold vbat=3.0; 47.82 to 48.94 over 4 values | met |
+| lx_overshoot | at most 0.6 V | 0.6803 V | -0.0803 V | ss_hot vbat=3.0; 0.5679 to 0.6803 over 4 values, 3 outside the limit | missed, in `signoff/pending` |
+| resume_switching | at least 25 mA | 47.91 mA | +22.9 mA | ff_cold vbat=3.0; 47.91 to 48.92 over 4 values | met |
 | shifter_high | at least 90 % | 100 % | +10 % | tt; 100 to 100 over 4 values | met |
 | shifter_unpowered | at most 0.5 V | 5.203e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| phase_margin_unloaded | at least 45 deg | 62.77 deg | +17.8 deg | ff_cold rload=1000000.0 vout=3.5; 62.77 to 75.64 over 12 values | met |
-| lx_overshoot_sine | at most 0.6 V | -0.0161 V | +0.616 V | ss_hot vbat=3.0 | met |
-| efficiency_mismatch | at least 55 % | 75.84 % | +20.8 % | tt vbat=3.6 sample 3; 75.84 to 80.12 over 4 values | met |
-| tracking_mismatch | at most 6 % | 0.5506 % | +5.45 % | tt vbat=3.6 sample 1; 0.536 to 0.5506 over 4 values | met |
-| lout_slow | at most 0.12 uH | 0.09128 uH | +0.0287 uH | ss_hot | met |
-| lout_fast | at most 0.08 uH | 0.03547 uH | +0.0445 uH | ff_cold | met |
-| slew | at least 30 V/us | 55.95 V/us | +25.9 V/us | ss_hot; 55.95 to 80.92 over 8 values | met |
+| phase_margin_unloaded | at least 45 deg | 63.2 deg | +18.2 deg | ff_cold rload=1000000.0 vout=3.5; 63.2 to 75.63 over 12 values | met |
+| lx_overshoot_sine | at most 0.6 V | -0.01661 V | +0.617 V | ss_hot vbat=3.0 | met |
+| efficiency_mismatch | at least 55 % | 76.21 % | +21.2 % | tt vbat=3.6 sample 1; 76.21 to 79.22 over 4 values | met |
+| tracking_mismatch | at most 6 % | 0.567 % | +5.43 % | tt vbat=3.6 sample 1; 0.5189 to 0.567 over 4 values | met |
+| lout_slow | at most 0.12 uH | 0.09151 uH | +0.0285 uH | ss_hot | met |
+| lout_fast | at most 0.08 uH | 0.0353 uH | +0.0447 uH | ff_cold | met |
+| slew | at least 30 V/us | 55.85 V/us | +25.8 V/us | ss_hot; 55.84 to 81.46 over 8 values | met |
 | shifter_lost | at most 0.5 V | 5.202e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| backfeed_flat | at least -0.1, at most 0.1 mA | 7.891e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.926e-07 to 7.891e-05 over 4 values | met |
-| backfeed_low | at least -0.1, at most 0.1 mA | -0.05622 mA | +0.0438 mA | ff_cold vbat=2.0 venv=3.5; -0.05622 to -0.04108 over 4 values | met |
-| backfeed_flat_rail | at most 83 mA | 51.7 mA | +31.3 mA | ss_hot vbat=0 venv=2.5; 51.63 to 51.7 over 4 values | met |
-| backfeed_low_rail | at most 83 mA | 71.73 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.67 to 71.73 over 4 values | met |
+| backfeed_flat | at least -0.1, at most 0.1 mA | 7.88e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.918e-07 to 7.88e-05 over 4 values | met |
+| backfeed_low | at least -0.1, at most 0.1 mA | -0.07754 mA | +0.0225 mA | ff_cold vbat=2.0 venv=3.5; -0.07754 to -0.05801 over 4 values | met |
+| backfeed_flat_rail | at most 83 mA | 51.69 mA | +31.3 mA | ss_hot vbat=0 venv=2.5; 51.61 to 51.69 over 4 values | met |
+| backfeed_low_rail | at most 83 mA | 71.72 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.65 to 71.72 over 4 values | met |
 | rail_ok_edges | at least 1, at most 1 edges | 1 edges | +0 edges | tt; 1 to 1 over 4 values | met |
-| rail_ok_hysteresis | at least 100, at most 200 mV | 129.3 mV | +29.3 mV | ss_hot; 129.3 to 144.2 over 4 values | met |
-| buck_off_lx | at least -0.3 V | -0.01847 V | +0.282 V | ss_hot; -0.01847 to -0.008751 over 4 values | met |
-| dead_time | at least 1, at most 5 ns | 4.9 ns | +0.1 ns | ss_hot; 2.067 to 4.9 over 8 values | met |
-| reverse_current_trip | at least 0 mV | 2.193 mV | +2.19 mV | tt sample 7; 2.193 to 10.96 over 8 values | met |
+| rail_ok_hysteresis | at least 100, at most 200 mV | 157.9 mV | +42.1 mV | ss_hot; 145.1 to 157.9 over 4 values | met |
+| rail_ok_rise | at least 4, at most 4.6 V | 4.494 V | +0.106 V | ss_hot; 4.128 to 4.494 over 4 values | met |
+| rail_ok_rise_mismatch | at least 4, at most 4.6 V | 4.495 V | +0.105 V | ss_hot sample 4; 4.113 to 4.495 over 32 values | met |
+| buck_off_lx | at least -0.3 V | -0.1423 V | +0.158 V | ff_cold; -0.1423 to -0.02193 over 4 values | met |
+| buck_off_current | at least 10 mA | 30.3 mA | +20.3 mA | ss_hot; 30.3 to 46.29 over 4 values | met |
+| dead_time | at least 1, at most 5 ns | 4.264 ns | +0.736 ns | ss_hot; 1.834 to 4.264 over 8 values | met |
+| dead_time_samples | at least 1, at most 5 ns | 4.279 ns | +0.721 ns | ss_hot sample 5; 3.611 to 4.279 over 16 values | met |
+| reverse_current_trip | at least 0 mV | 2.194 mV | +2.19 mV | tt sample 7; 2.194 to 10.96 over 8 values | met |
 | reverse_current_trip_corners | at least 0 mV | 6.17 mV | +6.17 mV | ss_cold; 6.17 to 8.975 over 4 values | met |
-| zero_current_left | at least -15, at most 0 mA | -11.97 mA | +3.03 mA | tt sample 6; -11.97 to -8.356 over 8 values | met |
-| zero_current_left_corners | at least -15, at most 0 mA | -10.2 mA | +4.8 mA | ss_cold; -10.2 to -8.803 over 4 values | met |
-| hyscomp_rise | at least 5, at most 15 mA | 11.01 mA | +3.99 mA | tt vout=1.5 sample 8; 9.7 to 11.01 over 24 values | met |
-| hyscomp_rise_corners | at least 5, at most 15 mA | 10.77 mA | +4.23 mA | ss_cold vout=1.5; 10.4 to 10.77 over 12 values | met |
-| hyscomp_fall | at least -15, at most -5 mA | -11.51 mA | +3.49 mA | tt vout=3.5 sample 2; -11.51 to -10.07 over 24 values | met |
-| hyscomp_fall_corners | at least -15, at most -5 mA | -11 mA | +4 mA | ff_cold vout=3.5; -11 to -10.6 over 12 values | met |
-| trim_threshold | at least 100.5, at most 102.5 uA | 101.7 uA | +0.803 uA | ff_cold temp=27 vdd=5.0; 101.6 to 101.7 over 4 values | met |
-| trim_decision | at most 200 ns | 48.86 ns | +151 ns | ss_cold temp=27 vdd=5.0; 35.33 to 48.86 over 4 values | met |
-| efficiency_model (model) | at least 55 % | 68.53 % | +13.5 % | ss_hot; 68.53 to 79.17 over 4 values | met |
+| zero_current_left | at least -15, at most 0 mA | -13.25 mA | +1.75 mA | tt sample 6; -13.25 to -7.461 over 8 values | met |
+| zero_current_left_corners | at least -15, at most 0 mA | -9.174 mA | +5.83 mA | tt; -9.174 to -7.52 over 4 values | met |
+| zero_current_left_gentle | at least -15, at most 0 mA | -4.088 mA | +4.09 mA | ff_cold; -5.05 to -4.088 over 4 values | met |
+| hyscomp_rise | at least 5, at most 15 mA | 11.14 mA | +3.86 mA | tt vout=1.5 sample 2; 9.945 to 11.14 over 24 values | met |
+| hyscomp_rise_corners | at least 5, at most 15 mA | 10.8 mA | +4.2 mA | ff_cold vout=1.5; 10.38 to 10.79 over 12 values | met |
+| hyscomp_fall | at least -15, at most -5 mA | -11.72 mA | +3.28 mA | tt vout=3.5 sample 3; -11.72 to -9.974 over 24 values | met |
+| hyscomp_fall_corners | at least -15, at most -5 mA | -11.06 mA | +3.94 mA | ff_cold vout=3.5; -11.06 to -10.6 over 12 values | met |
+| trim_threshold | at least 100.5, at most 102.5 uA | 101.7 uA | +0.802 uA | ff_cold temp=27 vdd=5.0; 101.6 to 101.7 over 4 values | met |
+| trim_decision | at most 200 ns | 48.86 ns | +151 ns | ss_cold temp=27 vdd=5.0; 35.34 to 48.86 over 4 values | met |
+| efficiency_model (model) | at least 55 % | 68.74 % | +13.7 % | ss_hot; 68.73 to 79.4 over 4 values | met |
 
 A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %. The four
 planted faults were each caught in the same run: trim_keeps_high_bit by logic_bench (51 failed checks),
-rcd_widths_swapped by reverse_current_trip (-5.421 mV at tt sample 7), bias_mirror_digit by efficiency_model
-(49.08 to 51.80 % over the corners) and gndo_substrate_tap by LVS. `doc/crossed_corners.md` gives the block
+rcd_widths_swapped by reverse_current_trip (-5.42 mV at tt sample 7), bias_mirror_digit by efficiency_model
+(49.13 to 51.81 % over the corners) and gndo_substrate_tap by LVS. `doc/crossed_corners.md` gives the block
 benches at the crossed corners, which CI does not run.
 
 ## Getting started
@@ -194,44 +197,61 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
 
-The full run on a770ccf (the run of the results above) took 48.0 minutes on the 8 cores of its machine. Of that,
+The full run on b4ad0c7 (the run of the results above) took 37.2 minutes on the 8 cores of its machine. Of that,
 the checks of the drawn linamp's own configuration (DRC, LVS, extraction, its fault and linamp_loop) report about
-4 minutes between them, the specification rows of `signoff/sante.toml` 38.9 minutes and its three faults 6.3
+4.3 minutes between them, the specification rows of `signoff/sante.toml` 30.0 minutes and its three faults 4.2
 minutes. CI does not meet its 30-minute aim. The table below gives the elapsed time of each ngspice run at each
 corner, from the run's own `rusage` report in the ngspice logs of that run (`scripts/cpu_times.py
 build/signoff/sante/spec tt ss_cold ss_hot ff_cold --without trim_logic --without trim_flow`), with the loading of
 the models included. For the model and agreement benches it adds up the ngspice runs of the decks that they run;
 their Icarus runs (about 20 s a corner for model, 3 s for agreement) are not counted, nor is trim_flow's
 run of the stock flow (about 2.5 minutes on two threads). Each ngspice run has one thread, so this is about its CPU
-time where no more runs than cores share the machine. The previous full run, on 3195878 before the model, took
-39.7 minutes and 272.7 minutes of ngspice time. CPU time differs by up to seven times between machines.
+time where no more runs than cores share the machine. CPU time differs by up to seven times between machines.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| agreement | 370 s, 1 run | 345 s, 1 run | 331 s, 1 run | 435 s, 1 run |
-| backfeed | 92 s, 2 runs | 99 s, 2 runs | 88 s, 2 runs | 93 s, 2 runs |
-| buck_off | 118 s, 1 run | 104 s, 1 run | 89 s, 1 run | 147 s, 1 run |
-| drivers | 585 s, 9 runs | 57 s, 1 run | 49 s, 1 run | 74 s, 1 run |
-| hyscomp_block | 129 s, 27 runs | 14 s, 3 runs | 16 s, 3 runs | 14 s, 3 runs |
-| idle | 93 s, 1 run |  |  |  |
-| iq | 218 s, 6 runs | 228 s, 6 runs | 235 s, 6 runs | 295 s, 6 runs |
-| linamp_block | 31 s, 1 run | 28 s, 1 run | 26 s, 1 run | 32 s, 1 run |
-| loop | 379 s, 6 runs | 394 s, 6 runs | 326 s, 6 runs | 371 s, 6 runs |
-| lvlshift | 5 s, 1 run | 6 s, 1 run | 5 s, 1 run | 5 s, 1 run |
-| model | 226 s, 1 run | 197 s, 1 run | 189 s, 1 run | 221 s, 1 run |
-| rail_monitor | 8 s, 1 run | 8 s, 1 run | 7 s, 1 run | 8 s, 1 run |
-| resume | 177 s, 1 run | 172 s, 1 run | 157 s, 1 run | 173 s, 1 run |
-| ripple | 1332 s, 3 runs | 1131 s, 3 runs | 1057 s, 3 runs | 1931 s, 3 runs |
-| sine | 1293 s, 9 runs | 536 s, 4 runs | 715 s, 5 runs | 665 s, 4 runs |
-| startup | 519 s, 1 run | 394 s, 1 run | 359 s, 1 run | 646 s, 1 run |
-| trimcomp_block | 11 s, 1 run | 12 s, 1 run | 11 s, 1 run | 10 s, 1 run |
+| agreement | 217 s, 1 run | 228 s, 1 run | 226 s, 1 run | 248 s, 1 run |
+| backfeed | 55 s, 2 runs | 53 s, 2 runs | 49 s, 2 runs | 50 s, 2 runs |
+| buck_off | 79 s, 1 run | 89 s, 1 run | 59 s, 1 run | 131 s, 1 run |
+| drivers | 328 s, 9 runs | 31 s, 1 run | 262 s, 9 runs | 50 s, 1 run |
+| hyscomp_block | 120 s, 27 runs | 10 s, 3 runs | 11 s, 3 runs | 11 s, 3 runs |
+| idle | 53 s, 1 run |  |  |  |
+| iq | 219 s, 6 runs | 195 s, 6 runs | 208 s, 6 runs | 208 s, 6 runs |
+| linamp_block | 21 s, 1 run | 18 s, 1 run | 17 s, 1 run | 19 s, 1 run |
+| loop | 115 s, 6 runs | 104 s, 6 runs | 75 s, 6 runs | 218 s, 6 runs |
+| lvlshift | 5 s, 1 run | 5 s, 1 run | 4 s, 1 run | 4 s, 1 run |
+| model | 116 s, 1 run | 114 s, 1 run | 130 s, 1 run | 150 s, 1 run |
+| rail_monitor | 58 s, 9 runs | 60 s, 9 runs | 67 s, 9 runs | 68 s, 9 runs |
+| resume | 101 s, 1 run | 106 s, 1 run | 96 s, 1 run | 103 s, 1 run |
+| ripple | 1292 s, 3 runs | 1113 s, 3 runs | 1055 s, 3 runs | 1652 s, 3 runs |
+| sine | 908 s, 9 runs | 508 s, 4 runs | 546 s, 5 runs | 507 s, 4 runs |
+| startup | 334 s, 1 run | 247 s, 1 run | 239 s, 1 run | 391 s, 1 run |
+| trimcomp_block | 7 s, 1 run | 7 s, 1 run | 7 s, 1 run | 7 s, 1 run |
 
-Total: 301.5 minutes of ngspice run time in 175 ngspice runs.
+Total: 229.8 minutes of ngspice run time in 215 ngspice runs.
 Not counted, since they run no ngspice: trim_flow, trim_logic.
 
-The whole-circuit transients take about 28 to 50 s per simulated us in this run (ripple at tt, 1332 s for three runs
-of two 7.9 us transients each; startup at ff_cold, 646 s for its 13 us), against the 10 CPU s of the design review's
-R8, and the whole run takes 302 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
+The whole CI's ngspice time, on the same 8-core machine, against the run of aee3a40 (44.4 minutes), whose circuits
+and benches are those that this work started from:
+
+| Part | aee3a40 | b4ad0c7 |
+|---|---|---|
+| Specification rows of `signoff/sante.toml` | 269.1 min, 175 runs | 229.8 min, 215 runs |
+| Fault bias_mirror_digit (efficiency_model) | 9.8 min | 6.0 min |
+| Fault rcd_widths_swapped (reverse_current_trip) | 9.8 min | 4.0 min |
+| linamp_loop of `signoff/linamp.toml` | 1.6 min | 1.3 min |
+| Whole CI | 290.2 min | 241.1 min |
+
+The whole CI now takes 83 % of the starting run's ngspice time, against the two thirds that the plan's Simulation
+paragraph asks for, and this stands in `signoff/pending`. The new rows added 40 runs (RAIL_OK's trip with eight
+samples at every corner, the dead time with eight at ss_hot, the lockout bench). The ripple bench, 86 minutes here,
+is unchanged, because its figure moves by up to 1 dB with any change of rounding or record (design notes, Sign-off
+cost). The faults' times are the `rusage` lines of their run folders.
+
+The whole-circuit transients take about 20 to 30 s per simulated us in this run (sine at tt with KLU, 908 s for
+nine runs of 5 us; ripple at tt with the default solver, 1292 s for three runs of two 7.9 us transients each;
+startup at ff_cold, 391 s for its 13 us), against the 10 CPU s of the design review's R8, and the whole run takes
+241 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
 whole circuit has 526 transistor instances after the merge (195 of them in linamp), each a BSIM4 instance evaluated
 at every iteration (design notes, Benches and measures).
 

@@ -1165,6 +1165,10 @@ two vectors gave no speed.
 **The drivers bench's battery sweep** moved to a lockout bench of its own, so the mismatch samples skip it. It
 saves less than the plan expected: the sweep at a 10 ns step took about 15 s of a 70 s run, and the switching part
 at 0.5 ns takes the rest, so drivers at tt took 519 s for nine runs against 650 s (`signoff sim`, one job).
+The first full run after the split did not run the lockout bench at all, because the sign-off runs only benches that
+a row reads, and the battery sweep had ridden along with the drivers rows before. Two project rows now hold it: the
+release at most 3.0 V, the specification's lowest battery, and at least 100 mV of hysteresis. lockout by `signoff
+sim` at the four corners reads a release of 2.164 to 2.787 V and 157 to 176 mV of hysteresis.
 
 **Saving only the measured vectors** broke the sine deck's `par()` measures, which need every vector saved, and
 gave no speed there (54.2 against 55.3 s), so only loop, linamp_loop and ripple save fewer vectors.
