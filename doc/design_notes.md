@@ -1172,3 +1172,11 @@ sim` at the four corners reads a release of 2.164 to 2.787 V and 157 to 176 mV o
 
 **Saving only the measured vectors** broke the sine deck's `par()` measures, which need every vector saved, and
 gave no speed there (54.2 against 55.3 s), so only loop, linamp_loop and ripple save fewer vectors.
+
+**Result, short of two thirds.** The full run on b4ad0c7 (`.ci/run` in a fresh clone, 37.2 minutes on 8 cores)
+took 229.8 minutes of ngspice time in the specification's rows, 6.0 and 4.0 in the two circuit faults and 1.3 in
+linamp_loop, 241.1 minutes in all against 290.2, or 83 %. It also carries 40 more runs than the starting run, for
+the new rows. The attempts were the four above: the loop sweeps, KLU, the drivers split, and a shorter record or
+KLU in ripple, which was not taken. Ripple alone took 86 minutes in that run, and with the rest as it is two thirds
+would need it near 30. The goal stands in `signoff/pending` with these figures. CI's 30-minute aim on 8 cores is
+missed too.
