@@ -50,7 +50,7 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit b4ad0c7 with an
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit 7a59a47 with an
 empty HOME, at the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst
 over the corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit
 (negative where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block,
@@ -61,7 +61,7 @@ loads. The rows marked model come from the real-number model `model/sante.sv`, w
 agreement benches take from linamp_block, hyscomp_block, drivers and idle at the same corner. The logic rows come
 from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. sante.toml ended SIGNOFF OPEN,
 with lx_overshoot as its one failure, which stands in `signoff/pending`, and linamp.toml SIGNOFF PASS. The run took
-37.2 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
+37.1 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
@@ -118,6 +118,8 @@ the same run:
 | zero_current_left | at least -15, at most 0 mA | -13.25 mA | +1.75 mA | tt sample 6; -13.25 to -7.461 over 8 values | met |
 | zero_current_left_corners | at least -15, at most 0 mA | -9.174 mA | +5.83 mA | tt; -9.174 to -7.52 over 4 values | met |
 | zero_current_left_gentle | at least -15, at most 0 mA | -4.088 mA | +4.09 mA | ff_cold; -5.05 to -4.088 over 4 values | met |
+| lockout_release | at most 3 V | 2.787 V | +0.213 V | ss_cold; 2.164 to 2.787 over 8 values | met |
+| lockout_hysteresis | at least 100 mV | 156.8 mV | +56.8 mV | ss_hot; 156.8 to 175.9 over 4 values | met |
 | hyscomp_rise | at least 5, at most 15 mA | 11.14 mA | +3.86 mA | tt vout=1.5 sample 2; 9.945 to 11.14 over 24 values | met |
 | hyscomp_rise_corners | at least 5, at most 15 mA | 10.8 mA | +4.2 mA | ff_cold vout=1.5; 10.38 to 10.79 over 12 values | met |
 | hyscomp_fall | at least -15, at most -5 mA | -11.72 mA | +3.28 mA | tt vout=3.5 sample 3; -11.72 to -9.974 over 24 values | met |
@@ -197,9 +199,9 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
 
-The full run on b4ad0c7 (the run of the results above) took 37.2 minutes on the 8 cores of its machine. Of that,
+The full run on 7a59a47 (the run of the results above) took 37.1 minutes on the 8 cores of its machine. Of that,
 the checks of the drawn linamp's own configuration (DRC, LVS, extraction, its fault and linamp_loop) report about
-4.3 minutes between them, the specification rows of `signoff/sante.toml` 30.0 minutes and its three faults 4.2
+3.4 minutes between them, the specification rows of `signoff/sante.toml` 29.0 minutes and its three faults 5.5
 minutes. CI does not meet its 30-minute aim. The table below gives the elapsed time of each ngspice run at each
 corner, from the run's own `rusage` report in the ngspice logs of that run (`scripts/cpu_times.py
 build/signoff/sante/spec tt ss_cold ss_hot ff_cold --without trim_logic --without trim_flow`), with the loading of
@@ -208,50 +210,52 @@ their Icarus runs (about 20 s a corner for model, 3 s for agreement) are not cou
 run of the stock flow (about 2.5 minutes on two threads). Each ngspice run has one thread, so this is about its CPU
 time where no more runs than cores share the machine. CPU time differs by up to seven times between machines.
 
-| Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| agreement | 217 s, 1 run | 228 s, 1 run | 226 s, 1 run | 248 s, 1 run |
-| backfeed | 55 s, 2 runs | 53 s, 2 runs | 49 s, 2 runs | 50 s, 2 runs |
-| buck_off | 79 s, 1 run | 89 s, 1 run | 59 s, 1 run | 131 s, 1 run |
-| drivers | 328 s, 9 runs | 31 s, 1 run | 262 s, 9 runs | 50 s, 1 run |
-| hyscomp_block | 120 s, 27 runs | 10 s, 3 runs | 11 s, 3 runs | 11 s, 3 runs |
-| idle | 53 s, 1 run |  |  |  |
-| iq | 219 s, 6 runs | 195 s, 6 runs | 208 s, 6 runs | 208 s, 6 runs |
-| linamp_block | 21 s, 1 run | 18 s, 1 run | 17 s, 1 run | 19 s, 1 run |
-| loop | 115 s, 6 runs | 104 s, 6 runs | 75 s, 6 runs | 218 s, 6 runs |
-| lvlshift | 5 s, 1 run | 5 s, 1 run | 4 s, 1 run | 4 s, 1 run |
-| model | 116 s, 1 run | 114 s, 1 run | 130 s, 1 run | 150 s, 1 run |
-| rail_monitor | 58 s, 9 runs | 60 s, 9 runs | 67 s, 9 runs | 68 s, 9 runs |
-| resume | 101 s, 1 run | 106 s, 1 run | 96 s, 1 run | 103 s, 1 run |
-| ripple | 1292 s, 3 runs | 1113 s, 3 runs | 1055 s, 3 runs | 1652 s, 3 runs |
-| sine | 908 s, 9 runs | 508 s, 4 runs | 546 s, 5 runs | 507 s, 4 runs |
-| startup | 334 s, 1 run | 247 s, 1 run | 239 s, 1 run | 391 s, 1 run |
-| trimcomp_block | 7 s, 1 run | 7 s, 1 run | 7 s, 1 run | 7 s, 1 run |
+| agreement | 220 s, 1 run | 220 s, 1 run | 224 s, 1 run | 281 s, 1 run |
+| backfeed | 77 s, 2 runs | 76 s, 2 runs | 77 s, 2 runs | 75 s, 2 runs |
+| buck_off | 113 s, 1 run | 90 s, 1 run | 94 s, 1 run | 133 s, 1 run |
+| drivers | 474 s, 9 runs | 49 s, 1 run | 453 s, 9 runs | 56 s, 1 run |
+| hyscomp_block | 148 s, 27 runs | 16 s, 3 runs | 17 s, 3 runs | 17 s, 3 runs |
+| idle | 36 s, 1 run |  |  |  |
+| iq | 159 s, 6 runs | 145 s, 6 runs | 123 s, 6 runs | 131 s, 6 runs |
+| linamp_block | 30 s, 1 run | 31 s, 1 run | 27 s, 1 run | 27 s, 1 run |
+| lockout | 14 s, 1 run | 13 s, 1 run | 11 s, 1 run | 14 s, 1 run |
+| loop | 117 s, 6 runs | 116 s, 6 runs | 84 s, 6 runs | 279 s, 6 runs |
+| lvlshift | 4 s, 1 run | 5 s, 1 run | 5 s, 1 run | 5 s, 1 run |
+| model | 104 s, 1 run | 110 s, 1 run | 100 s, 1 run | 142 s, 1 run |
+| rail_monitor | 86 s, 9 runs | 87 s, 9 runs | 89 s, 9 runs | 85 s, 9 runs |
+| resume | 108 s, 1 run | 117 s, 1 run | 101 s, 1 run | 106 s, 1 run |
+| ripple | 1076 s, 3 runs | 942 s, 3 runs | 920 s, 3 runs | 1376 s, 3 runs |
+| sine | 891 s, 9 runs | 388 s, 4 runs | 552 s, 5 runs | 457 s, 4 runs |
+| startup | 320 s, 1 run | 249 s, 1 run | 225 s, 1 run | 392 s, 1 run |
+| trimcomp_block | 15 s, 1 run | 12 s, 1 run | 11 s, 1 run | 10 s, 1 run |
 
-Total: 229.8 minutes of ngspice run time in 215 ngspice runs.
+Total: 222.7 minutes of ngspice run time in 219 ngspice runs.
 Not counted, since they run no ngspice: trim_flow, trim_logic.
 
 The whole CI's ngspice time, on the same 8-core machine, against the run of aee3a40 (44.4 minutes), whose circuits
 and benches are those that this work started from:
 
-| Part | aee3a40 | b4ad0c7 |
+| Part | aee3a40 | 7a59a47 |
 |---|---|---|
-| Specification rows of `signoff/sante.toml` | 269.1 min, 175 runs | 229.8 min, 215 runs |
-| Fault bias_mirror_digit (efficiency_model) | 9.8 min | 6.0 min |
-| Fault rcd_widths_swapped (reverse_current_trip) | 9.8 min | 4.0 min |
-| linamp_loop of `signoff/linamp.toml` | 1.6 min | 1.3 min |
-| Whole CI | 290.2 min | 241.1 min |
+| Specification rows of `signoff/sante.toml` | 269.1 min, 175 runs | 222.7 min, 219 runs |
+| Fault bias_mirror_digit (efficiency_model) | 9.8 min | 7.8 min |
+| Fault rcd_widths_swapped (reverse_current_trip) | 9.8 min | 6.3 min |
+| linamp_loop of `signoff/linamp.toml` | 1.6 min | 1.2 min |
+| Whole CI | 290.2 min | 238.0 min |
 
-The whole CI now takes 83 % of the starting run's ngspice time, against the two thirds that the plan's Simulation
-paragraph asks for, and this stands in `signoff/pending`. The new rows added 40 runs (RAIL_OK's trip with eight
-samples at every corner, the dead time with eight at ss_hot, the lockout bench). The ripple bench, 86 minutes here,
+The whole CI now takes 82 % of the starting run's ngspice time, against the two thirds that the plan's Simulation
+paragraph asks for, and this stands in `signoff/pending`. The new rows added 44 runs (RAIL_OK's trip with eight
+samples at every corner, the dead time with eight at ss_hot, the lockout bench). The ripple bench, 72 minutes here,
 is unchanged, because its figure moves by up to 1 dB with any change of rounding or record (design notes, Sign-off
-cost). The faults' times are the `rusage` lines of their run folders.
+cost). The faults' times are the `rusage` lines of their run folders. The full run on b4ad0c7, one commit before the
+lockout rows, took 37.2 minutes and 241.1 minutes of ngspice time on the same machine, which shows how much the same
+work moves from run to run.
 
-The whole-circuit transients take about 20 to 30 s per simulated us in this run (sine at tt with KLU, 908 s for
-nine runs of 5 us; ripple at tt with the default solver, 1292 s for three runs of two 7.9 us transients each;
-startup at ff_cold, 391 s for its 13 us), against the 10 CPU s of the design review's R8, and the whole run takes
-241 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
+The whole-circuit transients take about 20 to 30 s per simulated us in this run (sine at tt with KLU, 891 s for
+nine runs of 5 us; ripple at ff_cold with the default solver, 1376 s for three runs of two 7.9 us transients each;
+startup at ff_cold, 392 s for its 13 us), against the 10 CPU s of the design review's R8, and the whole run takes
+238 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
 whole circuit has 526 transistor instances after the merge (195 of them in linamp), each a BSIM4 instance evaluated
 at every iteration (design notes, Benches and measures).
 

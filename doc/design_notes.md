@@ -1179,4 +1179,6 @@ linamp_loop, 241.1 minutes in all against 290.2, or 83 %. It also carries 40 mor
 the new rows. The attempts were the four above: the loop sweeps, KLU, the drivers split, and a shorter record or
 KLU in ripple, which was not taken. Ripple alone took 86 minutes in that run, and with the rest as it is two thirds
 would need it near 30. The goal stands in `signoff/pending` with these figures. CI's 30-minute aim on 8 cores is
-missed too.
+missed too. The next full run, on 7a59a47 with the lockout's two rows added, took 37.1 minutes and 238.0 minutes of
+ngspice time (222.7, 7.8, 6.3 and 1.2), 82 %, with ripple at 72 minutes: the same benches move by about 10 % from
+run to run on this machine.
