@@ -112,7 +112,8 @@ FURTHER = [
 DESIGN_CHECKS = [
     "model_agreement", "resume_switching", "shifter_high", "shifter_unpowered", "shifter_lost", "rail_ok_edges",
     "dead_time", "dead_time_samples", "reverse_current_trip", "reverse_current_trip_corners", "zero_current_left",
-    "zero_current_left_corners", "zero_current_left_gentle", "buck_off_current", "hyscomp_rise", "hyscomp_rise_corners", "hyscomp_fall", "hyscomp_fall_corners",
+    "zero_current_left_corners", "zero_current_left_gentle", "buck_off_current", "hyscomp_rise",
+    "hyscomp_rise_corners", "hyscomp_fall", "hyscomp_fall_corners",
     "logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack", "logic_route_violations",
 ]
 
