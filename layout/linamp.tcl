@@ -484,43 +484,72 @@ finish_cell lvlshift
 # place the upper row with the output arrays, NMOS devices and three level shifters
 proc upper_row {} {
     global pfet nfet native lvlshift_ports output_x cursor
-    # place the replica, then MPO between dummies beside MNO
+
+    # place MPO, the PMOS translinear units and the replica
+    # Iq follows MPO's ratio to xmtlpa, and MPO heats the die by up to 100 mW, so xmtlpa's four unit fingers
+    # sit one in each gap between MPO's slices, symmetric about the centre. The replica xmps takes the centre,
+    # where it sees the array's mean. The order is D 20 a 20 a 10 s 10 a 20 a 20 D.
     begin_group p VRAIL
-    mos xmps $pfet p 2.25 0.75 1 ISENSE gate_p VRAIL
     dummy xdpo0 $pfet p 22.5 0.75 2
-    for {set k 0} {$k < 5} {incr k} {
-        mos xmpo$k $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
-    }
+    mos xmpo0 $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
+    mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+    mos xmpo1 $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
+    mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+    mos xmpo2 $pfet p 22.5 0.75 10 VOUT gate_p VRAIL
+    mos xmps $pfet p 22.5 0.75 1 ISENSE gate_p VRAIL
+    mos xmpo3 $pfet p 22.5 0.75 10 VOUT gate_p VRAIL
+    mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+    mos xmpo4 $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
+    mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+    mos xmpo5 $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
     dummy xdpo1 $pfet p 22.5 0.75 2
     end_group
     set output_x $cursor
 
-    # place MNO between dummies, with MNT in its middle
+    # place MNO, MNT, the NMOS translinear units and the replica
+    # Iq follows MNO's ratio to xmtlna in the same way. xmtlca copies xmtlna and its ratio to xmtlna sets the
+    # PMOS side's bias, so each gap holds one unit of both, mirrored about the centre. MNT keeps its common
+    # centroid in two halves around the replica xmns. The order is D 20 a c 20 c a 10 t s t 10 a c 20 c a 20 D.
     begin_group n GND
     dummy xdno0 $nfet n 12 1 2
     mos xmno0 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmtlna0 $nfet n 12 1 1 stack_n stack_n GND
+    mos xmtlca0 $nfet n 12 1 1 stack_copy stack_n GND
     mos xmno1 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmtlca1 $nfet n 12 1 1 stack_copy stack_n GND
+    mos xmtlna1 $nfet n 12 1 1 stack_n stack_n GND
     mos xmno2 $nfet n 12 1 10 VOUT gate_n GNDO
-    mos xmnt $nfet n 12 1 10 ITRIM gate_n GND
+    mos xmnt0 $nfet n 12 1 5 ITRIM gate_n GND
+    mos xmns $nfet n 12 1 1 ISENSE gate_n GND
+    mos xmnt1 $nfet n 12 1 5 ITRIM gate_n GND
     mos xmno3 $nfet n 12 1 10 VOUT gate_n GNDO
+    mos xmtlna2 $nfet n 12 1 1 stack_n stack_n GND
+    mos xmtlca2 $nfet n 12 1 1 stack_copy stack_n GND
     mos xmno4 $nfet n 12 1 20 VOUT gate_n GNDO
+    mos xmtlca3 $nfet n 12 1 1 stack_copy stack_n GND
+    mos xmtlna3 $nfet n 12 1 1 stack_n stack_n GND
     mos xmno5 $nfet n 12 1 20 VOUT gate_n GNDO
     dummy xdno1 $nfet n 12 1 2
-    mos xmns $nfet n 1.2 1 1 ISENSE gate_n GND
 
-    # place the class-AB control and the low-side mirror
+    # pair the NMOS translinear devices between dummies
+    # xmtlnb sits beside xmabn, whose gate-source voltage it matches in the translinear loop, and their copies
+    # xmfloatn and xmtlcb take the mirrored places on the other side. The order is D nb abn floatn cb D.
+    dummy xdtn0 $nfet n 13 1 1
+    mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
     mos xmabn $nfet n 20 1 1 gate_p bias_fn gate_n
     mos xmfloatn $nfet n 20 1 1 float_top bias_fn mirror_in
+    mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
+    dummy xdtn1 $nfet n 13 1 1
+
+    # place the low-side mirror between dummies
+    # xmmirr's copy of xmmirl's current sets the balance of the folded branches, which the loop takes up as input
+    # offset. The pair stands together between its cascodes, in the order D cr r l cl D.
+    dummy xdmir0 $nfet n 20 0.5 1
     mos xmmircr $nfet n 20 0.5 10 gate_n casc_n mirror_right
     mos xmmirr $nfet n 12.5 1 4 mirror_right mirror_in GND
     mos xmmirl $nfet n 12.5 1 4 mirror_left mirror_in GND
     mos xmmircl $nfet n 20 0.5 10 mirror_in casc_n mirror_left
-
-    # interleave the NMOS translinear stacks about a common centre
-    mos xmtlnb $nfet n 13 1 1 bias_fn bias_fn stack_n
-    interleave {a c c a c a a c} a [list xmtlna $nfet n 12 1 1 stack_n stack_n GND] \
-        [list xmtlca $nfet n 12 1 1 stack_copy stack_n GND]
-    mos xmtlcb $nfet n 13 1 1 bias_fp bias_fn stack_copy
+    dummy xdmir1 $nfet n 20 0.5 1
 
     # interdigitate the native input pair between dummies
     dummy xdin0 $native n 30 1 1
@@ -550,6 +579,9 @@ begin_cell scratch
 upper_row
 set upper_nets [dict keys [spans_of $spurs]]
 
+# draw the trim DAC's unit device
+stack_cell dac_unit $pfet 1.4 4 1
+
 # draw the linear amplifier
 puts "layout: linamp"
 begin_cell linamp
@@ -560,8 +592,21 @@ begin_group p VRAIL
 
 # place the trim DAC
 mos xmtrimfix $pfet p 41.3 1 1 dac_sum IBIAS VRAIL
+
+# Place the DAC's 31 unit devices in common centroid between dummies. Each digit is the bit of one unit, and
+# the order puts the centre of every bit in the middle of the array, with bit 0 there alone. The units stand
+# upright, which keeps the array short.
+set dac_order {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
+turned dac_unit xdtrim0 VRAIL VRAIL VRAIL
+set position 0
+foreach bit $dac_order {
+    turned dac_unit xmtrim${bit}_$position VRAIL IBIAS dac_$bit
+    incr position
+}
+turned dac_unit xdtrim1 VRAIL VRAIL VRAIL
+
+# place the DAC switches and cascode
 for {set k 0} {$k < 5} {incr k} {
-    mos xmtrim$k $pfet p 1.4 4 [expr {1 << $k}] dac_$k IBIAS VRAIL
     mos xmtrimsw$k $pfet p 1 0.5 1 dac_sum trim_${k}_b dac_$k
 }
 mos xmtrimcasc $pfet p 20 1 1 bias_fn casc_p dac_sum
@@ -578,20 +623,26 @@ mos xmoffp $pfet p 4 0.5 1 gate_p ENR VRAIL
 mos xmoffcasc $pfet p 1 0.5 1 casc_p ENR VRAIL
 mos xmofffp $pfet p 1 0.5 1 bias_fp ENR VRAIL
 
-# centre the PMOS translinear stack on its diode
-mos xmtlpa0 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
-mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
+# pair the PMOS translinear devices between dummies
+# xmtlpb sits beside xmabp, whose gate-source voltage it matches in the translinear loop, and xmabp's copy
+# xmfloatp takes the other side. The order is D pb abp floatp D.
+dummy xdtp0 $pfet p 13 0.75 1
 mos xmtlpb $pfet p 13 0.75 1 bias_fp bias_fp stack_p
-mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
-mos xmtlpa3 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
-
-# place the class-AB control, folding cascodes and sources
 mos xmabp $pfet p 20 0.75 1 gate_n bias_fp gate_p
 mos xmfloatp $pfet p 20 0.75 1 mirror_in bias_fp float_top
+dummy xdtp1 $pfet p 20 0.75 1
+
+# place the folding cascodes and sources, each pair between dummies
+# A mismatch of xmfoldr and xmfoldl unbalances the branches as the mirror's does, so each pair stands side by
+# side in the order D cr cl D D fr fl D.
+dummy xdcasc0 $pfet p 20 0.5 1
 mos xmcascr $pfet p 20 0.5 20 gate_p casc_p fold_right
 mos xmcascl $pfet p 20 0.5 20 float_top casc_p fold_left
+dummy xdcasc1 $pfet p 20 0.5 1
+dummy xdfold0 $pfet p 20.33 1 1
 mos xmfoldr $pfet p 20.33 1 30 fold_right IBIAS VRAIL
 mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
+dummy xdfold1 $pfet p 20.33 1 1
 end_group
 
 # place the compensation capacitors, three plates each
