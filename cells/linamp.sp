@@ -85,7 +85,15 @@ xmno VOUT gate_n GNDO GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=100 mult=100 a
 * Return the capacitors to the cascode sources, not to the output gates. The gates then carry no Miller
 * load, and the follower's output inductance near Iq falls to about Cgate/(gm_pair*gm_out).
 xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ 5.2 pF in three plates, holds the phase margin against the wider pair
+xccph fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=29 $ 0.9 pF more, keeps the unloaded peaking at ff_cold under 1 dB; a whole plate costs 30 % of the slew at ss_hot
 xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ same as xccp
+xccnh mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=29 $ same as xccph
+
+* Damp the output with a series RC to the output stage's return. The follower's output is inductive by design
+* (L_out, for the buck's switching steps), and with the load disconnected it rings with the output capacitance,
+* which held the loop gain within 6 dB of unity up to about 200 MHz at ss_hot.
+xrzob VOUT zob_mid sky130_fd_pr__res_generic_po w=4 l=4.2 $ 51 ohm at tt, 42 to 65 over the corners
+xczob zob_mid GNDO sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=23 mult=23 $ 40 pF, a short at the ring so that the resistor damps it
 
 * replica and Iq sense
 xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=2.25 l=0.75 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 1/1000 of MPO

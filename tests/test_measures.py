@@ -39,9 +39,10 @@ def known_loop():
     unity = np.argmax(abs(loop) < 1)
     flip = np.argmax(phase < -180)
     closed = abs(loop / (1 + loop))
-    corner = np.argmax(20 * np.log10(closed / closed[0]) < -3)
+    closed_db = 20 * np.log10(closed / closed[0])
+    corner = np.argmax(closed_db < -3)
     return {"ugf_mhz": frequency[unity] / 1e6, "pm_deg": 180 + phase[unity], "gm_db": -20 * math.log10(abs(loop[flip])),
-            "bw_mhz": frequency[corner] / 1e6}
+            "bw_mhz": frequency[corner] / 1e6, "peak_db": closed_db.max()}
 
 
 def test_loop_gain_of_a_known_loop():
@@ -49,7 +50,7 @@ def test_loop_gain_of_a_known_loop():
     expected = known_loop()
     for name in ("ugf_mhz", "bw_mhz"):
         assert figures[name] == pytest.approx(expected[name], rel=0.001), name
-    for name in ("pm_deg", "gm_db"):
+    for name in ("pm_deg", "gm_db", "peak_db"):
         assert figures[name] == pytest.approx(expected[name], abs=0.05), name
 
 

@@ -2,7 +2,7 @@
 * Reads, in the current AC plot: tian_vb, the voltage of the loop's input side with 1 V injected in series from the
 * output side (+) to the input side; tian_ib, the current into the input side with 1 A injected into the break
 * node; tian_cl, the closed-loop gain, output over input. A figure whose crossing is not in the sweep is printed
-* as nan.
+* as nan. The peaking is the closed loop's highest point above its value at the first frequency.
 * Each crossing is interpolated between the two points around it, so a sweep of 100 points a decade reads the
 * known loop of tests/cases/tian_known.sp within 0.01 % of its worked figures.
 .control
@@ -32,6 +32,9 @@ if vecmin(tian_cl_db) lt -3
 else
   echo "bw_mhz = nan"
 end
+
+let tian_peak_db = vecmax(tian_cl_db)
+echo "peak_db = $&tian_peak_db"
 
 if vecmin(tian_ph) lt -180
   meas ac tian_mag_180 find tian_mag when tian_ph=-180 fall=1
