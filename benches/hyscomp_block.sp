@@ -17,12 +17,12 @@ vvout vout_s 0 dc {vout}
 rvout vout_s vout 1
 cw_vout vout 0 2p $ wire estimate, output bus
 
-* Replica current into ISENSE, 1 uA for each mA of the output stage, with about the replica's output resistance.
-* Both states hold at zero current, so the triangle starts from -20 uA. It gives both thresholds, then a step
-* from zero to 12 uA gives the delay at 2 mA of overdrive.
-isense 0 isense_src pwl 0 0 0.5u -20u 4.5u 20u 8.5u -20u 9u 0 10u 0 10.002u 12u 11u 12u
+* Replica current into ISENSE, 10 uA for each mA of the output stage, with about the replica's output resistance.
+* Both states hold at zero current, so the triangle starts from -200 uA. It gives both thresholds, then a step
+* from zero to 120 uA gives the delay at 2 mA of overdrive.
+isense 0 isense_src pwl 0 0 0.5u -200u 4.5u 200u 8.5u -200u 9u 0 10u 0 10.002u 120u 11u 120u
 vsense_meter isense_src isense dc 0
-rreplica isense vout 1meg
+rreplica isense vout 100k
 cw_isense isense 0 0.2p $ wire estimate, sense line across the macro
 
 xhys vrail 0 isense vout ib_hys comp hyscomp
@@ -35,8 +35,8 @@ xbuf_p comp_b comp vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 .tran 1n 11u
 .meas tran ih_rise find i(vsense_meter) when v(comp)={vdd/2} rise=1 td=0.5u
 .meas tran ih_fall find i(vsense_meter) when v(comp)={vdd/2} fall=1 td=0.5u
-.meas tran ih_rise_ma param='ih_rise*1e6'
-.meas tran ih_fall_ma param='ih_fall*1e6'
+.meas tran ih_rise_ma param='ih_rise*1e5'
+.meas tran ih_fall_ma param='ih_fall*1e5'
 .meas tran delay_s trig at=10.001u targ v(comp) val={vdd/2} rise=1 td=10u
 .meas tran delay_ns param='delay_s*1e9'
 

@@ -19,7 +19,7 @@ vgndo gndo 0 dc 0
 xtrc vrail vccd 0 itrim ib_trim test trim_cmp trimcomp
 
 * Load linamp and bias as hyscomp does
-xrsense isense vout 0 sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, as in hyscomp
+xrsense isense vout 0 sky130_fd_pr__res_high_po w=1 l=29.6 m=10 mult=10 $ 1 kohm, as in hyscomp
 xmhysbias ib_hys ib_hys vrail vrail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as in hyscomp
 
 * Add wire estimates

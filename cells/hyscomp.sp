@@ -1,8 +1,8 @@
 * Hysteretic current comparator
 .subckt hyscomp VRAIL GND ISENSE VOUT IBIAS COMP
 
-* sense resistor
-xrsense ISENSE VOUT GND sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 100 mV at I_H
+* Sense with ten of xrthresh's units in parallel, as one instance whose mult=10 draws the mismatch of ten units.
+xrsense ISENSE VOUT GND sky130_fd_pr__res_high_po w=1 l=29.6 m=10 mult=10 $ 1 kohm, 100 mV at I_H
 
 * Set the threshold with a current through a copy of the sense resistor. The reference sits about 100 mV above
 * VOUT while COMP is low and about 90 mV below it while COMP is high, so I_H follows the resistor ratio and IBIAS.

@@ -88,7 +88,7 @@ xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ 5.2 pF in
 xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ same as xccp
 
 * replica and Iq sense
-xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=2.25 l=0.75 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 1/1000 of MPO
-xmns ISENSE gate_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1/1000 of MNO
+xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.75 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ one MPO unit finger, 1:100
+xmns ISENSE gate_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one MNO unit finger, 1:100
 xmnt ITRIM gate_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ten MNO fingers
 .ends linamp

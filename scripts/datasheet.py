@@ -25,7 +25,7 @@ CONFIG = ROOT / "signoff" / "sante.toml"
 # is taken from the bench: every bench that holds linamp simulates its extraction.
 BENCH_SOURCES = {
     **dict.fromkeys(["sine", "loop", "ripple", "idle", "startup", "resume", "backfeed", "buck_off", "iq",
-                     "linamp_block", "linamp_loop"], "extracted"),
+                     "linamp_block", "linamp_loop", "threshold"], "extracted"),
     **dict.fromkeys(["drivers", "lockout", "hyscomp_block", "trimcomp_block", "rail_monitor", "lvlshift"],
                     "schematic"),
     "model": "model",
@@ -113,7 +113,8 @@ DESIGN_CHECKS = [
     "model_agreement", "resume_switching", "shifter_high", "shifter_unpowered", "shifter_lost", "rail_ok_edges",
     "dead_time", "dead_time_samples", "reverse_current_trip", "reverse_current_trip_corners", "zero_current_left",
     "zero_current_left_corners", "zero_current_left_gentle", "buck_off_current", "hyscomp_rise",
-    "hyscomp_rise_corners", "hyscomp_fall", "hyscomp_fall_corners",
+    "hyscomp_rise_corners", "hyscomp_fall", "hyscomp_fall_corners", "output_threshold_rise",
+    "output_threshold_rise_corners", "output_threshold_fall", "output_threshold_fall_corners",
     "logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack", "logic_route_violations",
 ]
 
