@@ -41,16 +41,17 @@ cw_isense isense 0 0.2p $ wire estimate, sense line across the macro
 venv env_s 0 dc {vout}
 renvr env_s env {renv}
 
-* Take the output current to -25 mA first, so that COMP starts low, then sweep it to +25 mA and back at 1 mA/us.
-* hyscomp decides more slowly as its overdrive shrinks, so a faster sweep reads later. At 1 mA/us the readings lie
-* within 0.35 mA of a DC sweep's (tt at 2.5 V, ss_hot and ff_cold at 1.5 V), against 1.1 mA at 10 mA/us.
-iload vout 0 pwl 0 0 1u -25m 51u 25m 101u -25m
+* Take the output current to -18 mA first, so that COMP starts low, then sweep it through each threshold at
+* 1 mA/us, from 2 to 18 mA and from -2 to -18 mA, and move fast between. hyscomp decides more slowly as its
+* overdrive shrinks, so a faster sweep reads later. At 1 mA/us the readings lie within 0.35 mA of a DC sweep's
+* (tt at 2.5 V, ss_hot and ff_cold at 1.5 V), against 1.1 mA at 10 mA/us.
+iload vout 0 pwl 0 0 1u -18m 3u 2m 19u 18m 21u -2m 37u -18m
 
 .save v(comp) i(vout_meter)
 
-.tran 20n 101u
+.tran 20n 37u
 .meas tran ih_rise find i(vout_meter) when v(comp)={vdd/2} rise=1 td=1u
-.meas tran ih_fall find i(vout_meter) when v(comp)={vdd/2} fall=1 td=51u
+.meas tran ih_fall find i(vout_meter) when v(comp)={vdd/2} fall=1 td=19u
 .meas tran ih_rise_ma param='ih_rise*1e3'
 .meas tran ih_fall_ma param='ih_fall*1e3'
 

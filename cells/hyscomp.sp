@@ -4,9 +4,9 @@
 * Sense with ten of xrthresh's units in parallel, as one instance whose mult=10 draws the mismatch of ten units.
 xrsense ISENSE VOUT GND sky130_fd_pr__res_high_po w=1 l=29.6 m=10 mult=10 $ 1 kohm, 100 mV at I_H
 
-* Set the threshold with a current through a copy of the sense resistor. The reference sits about 100 mV above
+* Set the threshold with a current through one unit of the sense resistor. The reference sits about 100 mV above
 * VOUT while COMP is low and about 90 mV below it while COMP is high, so I_H follows the resistor ratio and IBIAS.
-xrthresh thresh VOUT GND sky130_fd_pr__res_high_po w=1 l=29.6 $ same as xrsense
+xrthresh thresh VOUT GND sky130_fd_pr__res_high_po w=1 l=29.6 $ one unit of xrsense, 10 kohm
 xmpthresh thresh IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, half of the bias diode, long L against the rail
 xmnthresh tsink nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15.2 l=4 ad=4.41 as=4.41 pd=30.98 ps=30.98 $ 19 uA, trims out the comparator offset
 xmnswitch thresh COMP tsink GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small charge injection
