@@ -76,6 +76,11 @@ FURTHER = [
          "VRAIL", ["efficiency_model"]),
     Line("Phase margin without load", "VOUT 1.5, 2.5 and 3.5 V, load disconnected, buck disabled",
          ["phase_margin_unloaded"]),
+    Line("Gain margin", "VOUT 1.5, 2.5 and 3.5 V into 50 Ohm, buck disabled", ["gain_margin"]),
+    Line("Gain margin without load", "VOUT 1.5, 2.5 and 3.5 V, load disconnected, buck disabled",
+         ["gain_margin_unloaded"]),
+    Line("Closed-loop peaking", "ENV to VOUT above its low-frequency gain, VOUT 1.5, 2.5 and 3.5 V into 50 Ohm and "
+         "with the load disconnected, buck disabled", ["peaking", "peaking_unloaded"]),
     Line("Slew rate", "ENV step from 1.5 to 3.5 V and back into 50 Ohm, 20 to 80 %, linear stage alone", ["slew"]),
     Line("Output inductance of the linear stage", "Follower at its quiescent current, 1 to 5 MHz, at ss_hot and "
          "ff_cold", ["lout_slow", "lout_fast"]),

@@ -83,10 +83,10 @@ def test_left_out_and_missing_rows_are_named(tmp_path):
     table = datasheet.characteristics(datasheet.read_values(CASE, SOURCES), "case run")
     note = table.splitlines()[-1]
     assert "checks of the design that mean little to a user: `dead_time`." in note
-    assert "no line for them yet: `gain_margin`." in note
+    assert "no line for them yet: `loop_crossing`." in note
     assert "No value in this run: `tracking_error`" in note
     assert cells(table, "Slew rate")[2:] == ["none", "none", "none", "", "no value in this run"]
-    assert "| dead_time" not in table and "| gain_margin" not in table
+    assert "| dead_time" not in table and "| loop_crossing" not in table
 
 
 @pytest.mark.parametrize("content, message", [

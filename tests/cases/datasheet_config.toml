@@ -16,8 +16,8 @@ name = "bandwidth"
 figure = "loop.bw_mhz"
 
 [[spec]]
-name = "gain_margin"
-figure = "loop.gm_db"
+name = "loop_crossing"
+figure = "loop.ugf_mhz"
 
 [[spec]]
 name = "phase_margin_unloaded"
