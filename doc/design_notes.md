@@ -40,6 +40,64 @@ parameter mult, not with m, so MNO (m = 100), MNT (m = 10) and the DAC's binary 
 sigma, and the trimmed Iq spread from 0.91 to 1.08 mA at 27 C in the first iq runs. Every m in linamp now comes
 with the same mult.
 
+### Gain margin and peaking of the linear loop
+
+**The loop gain stayed within 6 dB of unity for a decade above its crossing with the load disconnected.** The loop
+bench on the extracted linamp at ss_hot, 2.5 V and the load open (`signoff sim` with the vectors written) crossed
+0 dB at 54.2 MHz and then read -2.0 dB at 78 MHz, -3.7 dB at 123 MHz and -6.2 dB at 195 MHz, where the phase passed
+-180 degrees: 75.4 degrees of phase margin but 5.9 dB of gain margin, and the closed loop peaked about 1.4 dB near
+155 MHz. Into 50 Ohm the hand deck below read 13.6 to 16.5 dB at ss_hot.
+
+**Cause.** The follower's closed-loop output impedance is inductive by design: L_out, 0.03 to 0.08 uH, is kept low
+for the buck's switching steps, and the compensation capacitors return to the cascode sources so that the output
+gates carry no Miller load. With no load to damp it, that inductance rings with the output's capacitance, and the
+loop gain near the ring stays flat instead of falling. The capacitors' return is not the cause. A hand deck of
+linamp alone as linamp_loop places it (schematic, ss_hot, 2.5 V, load open, not in the project) read 4.7 dB of gain
+margin and 4.1 dB of peaking, and these changes left the shelf in place or made it worse:
+
+| Attempt, in the hand deck | Gain margin | Other figures |
+|---|---|---|
+| landed design | 4.7 dB | crossing 58 MHz, peaking 4.1 dB |
+| compensation capacitors at four plates instead of three | 4.9 dB | crossing 41 MHz |
+| 200 Ohm in series with each compensation capacitor | 1.8 dB | crossing 196 MHz, phase margin 27 degrees |
+| each capacitor returned through a common-gate buffer of its own at 160 uA, away from the folding node | 5.0 dB | crossing 175 MHz |
+| capacitors returned to the output gates through 300 Ohm, one plate each | 7.8 dB | phase margin 36 degrees |
+| 2 pF from each folding node to its rail | 1.5 dB | peaking 15.7 dB |
+| cascodes at half width, low-side cascodes at half width, or 70 % of the output arrays | 4.1 to 4.5 dB | |
+
+**Fix.** A series RC from VOUT to GNDO damps the ring: 51 Ohm of plain poly (42 Ohm at ff_cold, 65 Ohm at ss_hot)
+and 40 pF of MIM in 23 plates. In the hand deck 100 Ohm with 10 pF gave 9.0 dB and 75 Ohm with 30 pF 13.1 dB. On the
+whole circuit (loop bench, schematic linamp) the ring sits lower, because LX and the inductor hang on VOUT through
+the damping switch, and the worst point was ss_cold at 3.5 V with the load open: 9.5 dB with 75 Ohm and 30 pF,
+10.6 dB with 60 Ohm and 40 pF, 13.0 dB with the kit's 51 Ohm and 40 pF. A lower resistor lowers the unloaded phase
+margin, so at ff_cold and 3.5 V the peaking rose to 1.2 dB with 51 Ohm and three plates of compensation. A fourth
+plate on each side brought it to 0.2 dB but cut the falling slew at ss_hot from 48.0 to 32.5 V/us (linamp_block,
+schematic), so each side has three and a half plates (6.1 pF): 0.50 dB of peaking at ff_cold and 3.5 V, 38.9 V/us
+at ss_hot. The loop bench on the schematic linamp at every corner, level and load then read a gain margin of 12.4 to
+16.9 dB, peaking of at most 0.50 dB, 57.6 to 68.7 degrees unloaded and 88.8 to 94.8 degrees into 50 Ohm, and 33.8
+to 70.6 MHz of bandwidth into 50 Ohm. The RC adds no current, and at the 1 MHz envelope it draws 0.25 mA peak.
+
+
+### Replica ratio
+
+**The replica read 6 to 43 % away from its ratio.** xmps and xmns were a tenth of a unit finger (2.25/0.75 and
+1.2/1 um) for 1:1000. A hand DC deck of linamp_loop's circuit (schematic, output current swept by a load source,
+ISENSE through hyscomp's resistor, not in the project) read 1000 x I(ISENSE)/I(VOUT) at 0.81 to 0.97 at -10 mA, 1.00
+to 1.13 at +10 mA and up to 1.43 at +2 mA over tt, ss_cold, ss_hot, ff_cold and 1.5 to 3.5 V. The narrow devices
+have their own threshold, which moves the ratio most where the output devices run in weak inversion.
+
+**Fix.** A series stack of ten unit fingers for 1:1000 read 0.49 to 0.78 in the same deck, because the long
+composite channel has a higher threshold. Each replica is now one whole unit finger of its array (1:100), drawn
+inside the array, and hyscomp's sense resistor is ten of its threshold resistor's units in parallel (1 kOhm), so
+the threshold stays 100 mV at 10 mA and hyscomp draws no more. The same deck read 0.984 to 0.999 at every corner,
+level and current from -10 to +10 mA. The replica now draws a hundredth of the output stage's current.
+
+**The threshold bench read late at 10 mA/us.** hyscomp decides more slowly as its overdrive shrinks, so sweeping
+linamp's output current at 10 mA/us read the falling threshold 1.1 mA beyond a DC sweep's. A sweep at 1 mA/us from
+-25 to +25 mA and back read within 0.35 mA of a DC sweep (tt at 2.5 V, ss_hot and ff_cold at 1.5 V, schematic) but
+took 20 to 33 s a run. The bench now sweeps at 1 mA/us only from 2 to 18 mA either way and fast between, which
+reads within 0.06 mA of the whole slow sweep at tt and ff_cold (schematic) in about 9 s a run.
+
 ## Bias
 
 **RAIL_OK from a current into a resistor alone tripped anywhere from 4.07 V to above 5.3 V** and never rose at
