@@ -197,27 +197,38 @@ proc dummy {name type kind w l nf} {
     mos $name $type $kind $w $l $nf $body $body $body
 }
 
-# place a MIM plate, its bottom plate rising on metal3 and its top plate taken out on metal4 to the left
-proc mim {name top bottom} {
-    global cursor base top_edge
-    set x0 [expr {$cursor + 2.0}]
-    setbox $x0 $base $x0 $base
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 29
-    select cell $name
-    lassign [box values] llx lly urx ury
+# place one MIM plate of height 29 um with its capacitor's lower left corner at x y
+# The generator brings the bottom plate up to a metal4 strip 1.16 to 1.64 um past the capacitor's right end, so
+# top plate wiring never crosses that end. A plate 1.85 um to the right joins the metal3 and keeps 0.4 um of metal4.
+proc plate {name width x y} {
+    setbox [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x - 0.2}] [expr {$y - 0.2}]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l 29
     select clear
-    set left [magic::i2u $llx]
-    set right [magic::i2u $urx]
-    set high [magic::i2u $ury]
-    set cy [expr {([magic::i2u $lly] + $high) / 2.0}]
-    set plate_left [expr {$left + 0.2}]
-    rect metal4 [expr {$left - 2.0}] [expr {$cy - 1.0}] [expr {$plate_left + 1.0}] [expr {$cy + 1.0}]
-    via3 [expr {$left - 1.6}] $cy
-    pin $top [expr {$left - 1.6}] $cy metal3
-    rect metal3 [expr {$right - 3.0}] $high [expr {$right - 2.6}] [expr {$high + 0.4}]
-    pin $bottom [expr {$right - 2.8}] [expr {$high + 0.2}] metal3
-    raise_top [expr {$high + 0.4}]
-    set cursor [expr {$right + 0.6}]
+}
+
+# place MIM plates side by side on one bottom plate, each entry a name, a width and a top plate net
+# Each plate takes its top plate up from a tab above its left end and its bottom plate up above its right end.
+# The tab's via stands 1.7 um above the capacitor, because metal3 of another net keeps 1.34 um from one.
+proc plates {bottom entries} {
+    global cursor base
+    set x [expr {$cursor + 0.8}]
+    set y [expr {$base + 0.2}]
+    foreach entry $entries {
+        lassign $entry name width top
+        plate $name $width $x $y
+
+        # take both plates up to the channel
+        set tab [expr {$x + 1.0}]
+        rect metal4 [expr {$tab - 0.3}] [expr {$y + 28.5}] [expr {$tab + 0.3}] [expr {$y + 30.9}]
+        via3 $tab [expr {$y + 30.7}]
+        pin $top $tab [expr {$y + 30.7}] metal3
+        set stub [expr {$x + $width - 1.14}]
+        rect metal3 [expr {$stub - 0.2}] [expr {$y + 29.2}] [expr {$stub + 0.2}] [expr {$y + 29.6}]
+        pin $bottom $stub [expr {$y + 29.4}] metal3
+        set x [expr {$x + $width + 1.85}]
+    }
+    raise_top [expr {$y + 31.0}]
+    set cursor [expr {$x - 1.85 + 1.66 + 0.6}]
 }
 
 # place a subcell whose pins end on metal4
@@ -645,13 +656,11 @@ mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
 dummy xdfold1 $pfet p 20.33 1 1
 end_group
 
-# place the compensation capacitors, three plates each
-mim xccp0 fold_right VOUT
-mim xccp1 fold_right VOUT
-mim xccp2 fold_right VOUT
-mim xccn0 mirror_right VOUT
-mim xccn1 mirror_right VOUT
-mim xccn2 mirror_right VOUT
+# place the compensation capacitors, three plates and a half plate each, with the half plates in the middle
+plates VOUT {
+    {xccp0 30 fold_right} {xccp1 30 fold_right} {xccp2 30 fold_right} {xccph 15 fold_right}
+    {xccnh 15 mirror_right} {xccn0 30 mirror_right} {xccn1 30 mirror_right} {xccn2 30 mirror_right}
+}
 
 # place the first two trim level shifters
 for {set k 0} {$k < 2} {incr k} {
@@ -738,6 +747,80 @@ foreach net $linamp_ports {
     tag $net $x $y $index
 }
 set top_edge [lindex $upper_packing 2]
+
+# Place the output damping left of the corridor, over the whole height of the cell. xczob's 23 plates fill six
+# rows of four, and the top right place holds xrzob, where the tracks of VOUT and GNDO run on to it. The bottom
+# plates form one metal3 sheet on GNDO, which stays free of substrate taps.
+select top cell
+lassign [lmap value [box values] {magic::i2u $value}] - cell_bottom - cell_top
+set column_pitch 31.85
+set row_pitch 30.2
+set block_x [expr {$left_x - 0.3 - 1.66 - 30.0 - 3 * $column_pitch}]
+set block_y [expr {$cell_bottom + ($cell_top - $cell_bottom - 183.0) / 2.0 + 2.8}]
+set slot_x [expr {$block_x + 3 * $column_pitch}]
+set slot_y [expr {$block_y + 5 * $row_pitch}]
+set track_y [lindex $upper_packing 0]
+set vout_y [dict get $track_y VOUT]
+set gndo_y [dict get $track_y GNDO]
+
+# draw the plates
+set index 0
+for {set row 0} {$row < 6} {incr row} {
+    for {set column 0} {$column < 4} {incr column} {
+        if {$row == 5 && $column == 3} continue
+        plate xczob$index 30 [expr {$block_x + $column * $column_pitch}] [expr {$block_y + $row * $row_pitch}]
+        incr index
+    }
+}
+
+# join the bottom plates between the rows, clear of every capacitor
+set right [expr {$slot_x + 31.66}]
+for {set row 0} {$row < 5} {incr row} {
+    set y [expr {$block_y + $row * $row_pitch + 29.0}]
+    rect metal3 [expr {$block_x - 0.2}] [expr {$y + 0.1}] $right [expr {$y + 1.1}]
+}
+
+# join the top plates down each column and along a bus under the block
+set bus_top [expr {$block_y - 0.6}]
+rect metal4 [expr {$block_x + 0.195}] [expr {$bus_top - 2.2}] [expr {$slot_x + 29.805}] $bus_top
+for {set column 0} {$column < 4} {incr column} {
+    set x [expr {$block_x + $column * $column_pitch}]
+    set top [expr {$column == 3 ? $slot_y - 1.395 : $slot_y + 28.805}]
+    rect metal4 [expr {$x + 0.195}] [expr {$bus_top - 0.1}] [expr {$x + 29.805}] $top
+}
+
+# place the resistor upright with its VOUT end under VOUT's track
+set resistor_x [expr {$slot_x + 4.0}]
+set resistor_y [expr {$vout_y - 1.0 - 3.1775}]
+if {$resistor_y - 4.25 < $slot_y || $gndo_y - 2.0 < $slot_y} {
+    error "layout: the tracks of VOUT and GNDO run below the resistor's place"
+}
+setbox [expr {$resistor_x - 2.0}] [expr {$resistor_y - 4.25}] [expr {$resistor_x - 2.0}] [expr {$resistor_y - 4.25}]
+magic::gencell sky130::sky130_fd_pr__res_generic_po xrzob w 4 l 4.2 guard 0
+select clear
+
+# stack vias on both ends, and take the lower end, zob_mid, down to the plate below
+foreach end {1 -1} {
+    set y [expr {$resistor_y + $end * 3.1775}]
+    foreach draw {sky130::via1_draw sky130::via2_draw sky130::via3_draw} {
+        setbox [expr {$resistor_x - 1.6}] [expr {$y - 0.7}] [expr {$resistor_x + 1.6}] [expr {$y + 0.7}]
+        $draw
+    }
+}
+rect metal4 [expr {$resistor_x - 1.7}] [expr {$slot_y - 2.0}] [expr {$resistor_x + 1.7}] \
+    [expr {$resistor_y - 3.1775 + 0.8}]
+
+# run VOUT's track on to the resistor
+lassign [dict get $upper_spans VOUT] low
+rect metal4 [expr {$resistor_x - 2.0}] [expr {$vout_y - 3.0}] $low [expr {$vout_y + 3.0}]
+
+# run GNDO's track on to the sheet, with a wide drop for the damping current
+lassign [dict get $upper_spans GNDO] low
+set drop_x [expr {$slot_x + 22.0}]
+rect metal4 $drop_x [expr {$gndo_y - 2.0}] $low [expr {$gndo_y + 2.0}]
+rect metal3 $drop_x [expr {$slot_y - 1.05}] [expr {$drop_x + 4.0}] [expr {$gndo_y + 2.0}]
+setbox [expr {$drop_x + 0.2}] [expr {$gndo_y - 1.8}] [expr {$drop_x + 3.8}] [expr {$gndo_y + 1.8}]
+sky130::via3_draw
 finish_cell linamp
 
 # write the GDS, with the level shifter alone beside it
