@@ -84,10 +84,8 @@ xmpo VOUT gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.75 m=100 mu
 xmno VOUT gate_n GNDO GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 m=100 mult=100 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 100 unit fingers, 60 mA at 1.5 V, narrow for less gate load
 * Return the capacitors to the cascode sources, not to the output gates. The gates then carry no Miller
 * load, and the follower's output inductance near Iq falls to about Cgate/(gm_pair*gm_out).
-xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ 5.2 pF in three plates, holds the phase margin against the wider pair
-xccph fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=29 $ 0.9 pF more, keeps the unloaded peaking at ff_cold under 1 dB; a whole plate costs 30 % of the slew at ss_hot
-xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=3 mult=3 $ same as xccp
-xccnh mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=29 $ same as xccph
+xccp fold_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=4 mult=4 $ 6.9 pF in four plates, holds the unloaded phase margin at ff_cold with the output RC
+xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=4 mult=4 $ same as xccp
 
 * Damp the output with a series RC to the output stage's return. The follower's output is inductive by design
 * (L_out, for the buck's switching steps), and with the load disconnected it rings with the output capacitance,

@@ -656,10 +656,10 @@ mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
 dummy xdfold1 $pfet p 20.33 1 1
 end_group
 
-# place the compensation capacitors, three plates and a half plate each, with the half plates in the middle
+# place the compensation capacitors, four plates each
 plates VOUT {
-    {xccp0 30 fold_right} {xccp1 30 fold_right} {xccp2 30 fold_right} {xccph 15 fold_right}
-    {xccnh 15 mirror_right} {xccn0 30 mirror_right} {xccn1 30 mirror_right} {xccn2 30 mirror_right}
+    {xccp0 30 fold_right} {xccp1 30 fold_right} {xccp2 30 fold_right} {xccp3 30 fold_right}
+    {xccn0 30 mirror_right} {xccn1 30 mirror_right} {xccn2 30 mirror_right} {xccn3 30 mirror_right}
 }
 
 # place the first two trim level shifters

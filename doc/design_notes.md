@@ -72,11 +72,17 @@ the damping switch, and the worst point was ss_cold at 3.5 V with the load open:
 10.6 dB with 60 Ohm and 40 pF, 13.0 dB with the kit's 51 Ohm and 40 pF. A lower resistor lowers the unloaded phase
 margin, so at ff_cold and 3.5 V the peaking rose to 1.2 dB with 51 Ohm and three plates of compensation. A fourth
 plate on each side brought it to 0.2 dB but cut the falling slew at ss_hot from 48.0 to 32.5 V/us (linamp_block,
-schematic), so each side has three and a half plates (6.1 pF): 0.50 dB of peaking at ff_cold and 3.5 V, 38.9 V/us
-at ss_hot. The loop bench on the schematic linamp at every corner, level and load then read a gain margin of 12.4 to
-16.9 dB, peaking of at most 0.50 dB, 57.6 to 68.7 degrees unloaded and 88.8 to 94.8 degrees into 50 Ohm, and 33.8
-to 70.6 MHz of bandwidth into 50 Ohm. The RC adds no current, and at the 1 MHz envelope it draws 0.25 mA peak.
-
+schematic), so three and a half plates were drawn first: on the schematic 0.50 dB and 38.9 V/us. The extracted
+linamp then missed (loop bench at every corner, level and load): the unloaded phase margin at ff_cold fell from 57.6
+to 50.8 degrees and the peaking rose to 1.03 to 1.38 dB at 1.5 to 3.5 V, with a worst gain margin of 10.7 dB at
+ss_cold and 3.5 V. The extracted linamp slews faster than the schematic (48.2 against 38.9 V/us at ss_hot), so the
+fourth plate costs less there: with four plates (6.9 pF a side) the extracted linamp_block reads 40.5 V/us at
+ss_hot. A higher resistor (60 Ohm) or a larger capacitor (29 plates) moved the gain margin and the peaking by 0.5 dB
+or less at those two points in copies of the extracted runs. The design now has four plates a side, and the loop
+bench on the extracted linamp (`signoff sim` at every corner, level and load) reads a gain margin of 10.98 to 16.77
+dB, worst at ss_cold, 3.5 V and the load open, peaking of at most 0.63 dB at ff_cold and 3.5 V with the load open,
+55.8 to 66.0 degrees of phase margin unloaded and 88.2 to 93.8 degrees into 50 Ohm, and 29.5 MHz of bandwidth at
+ss_hot. The RC adds no current, and at the 1 MHz envelope it draws 0.25 mA peak.
 
 ### Replica ratio
 
