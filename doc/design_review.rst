@@ -217,7 +217,11 @@ same CI. Every covering row passed in that run except ``lx_overshoot``, which st
      - Serious
      - Translinear units and replicas inside the output arrays, the DAC in common centroid with dummies, and rows
        on hyscomp's thresholds measured through the real replica.
-     - Not built yet: the next work on linamp covers it, with the loop of R15, in one redrawing
+     - ``layout/linamp.tcl`` (xmtlpa and xmtlna inside MPO's and MNO's arrays, xmtlpb and xmtlnb beside xmabp
+       and xmabn, each replica one unit finger inside its array for a 1:100 ratio with hyscomp's sense at
+       1 kOhm, the DAC's 31 units in common centroid between dummies), LVS and DRC of ``signoff/linamp.toml``
+       with the fault ``gndo_substrate_tap``; ``threshold`` bench, rows ``output_threshold_rise`` and
+       ``output_threshold_fall`` (eight samples at tt) and their ``_corners`` rows
    * - R15
      - Loop bench at ss_hot and 2.5 V on the extracted linamp: the loop gain stays between -2 and -6 dB from
        its first crossing to about 200 MHz, so the gain margin with the load disconnected is 5.0 to 6.1 dB and
@@ -225,7 +229,10 @@ same CI. Every covering row passed in that run except ``lx_overshoot``, which st
      - Serious
      - A loop whose gain keeps falling through crossover, at least 10 dB of gain margin and at most 1 dB of
        closed-loop peaking, loaded and unloaded.
-     - Not built yet: the next work on linamp covers it, with the matching of R14, in one redrawing
+     - ``loop`` bench, rows ``gain_margin``, ``gain_margin_unloaded``, ``peaking`` and ``peaking_unloaded`` at
+       every corner and level; ``linamp_loop`` rows ``linamp_gain_margin`` and ``linamp_peaking`` of
+       ``signoff/linamp.toml`` (a series RC on VOUT and four compensation plates a side; design notes, Gain margin
+       and peaking of the linear loop)
    * - Minor
      - ``trim_ctrl`` samples TRIM_CMP, an analog comparator's output with no timing relation to CLK, with no
        synchroniser, and takes its first decision before trimcomp starts when TEST rises with RST_N high.
@@ -250,7 +257,8 @@ same CI. Every covering row passed in that run except ``lx_overshoot``, which st
        rides 0.53 V up on hyscomp's 10 kOhm.
      - Minor
      - None needed: the error lies above the threshold.
-     - None
+     - None. With the 1:100 replica and 1 kOhm (R14) the drain would ride about 0.8 V up at 80 mA by the
+       ratio alone (worked, not simulated), still above the threshold
    * - Cost
      - The corners-and-layout run took 273 minutes of ngspice time, 39.7 minutes on 8 cores, and would take more
        than two hours on two cores, past CI's 120 minutes.

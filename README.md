@@ -23,8 +23,8 @@ envelope peaks above the battery come from the rail.
 | Block | File | Supply | What it does |
 |---|---|---|---|
 | bias | `cells/bias.sp` | VRAIL | mirrors from IREF, power-down, RAIL_OK above about 4.3 V |
-| linamp | `cells/linamp.sp` | VRAIL | folded-cascode OTA with a native input pair, Monticelli class-AB output, cascoded Miller compensation, 5-bit Iq trim DAC, replica current sense, Iq sense |
-| hyscomp | `cells/hyscomp.sp` | VRAIL | compares the linear stage's current with +-10 mA, about 20 ns |
+| linamp | `cells/linamp.sp` | VRAIL | folded-cascode OTA with a native input pair, Monticelli class-AB output, cascoded Miller compensation, series RC damping on VOUT, 5-bit Iq trim DAC, 1:100 replica current sense, Iq sense |
+| hyscomp | `cells/hyscomp.sp` | VRAIL | compares the linear stage's current, through the replica and 1 kOhm, with +-10 mA, about 20 ns |
 | gatedrv | `cells/gatedrv.sp` | VBAT | enable and battery lockout, zero-current and reverse-current detectors, dead time, tapered drivers |
 | pswitch | `cells/pswitch.sp` | VBAT | high-side PMOS with a switched n-well, low-side NMOS, damping switch from LX to VOUT |
 | trimcomp | `cells/trimcomp.sp` | VRAIL, VCCD | Iq/10 against 10·IREF in tester mode |
@@ -156,8 +156,8 @@ make datasheet RUN="..."  # the datasheet's table and curves from a full run's b
 schematics. It simulates linamp's extraction with each group of equal parallel fingers merged into one device
 with a multiplier (`make extract`, `scripts/merge_parallel.py`), which runs about 2.5 times faster than the
 extraction written finger by finger (design notes, Benches and measures); signoff matches that netlist with the
-schematic before it simulates it. `signoff/linamp.toml` judges the drawn linamp alone: DRC, LVS, extraction and
-its bandwidth row, on its extraction as written.
+schematic before it simulates it. `signoff/linamp.toml` judges the drawn linamp alone: DRC, LVS, extraction,
+its bandwidth row and its gain-margin and peaking rows, on its extraction as written.
 
 `.ci/run` installs what the project takes from the package registries, checks the tools and runs `make test`.
 While designing, run one bench at one corner, for example
@@ -175,7 +175,7 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | Bench | Circuit | Conditions | Prints |
 |---|---|---|---|
 | sine | whole | 1 MHz sine 1.5 to 3.5 V into 50 Ohm, two whole cycles after three of settling | eff_pct, err_pct, ripple_mv, fsw_mhz, lx_over_vbat_v |
-| loop | whole | buck disabled, inductor and LX in place, loop broken at VSENSE, 100 points a decade from 100 kHz to 1 GHz, crossings interpolated | bw_mhz, ugf_mhz, pm_deg, gm_db |
+| loop | whole | buck disabled, inductor and LX in place, loop broken at VSENSE, 100 points a decade from 100 kHz to 1 GHz, crossings interpolated | bw_mhz, ugf_mhz, pm_deg, gm_db, peak_db |
 | ripple | whole | envelope held, one run with the rail ripple and one without, Hann-windowed DFT of the difference at 680 kHz over four periods | psrr_db |
 | idle | whole | load off, envelope at 2.5 V, buck enabled | irail_ma, edges |
 | startup | whole | rail ramping from 0 in 2 us, buck enabled from the start | settle_us, vout_peak_v |
@@ -188,10 +188,11 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | trim_flow | trim_ctrl through the stock ORFS flow on sky130hd (no corners) | 2 MHz clock, routed, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 | trim_logic | trim_ctrl in Icarus with a real-number model of Iq and trimcomp (`signoff/sante.toml`, no corners) | a search to every code and beyond both ends, RST_N and TEST dropped during searches, then a reset test | failures, unknown_after_reset |
 | linamp_block | linamp with bias, hyscomp and trimcomp | follower at Iq with no load, the closed loop into 50 Ohm returned to 2.5 V, a 1.5 to 3.5 V step into 50 Ohm, the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, bw_mhz, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
-| linamp_loop | linamp with bias (`signoff/linamp.toml`) | follower at 2.5 V into 50 Ohm | bw_mhz, pm_deg |
+| linamp_loop | linamp with bias (`signoff/linamp.toml`) | follower at 2.5 V into 50 Ohm | bw_mhz, pm_deg, gm_db, peak_db |
 | drivers | gatedrv and pswitch, LX driven through a source | switching, zero-current stops at 0.15 and 0.375 A/us, reverse-current trip | dead_ns, drv_on_ns, drv_off_ns, esw_nj, ibat_standing_ua, zcd_trip_mv, zcd_left_ma, zcd_trip_steep_mv, zcd_left_steep_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm |
 | lockout | gatedrv and pswitch, driver idle | battery swept down to 1.6 V and up to 3.2 V | uvlo_fall_v, uvlo_rise_v, uvlo_hys_mv |
-| hyscomp_block | hyscomp with bias | current step into the sense input at VOUT 1.5, 2.5 and 3.5 V | ih_rise_ma, ih_fall_ma, delay_ns |
+| hyscomp_block | hyscomp with bias | current triangle and step into the sense input at VOUT 1.5, 2.5 and 3.5 V, 10 uA for each mA of output | ih_rise_ma, ih_fall_ma, delay_ns |
+| threshold | linamp with bias, hyscomp on ISENSE and trimcomp | follower at 1.5, 2.5 and 3.5 V, its output current swept through each threshold at 1 mA/us | ih_rise_ma, ih_fall_ma |
 | trimcomp_block | trimcomp with bias | ITRIM ramped through the target, then stepped | trip_ua, decide_ns |
 | rail_monitor | bias | VRAIL ramped slowly through the trip with its ripple | rail_ok_rise_v, rail_ok_fall_v, ramp_edges, ib_lin_ua, ib_hys_ua, ib_trim_ua, irail_ua |
 | lvlshift | level shifter | VCCD rising after its 5 V domain, then VCCD and the input removed while high | out_high_pct, out_unpowered_v, out_lost_v |

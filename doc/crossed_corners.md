@@ -7,7 +7,7 @@ project row of those benches is judged there against its own limit, including th
 one corner alone. That includes lout_slow and lout_fast, whose limits hold at one battery each (0.12 uH at 3.0 V,
 0.08 uH at 4.2 V, for about the same step L_out·VBAT/L), so a corner with another battery is held to the wrong one of
 them. These figures are from the schematics, or from the extracted linamp where `signoff/sante.toml` gives it a
-layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockout`, `trimcomp_block`, `rail_monitor`.
+layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `threshold`, `drivers`, `lockout`, `trimcomp_block`, `rail_monitor`.
 
 | Corner | Process | Temperature | VRAIL | VBAT | VCCD | Passives | Result |
 |---|---|---|---|---|---|---|---|
@@ -26,9 +26,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ss_cold_high | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 8.8745e-09 | V | ss_cold_high | 8.8745e-09 | 8.8745e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.036839 | uH | ss_cold_high | 0.036839 | 0.036839 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.036839 | uH | ss_cold_high | 0.036839 | 0.036839 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 60.239 | V/us | ss_cold_high | 60.239 | 61.515 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.037412 | uH | ss_cold_high | 0.037412 | 0.037412 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.037412 | uH | ss_cold_high | 0.037412 | 0.037412 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 44.734 | V/us | ss_cold_high | 44.734 | 50.521 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 8.8745e-09 | V | ss_cold_high | 8.8745e-09 | 8.8745e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ss_cold_high | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 145.18 | mV | ss_cold_high | 145.18 | 145.18 | met on the schematic |
@@ -41,10 +41,16 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -3.5858 | mA | ss_cold_high sample 8 | -10.857 | -3.5858 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -5.691 | mA | ss_cold_high | -5.691 | -5.691 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -3.0815 | mA | ss_cold_high | -3.0815 | -3.0815 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.1 | mA | ss_cold_high vout=1.5 sample 2 | 10.093 | 11.1 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.82 | mA | ss_cold_high vout=1.5 | 10.492 | 10.82 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.865 | mA | ss_cold_high vout=3.5 sample 3 | -11.865 | -10.092 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.094 | mA | ss_cold_high vout=3.5 | -11.094 | -10.702 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 2.787 | V | ss_cold_high | 2.787 | 2.787 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 183 | mV | ss_cold_high | 183 | 183 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.078 | mA | ss_cold_high vout=1.5 sample 2 | 10.063 | 11.078 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.805 | mA | ss_cold_high vout=1.5 | 10.478 | 10.805 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.785 | mA | ss_cold_high vout=3.5 sample 3 | -11.785 | -10.072 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.074 | mA | ss_cold_high vout=3.5 | -11.074 | -10.681 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 11.075 | mA | ss_cold_high vout=1.5 sample 3 | 9.6551 | 11.075 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.511 | mA | ss_cold_high vout=1.5 | 10.234 | 10.511 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -11.536 | mA | ss_cold_high vout=3.5 sample 8 | -11.536 | -8.6231 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.7492 | mA | ss_cold_high vout=1.5 | -10.211 | -9.7492 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.63 | uA | ss_cold_high temp=27 vdd=5.0 | 101.63 | 101.63 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 48.807 | ns | ss_cold_high temp=27 vdd=5.0 | 48.807 | 48.807 | met on the schematic |
 
@@ -54,9 +60,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ff_hot_low | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 1.7127e-07 | V | ff_hot_low | 1.7127e-07 | 1.7127e-07 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.089543 | uH | ff_hot_low | 0.089543 | 0.089543 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.089543 | uH | ff_hot_low | 0.089543 | 0.089543 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 65.166 | V/us | ff_hot_low | 65.166 | 67.067 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.09179 | uH | ff_hot_low | 0.09179 | 0.09179 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.09179 | uH | ff_hot_low | 0.09179 | 0.09179 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 51.915 | V/us | ff_hot_low | 51.915 | 55.984 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 1.7127e-07 | V | ff_hot_low | 1.7127e-07 | 1.7127e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | ff_hot_low | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 157.68 | mV | ff_hot_low | 157.68 | 157.68 | met on the schematic |
@@ -69,10 +75,16 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -11.245 | mA | ff_hot_low sample 6 | -11.245 | -7.1318 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -8.3568 | mA | ff_hot_low | -8.3568 | -8.3568 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.4386 | mA | ff_hot_low | -4.4386 | -4.4386 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.205 | mA | ff_hot_low vout=1.5 sample 2 | 9.7461 | 11.205 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.697 | mA | ff_hot_low vout=1.5 | 10.368 | 10.697 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.621 | mA | ff_hot_low vout=3.5 sample 3 | -11.621 | -9.8335 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.849 | mA | ff_hot_low vout=3.5 | -10.849 | -10.574 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 2.039 | V | ff_hot_low | 2.039 | 2.039 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 144.63 | mV | ff_hot_low | 144.63 | 144.63 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.188 | mA | ff_hot_low vout=1.5 sample 2 | 9.7259 | 11.188 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.684 | mA | ff_hot_low vout=1.5 | 10.354 | 10.684 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.539 | mA | ff_hot_low vout=3.5 sample 3 | -11.539 | -9.8126 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.833 | mA | ff_hot_low vout=3.5 | -10.833 | -10.555 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 11.064 | mA | ff_hot_low vout=1.5 sample 3 | 9.205 | 11.064 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.381 | mA | ff_hot_low vout=1.5 | 10.15 | 10.381 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -8.6211 | mA | ff_hot_low vout=1.5 sample 3 | -11.366 | -8.6211 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.6331 | mA | ff_hot_low vout=1.5 | -10.013 | -9.6331 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.71 | uA | ff_hot_low temp=27 vdd=5.0 | 101.71 | 101.71 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 35.338 | ns | ff_hot_low temp=27 vdd=5.0 | 35.338 | 35.338 | met on the schematic |
 
@@ -82,9 +94,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | sf_cold | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.2107e-09 | V | sf_cold | 7.2107e-09 | 7.2107e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.03723 | uH | sf_cold | 0.03723 | 0.03723 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.03723 | uH | sf_cold | 0.03723 | 0.03723 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.523 | V/us | sf_cold | 64.523 | 69.64 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.037714 | uH | sf_cold | 0.037714 | 0.037714 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.037714 | uH | sf_cold | 0.037714 | 0.037714 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 49.928 | V/us | sf_cold | 49.928 | 54.551 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.2107e-09 | V | sf_cold | 7.2107e-09 | 7.2107e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_cold | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.04 | mV | sf_cold | 158.04 | 158.04 | met on the schematic |
@@ -97,10 +109,16 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -12.974 | mA | sf_cold sample 6 | -12.974 | -5.9036 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -7.9924 | mA | sf_cold | -7.9924 | -7.9924 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.1692 | mA | sf_cold | -4.1692 | -4.1692 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.08 | mA | sf_cold vout=1.5 sample 2 | 9.9313 | 11.08 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.75 | mA | sf_cold vout=1.5 | 10.411 | 10.75 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.788 | mA | sf_cold vout=3.5 sample 3 | -11.788 | -9.9517 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.995 | mA | sf_cold vout=3.5 | -10.995 | -10.618 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 2.5437 | V | sf_cold | 2.5437 | 2.5437 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 163.87 | mV | sf_cold | 163.87 | 163.87 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.071 | mA | sf_cold vout=1.5 sample 2 | 9.9041 | 11.071 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.732 | mA | sf_cold vout=1.5 | 10.386 | 10.732 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.7 | mA | sf_cold vout=3.5 sample 3 | -11.7 | -9.9341 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.971 | mA | sf_cold vout=3.5 | -10.971 | -10.596 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 11.116 | mA | sf_cold vout=1.5 sample 3 | 9.497 | 11.116 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.461 | mA | sf_cold vout=1.5 | 10.236 | 10.461 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -11.537 | mA | sf_cold vout=3.5 sample 8 | -11.537 | -8.4992 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.6726 | mA | sf_cold vout=1.5 | -10.151 | -9.6726 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.61 | uA | sf_cold temp=27 vdd=5.0 | 101.61 | 101.61 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.821 | ns | sf_cold temp=27 vdd=5.0 | 40.821 | 40.821 | met on the schematic |
 
@@ -110,9 +128,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | sf_hot | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 3.211e-08 | V | sf_hot | 3.211e-08 | 3.211e-08 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.087419 | uH | sf_hot | 0.087419 | 0.087419 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.087419 | uH | sf_hot | 0.087419 | 0.087419 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 62.785 | V/us | sf_hot | 62.785 | 63.342 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.089941 | uH | sf_hot | 0.089941 | 0.089941 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.089941 | uH | sf_hot | 0.089941 | 0.089941 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 48.014 | V/us | sf_hot | 48.014 | 50.839 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 3.211e-08 | V | sf_hot | 3.211e-08 | 3.211e-08 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | sf_hot | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.95 | mV | sf_hot | 158.95 | 158.95 | met on the schematic |
@@ -125,10 +143,16 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -10.978 | mA | sf_hot sample 6 | -10.978 | -6.3593 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -7.7177 | mA | sf_hot | -7.7177 | -7.7177 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.0119 | mA | sf_hot | -4.0119 | -4.0119 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.139 | mA | sf_hot vout=1.5 sample 2 | 9.9025 | 11.139 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.73 | mA | sf_hot vout=1.5 | 10.412 | 10.73 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.68 | mA | sf_hot vout=3.5 sample 3 | -11.68 | -10.01 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.966 | mA | sf_hot vout=3.5 | -10.966 | -10.653 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 1.9087 | V | sf_hot | 1.9086 | 1.9087 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 145.3 | mV | sf_hot | 145.3 | 145.3 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.118 | mA | sf_hot vout=1.5 sample 2 | 9.8781 | 11.118 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.706 | mA | sf_hot vout=1.5 | 10.394 | 10.706 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.595 | mA | sf_hot vout=3.5 sample 3 | -11.595 | -9.9902 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.947 | mA | sf_hot vout=3.5 | -10.947 | -10.633 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 10.985 | mA | sf_hot vout=1.5 sample 3 | 9.3634 | 10.985 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.422 | mA | sf_hot vout=1.5 | 10.155 | 10.422 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -11.293 | mA | sf_hot vout=3.5 sample 8 | -11.293 | -8.7604 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.6913 | mA | sf_hot vout=1.5 | -10.091 | -9.6913 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.61 | uA | sf_hot temp=27 vdd=5.0 | 101.61 | 101.61 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.821 | ns | sf_hot temp=27 vdd=5.0 | 40.821 | 40.821 | met on the schematic |
 
@@ -138,9 +162,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | fs_cold | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.5947e-09 | V | fs_cold | 7.5947e-09 | 7.5947e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.037928 | uH | fs_cold | 0.037928 | 0.037928 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.037928 | uH | fs_cold | 0.037928 | 0.037928 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.228 | V/us | fs_cold | 64.228 | 71.234 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.038493 | uH | fs_cold | 0.038493 | 0.038493 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.038493 | uH | fs_cold | 0.038493 | 0.038493 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 50.998 | V/us | fs_cold | 50.998 | 54.639 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.5947e-09 | V | fs_cold | 7.5947e-09 | 7.5947e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_cold | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 146.98 | mV | fs_cold | 146.98 | 146.98 | met on the schematic |
@@ -153,10 +177,16 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -14.845 | mA | fs_cold sample 6 | -14.845 | -8.106 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -10.11 | mA | fs_cold | -10.11 | -10.11 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -5.716 | mA | fs_cold | -5.716 | -5.716 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.131 | mA | fs_cold vout=1.5 sample 2 | 9.9825 | 11.131 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.796 | mA | fs_cold vout=1.5 | 10.466 | 10.796 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.798 | mA | fs_cold vout=3.5 sample 3 | -11.798 | -9.9665 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.981 | mA | fs_cold vout=3.5 | -10.981 | -10.645 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 2.8988 | V | fs_cold | 2.8988 | 2.8988 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 182.9 | mV | fs_cold | 182.9 | 182.9 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.112 | mA | fs_cold vout=1.5 sample 2 | 9.9624 | 11.112 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.772 | mA | fs_cold vout=1.5 | 10.45 | 10.772 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.711 | mA | fs_cold vout=3.5 sample 3 | -11.711 | -9.9491 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.968 | mA | fs_cold vout=3.5 | -10.968 | -10.626 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 11.159 | mA | fs_cold vout=1.5 sample 3 | 9.4999 | 11.159 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.488 | mA | fs_cold vout=1.5 | 10.283 | 10.488 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -11.557 | mA | fs_cold vout=3.5 sample 8 | -11.557 | -8.5086 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.7076 | mA | fs_cold vout=1.5 | -10.151 | -9.7076 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.73 | uA | fs_cold temp=27 vdd=5.0 | 101.73 | 101.73 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.978 | ns | fs_cold temp=27 vdd=5.0 | 40.978 | 40.978 | met on the schematic |
 
@@ -166,9 +196,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | fs_hot | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.092111 | uH | fs_hot | 0.092111 | 0.092111 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.092111 | uH | fs_hot | 0.092111 | 0.092111 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 58.881 | V/us | fs_hot | 58.881 | 62.187 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.094608 | uH | fs_hot | 0.094608 | 0.094608 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.094608 | uH | fs_hot | 0.094608 | 0.094608 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 45.337 | V/us | fs_hot | 45.337 | 51.553 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.7381e-07 | V | fs_hot | 7.7381e-07 | 7.7381e-07 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 | 1 | edges | fs_hot | 1 | 1 | met on the schematic |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 | 158.94 | mV | fs_hot | 158.94 | 158.94 | met on the schematic |
@@ -181,10 +211,16 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -13.027 | mA | fs_hot sample 6 | -13.027 | -8.6597 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -9.9589 | mA | fs_hot | -9.9589 | -9.9589 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -5.6675 | mA | fs_hot | -5.6675 | -5.6675 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.187 | mA | fs_hot vout=1.5 sample 2 | 9.9615 | 11.187 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.77 | mA | fs_hot vout=1.5 | 10.478 | 10.77 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.661 | mA | fs_hot vout=3.5 sample 3 | -11.661 | -10.006 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.936 | mA | fs_hot vout=3.5 | -10.936 | -10.666 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 2.2872 | V | fs_hot | 2.2872 | 2.2872 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 164.8 | mV | fs_hot | 164.8 | 164.8 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.166 | mA | fs_hot vout=1.5 sample 2 | 9.9362 | 11.166 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.746 | mA | fs_hot vout=1.5 | 10.46 | 10.746 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.579 | mA | fs_hot vout=3.5 sample 3 | -11.579 | -9.9863 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.916 | mA | fs_hot vout=3.5 | -10.916 | -10.646 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 11.044 | mA | fs_hot vout=1.5 sample 3 | 9.4226 | 11.044 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.43 | mA | fs_hot vout=1.5 | 10.27 | 10.43 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -11.299 | mA | fs_hot vout=3.5 sample 8 | -11.299 | -8.7631 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.7113 | mA | fs_hot vout=1.5 | -10.072 | -9.7113 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.73 | uA | fs_hot temp=27 vdd=5.0 | 101.73 | 101.73 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 40.978 | ns | fs_hot temp=27 vdd=5.0 | 40.978 | 40.978 | met on the schematic |
 
@@ -194,9 +230,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ss_hot_rc_low | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 5.2025e-08 | V | ss_hot_rc_low | 5.2025e-08 | 5.2025e-08 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.090171 | uH | ss_hot_rc_low | 0.090171 | 0.090171 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.090171 | uH | ss_hot_rc_low | 0.090171 | 0.090171 | missed on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 64.986 | V/us | ss_hot_rc_low | 64.986 | 68.44 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.092143 | uH | ss_hot_rc_low | 0.092143 | 0.092143 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.092143 | uH | ss_hot_rc_low | 0.092143 | 0.092143 | missed on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 53.535 | V/us | ss_hot_rc_low | 53.535 | 53.84 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 5.2023e-08 | V | ss_hot_rc_low | 5.2023e-08 | 5.2023e-08 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 |  | edges |  |  |  | not measured |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 |  | mV |  |  |  | not measured |
@@ -209,10 +245,16 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -10.121 | mA | ss_hot_rc_low sample 6 | -10.121 | -6.4737 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -7.564 | mA | ss_hot_rc_low | -7.564 | -7.564 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.0044 | mA | ss_hot_rc_low | -4.0044 | -4.0044 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.22 | mA | ss_hot_rc_low vout=1.5 sample 2 | 9.7374 | 11.22 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.7 | mA | ss_hot_rc_low vout=1.5 | 10.377 | 10.7 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.617 | mA | ss_hot_rc_low vout=3.5 sample 3 | -11.617 | -9.8419 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.85 | mA | ss_hot_rc_low vout=3.5 | -10.85 | -10.594 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 2.2138 | V | ss_hot_rc_low | 2.2138 | 2.2138 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 152.19 | mV | ss_hot_rc_low | 152.19 | 152.19 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.201 | mA | ss_hot_rc_low vout=1.5 sample 2 | 9.7182 | 11.201 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.686 | mA | ss_hot_rc_low vout=1.5 | 10.365 | 10.686 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.535 | mA | ss_hot_rc_low vout=3.5 sample 3 | -11.535 | -9.8244 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -10.834 | mA | ss_hot_rc_low vout=3.5 | -10.834 | -10.575 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 11.107 | mA | ss_hot_rc_low vout=1.5 sample 3 | 9.2049 | 11.107 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.396 | mA | ss_hot_rc_low vout=1.5 | 10.136 | 10.396 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -11.379 | mA | ss_hot_rc_low vout=3.5 sample 8 | -11.379 | -8.6425 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.6713 | mA | ss_hot_rc_low vout=1.5 | -10.013 | -9.6713 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.63 | uA | ss_hot_rc_low temp=27 vdd=5.0 | 101.63 | 101.63 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 38.606 | ns | ss_hot_rc_low temp=27 vdd=5.0 | 38.606 | 38.606 | met on the schematic |
 
@@ -222,9 +264,9 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 |---|---|---|---|---|---|---|---|
 | Level shifter output high, as a share of its 5 V domain, with VCCD at the corner's lowest level (design review R3) | at least 90 | 100 | % | ff_cold_rc_high | 100 | 100 | met on the schematic |
 | Level shifter output while VCCD is off and its 5 V domain is up (design review R5) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.035587 | uH | ff_cold_rc_high | 0.035587 | 0.035587 | met on the schematic |
-| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.035587 | uH | ff_cold_rc_high | 0.035587 | 0.035587 | met on the schematic |
-| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 61.791 | V/us | ff_cold_rc_high | 61.791 | 62.128 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 3.0 V battery | at most 0.12 | 0.036208 | uH | ff_cold_rc_high | 0.036208 | 0.036208 | met on the schematic |
+| Closed-loop output inductance of the follower at Iq, 1 to 5 MHz, keeping the buck's switching steps within the start-up band at a 4.2 V battery | at most 0.08 | 0.036208 | uH | ff_cold_rc_high | 0.036208 | 0.036208 | met on the schematic |
+| Slew rate of the follower, rising and falling, 20 to 80 % of a 1.5 to 3.5 V envelope step into 50 ohm | at least 30 | 44.671 | V/us | ff_cold_rc_high | 44.671 | 52.409 | met on the schematic |
 | Level shifter output 1.8 us after VCCD and the input are removed while the input was high, worse of a rail and a battery copy (design review R10) | at most 0.5 | 7.903e-09 | V | ff_cold_rc_high | 7.903e-09 | 7.903e-09 | met on the schematic |
 | RAIL_OK edges while the rail ramps up through the trip at 10 mV/us with its 20 mV ripple at 680 kHz, bias loaded by its next stages (design review R11) | at least 1, at most 1 |  | edges |  |  |  | not measured |
 | RAIL_OK rising trip less falling trip, read on the ramp's mean level (design review R11) | at least 100, at most 200 |  | mV |  |  |  | not measured |
@@ -237,9 +279,15 @@ layout. Benches: `lvlshift`, `linamp_block`, `hyscomp_block`, `drivers`, `lockou
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode (design review R13) | at least -15, at most 0 | -13.822 | mA | ff_cold_rc_high sample 6 | -13.822 | -6.0755 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.375 A/us, just above the steepest service slope: a positive current would freewheel through MNL's body diode, without mismatch at every corner (design review R13) | at least -15, at most 0 | -8.3552 | mA | ff_cold_rc_high | -8.3552 | -8.3552 | met on the schematic |
 | Inductor current left when the zero-current detector has opened the low side, with the current ramping at 0.15 A/us as with 1.5 V out: a stop ahead of zero leaves a positive current that freewheels through MNL's body diode | at least -15, at most 0 | -4.5108 | mA | ff_cold_rc_high | -4.5108 | -4.5108 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.095 | mA | ff_cold_rc_high vout=1.5 sample 8 | 10.117 | 11.095 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.832 | mA | ff_cold_rc_high vout=1.5 | 10.503 | 10.832 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.889 | mA | ff_cold_rc_high vout=3.5 sample 3 | -11.889 | -10.094 | met on the schematic |
-| Output-stage current, referred from the 1:1000 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.101 | mA | ff_cold_rc_high vout=3.5 | -11.101 | -10.693 | met on the schematic |
+| Battery level at which the lockout releases the buck as the battery rises: at most the lowest battery of the specification, so the buck runs over the whole battery range | at most 3 | 2.6261 | V | ff_cold_rc_high | 2.6261 | 2.6261 | met on the schematic |
+| Lockout release less lockout trip on the battery sweep, so the battery's droop under the buck's own draw cannot toggle the enable | at least 100 | 173.16 | mV | ff_cold_rc_high | 173.16 | 173.16 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side | at least 5, at most 15 | 11.074 | mA | ff_cold_rc_high vout=1.5 sample 2 | 10.089 | 11.074 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp requests the high side, without mismatch at every corner | at least 5, at most 15 | 10.813 | mA | ff_cold_rc_high vout=1.5 | 10.485 | 10.813 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks) | at least -15, at most -5 | -11.804 | mA | ff_cold_rc_high vout=3.5 sample 3 | -11.804 | -10.072 | met on the schematic |
+| Output-stage current, referred from the 1:100 replica, at which hyscomp releases the high side (negative when the stage sinks), without mismatch at every corner | at least -15, at most -5 | -11.087 | mA | ff_cold_rc_high vout=3.5 | -11.087 | -10.672 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, the output swept at 1 mA/us | at least 5, at most 15 | 11.132 | mA | ff_cold_rc_high vout=1.5 sample 3 | 9.6354 | 11.132 | met on the schematic |
+| linamp's output current at which COMP rises, read through the replica and hyscomp, without mismatch at every corner | at least 5, at most 15 | 10.532 | mA | ff_cold_rc_high vout=1.5 | 10.254 | 10.532 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, the output swept at 1 mA/us | at least -15, at most -5 | -11.517 | mA | ff_cold_rc_high vout=3.5 sample 8 | -11.517 | -8.6029 | met on the schematic |
+| linamp's output current at which COMP falls, negative when linamp sinks, read through the replica and hyscomp, without mismatch at every corner | at least -15, at most -5 | -9.7276 | mA | ff_cold_rc_high vout=1.5 | -10.21 | -9.7276 | met on the schematic |
 | Iq/10 at which TRIM_CMP rises, at the trim condition of 27 C and a 5.0 V rail: 101.5 uA, half an LSB above target, within the comparator's 1 % offset budget | at least 100.5, at most 102.5 | 101.71 | uA | ff_cold_rc_high temp=27 vdd=5.0 | 101.71 | 101.71 | met on the schematic |
 | TRIM_CMP's decision after Iq/10 steps from 85 to 115 uA, at the trim condition of 27 C and a 5.0 V rail | at most 200 | 42.661 | ns | ff_cold_rc_high temp=27 vdd=5.0 | 42.661 | 42.661 | met on the schematic |

@@ -633,11 +633,12 @@ rail, which is the load plus the quiescent current.
 ## Crossed corners
 
 `make crossed` runs every block bench once at eight crossed corners and writes `doc/crossed_corners.md`.
-The table was last written after the repairs of RAIL_OK's trip, the zero-current detector and the dead time, with
-the lockout bench added. There every row is met except lout_fast at ff_hot_low, sf_hot, fs_hot and ss_hot_rc_low
-(0.087 to 0.092 uH, as before, see below), and the rail_monitor rows at ss_hot_rc_low and ff_cold_rc_high, where
-RAIL_OK rises below the ramp's 3.6 V floor and not at all up to 5.0 V (see Bias). The rising trip is 4.29 to 4.52 V
-at the other six crossed corners, and zero_current_left holds at all eight.
+The table was last written after linamp's loop, replica and layout were reworked, with the threshold bench added.
+There every row is met except lout_fast at ff_hot_low, sf_hot, fs_hot and ss_hot_rc_low (0.090 to 0.095 uH, see
+below), and the rail_monitor rows at ss_hot_rc_low and ff_cold_rc_high, where RAIL_OK rises below the ramp's 3.6 V
+floor and not at all up to 5.0 V (see Bias). The threshold rows through the real replica hold at all eight, from
+9.20 to 11.16 mA rising and -8.50 to -11.56 mA falling over their samples and levels, and zero_current_left holds at
+all eight.
 Five cases failed there. All five are repaired as follows, with linamp's output inductance at 125 C under its own
 heading. The detectors' repair at ss, -40 C and a 4.2 V battery was withdrawn once and stands again since the
 sixth attempt, which lengthened the zero-current blanking.
@@ -929,8 +930,8 @@ Attempts, with the block deck's schematic L_out at sf_hot, fs_hot and ff_hot_low
    now, with attempt 2's bias and xmtrimfix.
 
 `make crossed` holds lout_fast (0.08 uH, the limit at a 4.2 V battery) at every crossed corner, so it reports
-that row missed at sf_hot, fs_hot, ff_hot_low and ss_hot_rc_low (0.088, 0.092, 0.090 and 0.090 uH), whose
-batteries are 3.6, 3.6, 3.0 and 3.0 V. Their step limits are 0.10, 0.10, 0.12 and 0.12 uH, which those figures
+that row missed at sf_hot, fs_hot, ff_hot_low and ss_hot_rc_low (0.090, 0.095, 0.092 and 0.092 uH in the
+last `make crossed`, with the output RC and four compensation plates), whose batteries are 3.6, 3.6, 3.0 and 3.0 V. Their step limits are 0.10, 0.10, 0.12 and 0.12 uH, which those figures
 meet. At the two crossed corners with a 4.2 V battery (ss_cold_high and ff_cold_rc_high) lout_fast is met.
 
 The figures of the design, from the project's benches on the extracted linamp, each at the corner named:
@@ -1026,7 +1027,7 @@ it, and the model reads 51.80 % at tt against the efficiency_model row's 55 % (m
 linamp is drawn by `layout/linamp.tcl`, which `make layout` runs in Magic to write `build/layout/linamp.gds` and
 `build/layout/lvlshift.gds`. The kit's generated devices stand in two rows, each on a common bottom edge and with a
 routing channel above it. The lower row holds the PMOS trim DAC, bias, translinear and folding devices in one
-n-well, the four MIM plates of the compensation capacitors and two level shifters. The upper row holds MPO in its
+n-well, the eight MIM plates of the compensation capacitors on one VOUT bottom plate and two level shifters. The upper row holds MPO in its
 own n-well, then MNO and the other NMOS devices, and three level shifters, so that the output current flows only
 between the two output arrays. Each device has its own guard ring, and the bottom side of every ring is strapped to
 a metal1 rail that carries the body net of its group (VRAIL, GND, or VCCD for the level shifter's input PMOS).
@@ -1039,13 +1040,23 @@ subcell. Its ten long-channel PMOS devices of the VCCD-loss chain are drawn as s
 fingers, turned upright so that the 8 um gates run along the row's height. `doc/linamp_layout.png` is generated
 from the GDS by `make layout-png`.
 
-The matched devices are placed as follows:
+The matched devices are placed as follows (D a dummy, numbers the fingers of an output block):
 
-- The native input pair is eight 30 um fingers in the order p n n p p n n p, between two dummies.
-- The NMOS translinear units run a c c a c a a c (xmtlna, xmtlca) between xmtlnb and xmtlcb. xmtlpb stands
-  between two pairs of xmtlpa units.
-- MNO is six blocks of 10 or 20 fingers between dummies, with the ten fingers of MNT in the middle.
-- MPO is five blocks of 20 fingers between dummies.
+| Group | Order | What it matches |
+|---|---|---|
+| MPO | D 20 tlpa 20 tlpa 10 ps 10 tlpa 20 tlpa 20 D | xmtlpa's four units against MPO, which sets Iq with MPO heating the die by up to 100 mW; the replica xmps at the centre |
+| MNO | D 20 na ca 20 ca na 10 nt ns nt 10 na ca 20 ca na 20 D | xmtlna and its copy xmtlca against MNO, MNT's ten fingers in two halves about the replica xmns |
+| NMOS translinear | D tlnb abn floatn tlcb D | xmtlnb beside xmabn, whose gate-source voltage it matches in the loop |
+| PMOS translinear | D tlpb abp floatp D | xmtlpb beside xmabp |
+| low-side mirror | D mircr mirr mirl mircl D | the mirror that balances the folded branches |
+| folding devices | D cascr cascl D, D foldr foldl D | the cascodes and the folding sources, each pair side by side |
+| trim DAC | D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 D | 31 units of 1.4/4 um, each digit its bit, every bit centred on the array |
+| input pair | D p n n p p n n p p n n p D | the native pair, six 30 um fingers a side |
+
+The single-finger units sit 0.20 to 0.28 um off their group's centre, out of arrays about 280 um long, because the
+`mos` procedure leaves a little more room to the right of a one-finger device. The output RC stands at the left end:
+xczob's 23 plates in six rows of four, their bottom plates one metal3 sheet on GNDO with no substrate tap, and
+xrzob at the top right of the block, where VOUT's wide track ends.
 
 Every device whose width sets a current ratio or a translinear voltage is drawn with the schematic's finger width,
 because the kit's models are binned by width. The tail mirror (xmbtail, xmbtailc, xmbtailn) uses 20 um fingers like
