@@ -6,8 +6,8 @@ hand and reported only faults that they could show. Each finding below is fixed 
 last column names the bench, row or test of ``signoff/sante.toml`` that now covers it. A second reading of the
 plan and the specification added the cases C1 and C2, a review of the first landing added R9 to R11 and its minor
 findings, and a review of the corners-and-layout landing added R12 to R15, its minor findings and the sign-off
-cost. Every bench, row and fault named in the last column ran in the full run on 7a59a47 (``.ci/run`` in a fresh
-clone, 37.1 minutes on 8 cores), whose figures the README and the datasheet give; the tests named there run in the
+cost. Every bench, row and fault named in the last column ran in the full run on 193b25c (``.ci/run`` in a fresh
+clone, 38.6 minutes on 8 cores), whose figures the README and the datasheet give; the tests named there run in the
 same CI. Every covering row passed in that run except ``lx_overshoot``, which stands in ``signoff/pending``.
 
 .. list-table::
@@ -265,5 +265,6 @@ same CI. Every covering row passed in that run except ``lx_overshoot``, which st
      - Serious
      - Cheaper loop, ripple and drivers benches that keep every row, corner and sample.
      - Partly: loop sweeps at 100 points a decade, the KLU solver outside the ripple deck and the drivers bench
-       without its battery sweep bring the whole CI to 82 % of the starting run's ngspice time, not two thirds,
-       and ``ci:ngspice_time`` stands in ``signoff/pending`` (design notes, Sign-off cost; README, run times)
+       without its battery sweep brought the whole CI to 82 % of the starting run's ngspice time, not two thirds;
+       with the threshold bench and the larger linamp of R14 and R15 it is 86 % in the run on 193b25c, and
+       ``ci:ngspice_time`` stands in ``signoff/pending`` (design notes, Sign-off cost; README, run times)

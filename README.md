@@ -50,58 +50,62 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit 7a59a47 with an
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit 193b25c with an
 empty HOME, at the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst
 over the corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit
 (negative where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block,
-linamp_loop, iq and the transistor half of agreement) simulates linamp as extracted from its layout, with wiring
+linamp_loop, threshold, iq and the transistor half of agreement) simulates linamp as extracted from its layout, with wiring
 capacitance and no wiring resistance; the benches of `signoff/sante.toml` take that extraction with its equal
 parallel fingers merged (`make extract`). The other blocks are schematics with junction areas and estimated wire
 loads. The rows marked model come from the real-number model `model/sante.sv`, whose parameters the model and
 agreement benches take from linamp_block, hyscomp_block, drivers and idle at the same corner. The logic rows come
 from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. sante.toml ended SIGNOFF OPEN,
 with lx_overshoot as its one failure, which stands in `signoff/pending`, and linamp.toml SIGNOFF PASS. The run took
-37.1 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
+38.6 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 55 % | 63.75 % | +8.75 % | ss_hot vbat=3.0 vdd=5.25; 63.75 to 79.1 over 16 values | met |
-| bandwidth | at least 15 MHz | 37.09 MHz | +22.1 MHz | ss_hot vout=2.5; 37.09 to 78.79 over 4 values | met |
-| phase_margin | at least 50 deg | 90.42 deg | +40.4 deg | ss_hot vout=3.5; 90.42 to 97.53 over 12 values | met |
-| psrr | at least 26 dB | 42.78 dB | +16.8 dB | ss_hot vout=3.5; 42.78 to 52.31 over 12 values | met |
-| iq_trimmed | at least 0.75, at most 1.25 mA | 1.128 mA | +0.122 mA | ff_cold sample 1; 0.9098 to 1.128 over 144 values | met |
-| rail_current | at most 4 mA | 2.487 mA | +1.51 mA | tt | met |
-| tracking_error (model) | at most 6 % | 2.077 % | +3.92 % | ss_hot; 0.8502 to 2.077 over 4 values | met |
-| tracking_tt | at most 6 % | 0.5442 % | +5.46 % | tt vbat=3.6 | met |
-| tracking | at most 6 % | 0.8588 % | +5.14 % | ss_hot vbat=3.0 vdd=4.75; 0.3846 to 0.8588 over 16 values | met |
+| efficiency | at least 55 % | 64.74 % | +9.74 % | ss_hot vbat=3.0 vdd=5.25; 64.74 to 79.27 over 16 values | met |
+| bandwidth | at least 15 MHz | 29.49 MHz | +14.5 MHz | ss_hot vout=2.5; 29.49 to 60.16 over 4 values | met |
+| phase_margin | at least 50 deg | 88.17 deg | +38.2 deg | ss_hot vout=3.5; 88.17 to 93.8 over 12 values | met |
+| psrr | at least 26 dB | 40.8 dB | +14.8 dB | ss_hot vout=3.5; 40.8 to 47.73 over 12 values | met |
+| iq_trimmed | at least 0.75, at most 1.25 mA | 1.129 mA | +0.121 mA | ff_cold sample 2; 0.9102 to 1.129 over 144 values | met |
+| rail_current | at most 4 mA | 2.496 mA | +1.5 mA | tt | met |
+| tracking_error (model) | at most 6 % | 2.325 % | +3.67 % | ss_hot; 0.9891 to 2.325 over 4 values | met |
+| tracking_tt | at most 6 % | 0.6426 % | +5.36 % | tt vbat=3.6 | met |
+| tracking | at most 6 % | 1.049 % | +4.95 % | ss_hot vbat=3.0 vdd=4.75; 0.4884 to 1.049 over 16 values | met |
 | startup | at most 10 us | 0 us | +10 us | tt; 0 to 0 over 4 values | met |
-| model_agreement (model against extracted) | at most 3 pp | 2.057 pp | +0.943 pp | tt; 0.1 to 2.057 over 4 values | met |
+| model_agreement (model against extracted) | at most 3 pp | 1.12 pp | +1.88 pp | ff_cold; 0.1879 to 1.12 over 4 values | met |
 | logic_bench | at most 0 | 0 | +0 | tt | met |
 | logic_reset | at most 0 | 0 | +0 | tt | met |
 | logic_setup_slack | at least 0 ns | 196.4 ns | +196 ns | tt | met |
 | logic_hold_slack | at least 0 ns | 0.117 ns | +0.117 ns | tt | met |
 | logic_route_violations | at most 0 | 0 | +0 | tt | met |
-| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 36.98 MHz | +22 MHz | ss_hot vout=2.5; 36.98 to 78.11 over 4 values | met |
+| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 29.4 MHz | +14.4 MHz | ss_hot vout=2.5; 29.4 to 59.87 over 4 values | met |
 
-The stretch row efficiency_3v6 (at least 70 % at tt and a 3.6 V battery) reads 77.34 %. The project's own rows, from
+The stretch row efficiency_3v6 (at least 70 % at tt and a 3.6 V battery) reads 80.74 %. The project's own rows, from
 the same run:
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| startup_peak | at most 3 V | 2.555 V | +0.445 V | ff_cold; 2.522 to 2.554 over 4 values | met |
-| lx_overshoot | at most 0.6 V | 0.6803 V | -0.0803 V | ss_hot vbat=3.0; 0.5679 to 0.6803 over 4 values, 3 outside the limit | missed, in `signoff/pending` |
-| resume_switching | at least 25 mA | 47.91 mA | +22.9 mA | ff_cold vbat=3.0; 47.91 to 48.92 over 4 values | met |
+| startup_peak | at most 3 V | 2.546 V | +0.454 V | ff_cold; 2.525 to 2.546 over 4 values | met |
+| lx_overshoot | at most 0.6 V | 0.6613 V | -0.0613 V | ss_hot vbat=3.0; 0.5495 to 0.6613 over 4 values, 3 outside the limit | missed, in `signoff/pending` |
+| resume_switching | at least 25 mA | 47.2 mA | +22.2 mA | ss_cold vbat=3.0; 47.2 to 47.56 over 4 values | met |
 | shifter_high | at least 90 % | 100 % | +10 % | tt; 100 to 100 over 4 values | met |
 | shifter_unpowered | at most 0.5 V | 5.203e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| phase_margin_unloaded | at least 45 deg | 63.2 deg | +18.2 deg | ff_cold rload=1000000.0 vout=3.5; 63.2 to 75.63 over 12 values | met |
-| lx_overshoot_sine | at most 0.6 V | -0.01661 V | +0.617 V | ss_hot vbat=3.0 | met |
-| efficiency_mismatch | at least 55 % | 76.21 % | +21.2 % | tt vbat=3.6 sample 1; 76.21 to 79.22 over 4 values | met |
-| tracking_mismatch | at most 6 % | 0.567 % | +5.43 % | tt vbat=3.6 sample 1; 0.5189 to 0.567 over 4 values | met |
-| lout_slow | at most 0.12 uH | 0.09151 uH | +0.0285 uH | ss_hot | met |
-| lout_fast | at most 0.08 uH | 0.0353 uH | +0.0447 uH | ff_cold | met |
-| slew | at least 30 V/us | 55.85 V/us | +25.8 V/us | ss_hot; 55.84 to 81.46 over 8 values | met |
+| phase_margin_unloaded | at least 45 deg | 55.83 deg | +10.8 deg | ff_cold rload=1000000.0 vout=3.5; 55.83 to 66.09 over 12 values | met |
+| gain_margin | at least 10 dB | 13.25 dB | +3.25 dB | ss_cold vout=3.5; 13.25 to 16.77 over 12 values | met |
+| gain_margin_unloaded | at least 10 dB | 10.98 dB | +0.975 dB | ss_cold rload=1000000.0 vout=3.5; 10.97 to 14.13 over 12 values | met |
+| peaking | at most 1 dB | 3.73e-05 dB | +1 dB | ff_cold vout=3.5; 0 to 3.73e-05 over 12 values | met |
+| peaking_unloaded | at most 1 dB | 0.6289 dB | +0.371 dB | ff_cold rload=1000000.0 vout=3.5; 0.1145 to 0.629 over 12 values | met |
+| lx_overshoot_sine | at most 0.6 V | -0.0194 V | +0.619 V | ss_hot vbat=3.0 | met |
+| efficiency_mismatch | at least 55 % | 80.47 % | +25.5 % | tt vbat=3.6 sample 4; 80.47 to 80.72 over 4 values | met |
+| tracking_mismatch | at most 6 % | 0.6663 % | +5.33 % | tt vbat=3.6 sample 1; 0.6411 to 0.6663 over 4 values | met |
+| lout_slow | at most 0.12 uH | 0.09394 uH | +0.0261 uH | ss_hot | met |
+| lout_fast | at most 0.08 uH | 0.03574 uH | +0.0443 uH | ff_cold | met |
+| slew | at least 30 V/us | 40.27 V/us | +10.3 V/us | ss_hot; 40.27 to 59.83 over 8 values | met |
 | shifter_lost | at most 0.5 V | 5.202e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| backfeed_flat | at least -0.1, at most 0.1 mA | 7.88e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.918e-07 to 7.88e-05 over 4 values | met |
+| backfeed_flat | at least -0.1, at most 0.1 mA | 7.796e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.042e-07 to 7.796e-05 over 4 values | met |
 | backfeed_low | at least -0.1, at most 0.1 mA | -0.07754 mA | +0.0225 mA | ff_cold vbat=2.0 venv=3.5; -0.07754 to -0.05801 over 4 values | met |
 | backfeed_flat_rail | at most 83 mA | 51.69 mA | +31.3 mA | ss_hot vbat=0 venv=2.5; 51.61 to 51.69 over 4 values | met |
 | backfeed_low_rail | at most 83 mA | 71.72 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.65 to 71.72 over 4 values | met |
@@ -109,8 +113,8 @@ the same run:
 | rail_ok_hysteresis | at least 100, at most 200 mV | 157.9 mV | +42.1 mV | ss_hot; 145.1 to 157.9 over 4 values | met |
 | rail_ok_rise | at least 4, at most 4.6 V | 4.494 V | +0.106 V | ss_hot; 4.128 to 4.494 over 4 values | met |
 | rail_ok_rise_mismatch | at least 4, at most 4.6 V | 4.495 V | +0.105 V | ss_hot sample 4; 4.113 to 4.495 over 32 values | met |
-| buck_off_lx | at least -0.3 V | -0.1423 V | +0.158 V | ff_cold; -0.1423 to -0.02193 over 4 values | met |
-| buck_off_current | at least 10 mA | 30.3 mA | +20.3 mA | ss_hot; 30.3 to 46.29 over 4 values | met |
+| buck_off_lx | at least -0.3 V | -0.146 V | +0.154 V | ff_cold; -0.1459 to -0.01948 over 4 values | met |
+| buck_off_current | at least 10 mA | 26.93 mA | +16.9 mA | ss_hot; 26.93 to 40.7 over 4 values | met |
 | dead_time | at least 1, at most 5 ns | 4.264 ns | +0.736 ns | ss_hot; 1.834 to 4.264 over 8 values | met |
 | dead_time_samples | at least 1, at most 5 ns | 4.279 ns | +0.721 ns | ss_hot sample 5; 3.611 to 4.279 over 16 values | met |
 | reverse_current_trip | at least 0 mV | 2.194 mV | +2.19 mV | tt sample 7; 2.194 to 10.96 over 8 values | met |
@@ -120,18 +124,24 @@ the same run:
 | zero_current_left_gentle | at least -15, at most 0 mA | -4.088 mA | +4.09 mA | ff_cold; -5.05 to -4.088 over 4 values | met |
 | lockout_release | at most 3 V | 2.787 V | +0.213 V | ss_cold; 2.164 to 2.787 over 8 values | met |
 | lockout_hysteresis | at least 100 mV | 156.8 mV | +56.8 mV | ss_hot; 156.8 to 175.9 over 4 values | met |
-| hyscomp_rise | at least 5, at most 15 mA | 11.14 mA | +3.86 mA | tt vout=1.5 sample 2; 9.945 to 11.14 over 24 values | met |
-| hyscomp_rise_corners | at least 5, at most 15 mA | 10.8 mA | +4.2 mA | ff_cold vout=1.5; 10.38 to 10.79 over 12 values | met |
-| hyscomp_fall | at least -15, at most -5 mA | -11.72 mA | +3.28 mA | tt vout=3.5 sample 3; -11.72 to -9.974 over 24 values | met |
-| hyscomp_fall_corners | at least -15, at most -5 mA | -11.06 mA | +3.94 mA | ff_cold vout=3.5; -11.06 to -10.6 over 12 values | met |
+| hyscomp_rise | at least 5, at most 15 mA | 11.12 mA | +3.88 mA | tt vout=1.5 sample 2; 9.916 to 11.12 over 24 values | met |
+| hyscomp_rise_corners | at least 5, at most 15 mA | 10.78 mA | +4.22 mA | ff_cold vout=1.5; 10.35 to 10.78 over 12 values | met |
+| hyscomp_fall | at least -15, at most -5 mA | -11.63 mA | +3.37 mA | tt vout=3.5 sample 3; -11.63 to -9.955 over 24 values | met |
+| hyscomp_fall_corners | at least -15, at most -5 mA | -11.05 mA | +3.95 mA | ff_cold vout=3.5; -11.05 to -10.58 over 12 values | met |
+| output_threshold_rise | at least 5, at most 15 mA | 11.06 mA | +3.94 mA | tt vout=1.5 sample 3; 9.451 to 11.06 over 24 values | met |
+| output_threshold_rise_corners | at least 5, at most 15 mA | 10.51 mA | +4.49 mA | ff_cold vout=1.5; 10.17 to 10.51 over 12 values | met |
+| output_threshold_fall | at least -15, at most -5 mA | -11.4 mA | +3.6 mA | tt vout=3.5 sample 8; -11.4 to -8.623 over 24 values | met |
+| output_threshold_fall_corners | at least -15, at most -5 mA | -9.67 mA | +4.67 mA | ss_cold vout=1.5; -10.2 to -9.67 over 12 values | met |
 | trim_threshold | at least 100.5, at most 102.5 uA | 101.7 uA | +0.802 uA | ff_cold temp=27 vdd=5.0; 101.6 to 101.7 over 4 values | met |
 | trim_decision | at most 200 ns | 48.86 ns | +151 ns | ss_cold temp=27 vdd=5.0; 35.34 to 48.86 over 4 values | met |
-| efficiency_model (model) | at least 55 % | 68.74 % | +13.7 % | ss_hot; 68.73 to 79.4 over 4 values | met |
+| efficiency_model (model) | at least 55 % | 69.21 % | +14.2 % | ss_hot; 69.21 to 79.82 over 4 values | met |
+| linamp_gain_margin (`signoff/linamp.toml`) | at least 10 dB | 14.58 dB | +4.58 dB | ff_cold vout=2.5; 14.59 to 16.8 over 4 values | met |
+| linamp_peaking (`signoff/linamp.toml`) | at most 1 dB | 0 dB | +1 dB | tt vout=2.5; 0 to 0 over 4 values | met |
 
 A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %. The four
 planted faults were each caught in the same run: trim_keeps_high_bit by logic_bench (51 failed checks),
 rcd_widths_swapped by reverse_current_trip (-5.42 mV at tt sample 7), bias_mirror_digit by efficiency_model
-(49.13 to 51.81 % over the corners) and gndo_substrate_tap by LVS. `doc/crossed_corners.md` gives the block
+(49.30 to 52.06 % over the corners) and gndo_substrate_tap by LVS. `doc/crossed_corners.md` gives the block
 benches at the crossed corners, which CI does not run.
 
 ## Getting started
@@ -200,9 +210,9 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
 
-The full run on 7a59a47 (the run of the results above) took 37.1 minutes on the 8 cores of its machine. Of that,
+The full run on 193b25c (the run of the results above) took 38.6 minutes on the 8 cores of its machine. Of that,
 the checks of the drawn linamp's own configuration (DRC, LVS, extraction, its fault and linamp_loop) report about
-3.4 minutes between them, the specification rows of `signoff/sante.toml` 29.0 minutes and its three faults 5.5
+4.6 minutes between them, the specification rows of `signoff/sante.toml` 31.0 minutes and its three faults 4.5
 minutes. CI does not meet its 30-minute aim. The table below gives the elapsed time of each ngspice run at each
 corner, from the run's own `rusage` report in the ngspice logs of that run (`scripts/cpu_times.py
 build/signoff/sante/spec tt ss_cold ss_hot ff_cold --without trim_logic --without trim_flow`), with the loading of
@@ -211,53 +221,55 @@ their Icarus runs (about 20 s a corner for model, 3 s for agreement) are not cou
 run of the stock flow (about 2.5 minutes on two threads). Each ngspice run has one thread, so this is about its CPU
 time where no more runs than cores share the machine. CPU time differs by up to seven times between machines.
 
+| Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| agreement | 220 s, 1 run | 220 s, 1 run | 224 s, 1 run | 281 s, 1 run |
-| backfeed | 77 s, 2 runs | 76 s, 2 runs | 77 s, 2 runs | 75 s, 2 runs |
-| buck_off | 113 s, 1 run | 90 s, 1 run | 94 s, 1 run | 133 s, 1 run |
-| drivers | 474 s, 9 runs | 49 s, 1 run | 453 s, 9 runs | 56 s, 1 run |
-| hyscomp_block | 148 s, 27 runs | 16 s, 3 runs | 17 s, 3 runs | 17 s, 3 runs |
-| idle | 36 s, 1 run |  |  |  |
-| iq | 159 s, 6 runs | 145 s, 6 runs | 123 s, 6 runs | 131 s, 6 runs |
-| linamp_block | 30 s, 1 run | 31 s, 1 run | 27 s, 1 run | 27 s, 1 run |
-| lockout | 14 s, 1 run | 13 s, 1 run | 11 s, 1 run | 14 s, 1 run |
-| loop | 117 s, 6 runs | 116 s, 6 runs | 84 s, 6 runs | 279 s, 6 runs |
-| lvlshift | 4 s, 1 run | 5 s, 1 run | 5 s, 1 run | 5 s, 1 run |
-| model | 104 s, 1 run | 110 s, 1 run | 100 s, 1 run | 142 s, 1 run |
-| rail_monitor | 86 s, 9 runs | 87 s, 9 runs | 89 s, 9 runs | 85 s, 9 runs |
-| resume | 108 s, 1 run | 117 s, 1 run | 101 s, 1 run | 106 s, 1 run |
-| ripple | 1076 s, 3 runs | 942 s, 3 runs | 920 s, 3 runs | 1376 s, 3 runs |
-| sine | 891 s, 9 runs | 388 s, 4 runs | 552 s, 5 runs | 457 s, 4 runs |
-| startup | 320 s, 1 run | 249 s, 1 run | 225 s, 1 run | 392 s, 1 run |
-| trimcomp_block | 15 s, 1 run | 12 s, 1 run | 11 s, 1 run | 10 s, 1 run |
+| agreement | 217 s, 1 run | 212 s, 1 run | 202 s, 1 run | 257 s, 1 run |
+| backfeed | 73 s, 2 runs | 70 s, 2 runs | 67 s, 2 runs | 64 s, 2 runs |
+| buck_off | 108 s, 1 run | 90 s, 1 run | 86 s, 1 run | 127 s, 1 run |
+| drivers | 458 s, 9 runs | 41 s, 1 run | 388 s, 9 runs | 54 s, 1 run |
+| hyscomp_block | 149 s, 27 runs | 15 s, 3 runs | 15 s, 3 runs | 15 s, 3 runs |
+| idle | 61 s, 1 run |  |  |  |
+| iq | 196 s, 6 runs | 167 s, 6 runs | 198 s, 6 runs | 199 s, 6 runs |
+| linamp_block | 28 s, 1 run | 29 s, 1 run | 24 s, 1 run | 29 s, 1 run |
+| lockout | 15 s, 1 run | 14 s, 1 run | 15 s, 1 run | 15 s, 1 run |
+| loop | 92 s, 6 runs | 99 s, 6 runs | 94 s, 6 runs | 150 s, 6 runs |
+| lvlshift | 3 s, 1 run | 5 s, 1 run | 3 s, 1 run | 4 s, 1 run |
+| model | 136 s, 1 run | 123 s, 1 run | 125 s, 1 run | 145 s, 1 run |
+| rail_monitor | 79 s, 9 runs | 82 s, 9 runs | 86 s, 9 runs | 82 s, 9 runs |
+| resume | 87 s, 1 run | 96 s, 1 run | 89 s, 1 run | 87 s, 1 run |
+| ripple | 1162 s, 3 runs | 1034 s, 3 runs | 979 s, 3 runs | 1590 s, 3 runs |
+| sine | 997 s, 9 runs | 471 s, 4 runs | 512 s, 5 runs | 461 s, 4 runs |
+| startup | 323 s, 1 run | 245 s, 1 run | 241 s, 1 run | 376 s, 1 run |
+| threshold | 352 s, 27 runs | 36 s, 3 runs | 39 s, 3 runs | 33 s, 3 runs |
+| trimcomp_block | 10 s, 1 run | 12 s, 1 run | 11 s, 1 run | 11 s, 1 run |
 
-Total: 222.7 minutes of ngspice run time in 219 ngspice runs.
+Total: 237.7 minutes of ngspice run time in 255 ngspice runs.
 Not counted, since they run no ngspice: trim_flow, trim_logic.
 
 The whole CI's ngspice time, on the same 8-core machine, against the run of aee3a40 (44.4 minutes), whose circuits
 and benches are those that this work started from:
 
-| Part | aee3a40 | 7a59a47 |
-|---|---|---|
-| Specification rows of `signoff/sante.toml` | 269.1 min, 175 runs | 222.7 min, 219 runs |
-| Fault bias_mirror_digit (efficiency_model) | 9.8 min | 7.8 min |
-| Fault rcd_widths_swapped (reverse_current_trip) | 9.8 min | 6.3 min |
-| linamp_loop of `signoff/linamp.toml` | 1.6 min | 1.2 min |
-| Whole CI | 290.2 min | 238.0 min |
+| Part | aee3a40 | 7a59a47 | 193b25c |
+|---|---|---|---|
+| Specification rows of `signoff/sante.toml` | 269.1 min, 175 runs | 222.7 min, 219 runs | 237.7 min, 255 runs |
+| Fault bias_mirror_digit (efficiency_model) | 9.8 min | 7.8 min | 6.4 min |
+| Fault rcd_widths_swapped (reverse_current_trip) | 9.8 min | 6.3 min | 4.7 min |
+| linamp_loop of `signoff/linamp.toml` | 1.6 min | 1.2 min | 1.4 min |
+| Whole CI | 290.2 min | 238.0 min | 250.2 min |
 
-The whole CI now takes 82 % of the starting run's ngspice time, against the two thirds that the plan's Simulation
-paragraph asks for, and this stands in `signoff/pending`. The new rows added 44 runs (RAIL_OK's trip with eight
-samples at every corner, the dead time with eight at ss_hot, the lockout bench). The ripple bench, 72 minutes here,
-is unchanged, because its figure moves by up to 1 dB with any change of rounding or record (design notes, Sign-off
-cost). The faults' times are the `rusage` lines of their run folders. The full run on b4ad0c7, one commit before the
-lockout rows, took 37.2 minutes and 241.1 minutes of ngspice time on the same machine, which shows how much the same
-work moves from run to run.
+The whole CI now takes 86 % of the starting run's ngspice time, against the two thirds that the plan's Simulation
+paragraph asks for, and this stands in `signoff/pending`. Since 7a59a47 the threshold bench added 36 runs (7.7
+minutes), and the larger linamp (the output RC and four compensation plates a side) runs in every whole-circuit
+bench. The ripple bench, 79 minutes here, is unchanged, because its figure moves by up to 1 dB with any change of
+rounding or record (design notes, Sign-off cost). The faults' times are the `rusage` lines of their run folders.
+The full run on b4ad0c7 took 37.2 minutes and 241.1 minutes of ngspice time on the same machine as 7a59a47 with
+nearly the same work, which shows how much the same work moves from run to run.
 
-The whole-circuit transients take about 20 to 30 s per simulated us in this run (sine at tt with KLU, 891 s for
-nine runs of 5 us; ripple at ff_cold with the default solver, 1376 s for three runs of two 7.9 us transients each;
-startup at ff_cold, 392 s for its 13 us), against the 10 CPU s of the design review's R8, and the whole run takes
-238 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
-whole circuit has 526 transistor instances after the merge (195 of them in linamp), each a BSIM4 instance evaluated
+The whole-circuit transients take about 20 to 35 s per simulated us in this run (sine at tt with KLU, 997 s for
+nine runs of 5 us; ripple at ff_cold with the default solver, 1590 s for three runs of two 7.9 us transients each;
+startup at ff_cold, 376 s for its 13 us), against the 10 CPU s of the design review's R8, and the whole run takes
+250 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
+whole circuit has 530 transistor instances after the merge (199 of them in linamp), each a BSIM4 instance evaluated
 at every iteration (design notes, Benches and measures).
 
 ## Trim procedure

@@ -1064,6 +1064,20 @@ xmbias, and the tail uses 19 um fingers. The folding sources, the cascodes and t
 fingers of 12.5 to 20 um. Finger widths are kept on a 0.01 um grid. MNO's sources reach the port GNDO through metal
 only, with no substrate tap, because extraction joins any two nets that both tap the substrate.
 
+The drawn linamp as it stands, from the full run on 193b25c (`signoff run signoff/linamp.toml` inside `.ci/run`):
+
+| Check or figure | Result |
+|---|---|
+| DRC, KLayout and Magic | no violation in linamp or lvlshift |
+| LVS | 174 devices and 16 ports match (lvlshift 23 and 6) |
+| Wiring capacitance | 14.4 pF in linamp, 0.44 pF in lvlshift |
+| Area | 1049.9 x 183.2 um, 192,319 um2, of which the output RC's block takes about 128 um of width |
+| linamp_loop at 2.5 V into 50 Ohm | bandwidth 42.3, 46.2, 29.4 and 59.9 MHz, gain margin 15.6, 14.7, 16.8 and 14.6 dB, no peaking, at tt, ss_cold, ss_hot and ff_cold |
+| Layout fault gndo_substrate_tap | caught by LVS (GND and GNDO shorted through the substrate) |
+
+The table below is from the first drawing of linamp, before the output RC, the fourth compensation plates and the
+matched groups above:
+
 | Check or figure | Result | Source |
 |---|---|---|
 | DRC, KLayout and Magic | no violation in linamp or lvlshift | `signoff run signoff/linamp.toml` |
@@ -1257,3 +1271,8 @@ would need it near 30. The goal stands in `signoff/pending` with these figures. 
 missed too. The next full run, on 7a59a47 with the lockout's two rows added, took 37.1 minutes and 238.0 minutes of
 ngspice time (222.7, 7.8, 6.3 and 1.2), 82 %, with ripple at 72 minutes: the same benches move by about 10 % from
 run to run on this machine.
+
+**After linamp's loop and matching work.** The full run on 193b25c took 38.6 minutes and 250.2 minutes of ngspice
+time (237.7 in the specification's rows, 6.4 and 4.7 in the two circuit faults, 1.4 in linamp_loop), 86 % of the
+starting run. The threshold bench added 36 runs and 7.7 minutes, cut from about 20 s a run to about 9 s by sweeping
+slowly only through the thresholds' range (see Replica ratio), and ripple took 79 minutes.
