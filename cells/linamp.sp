@@ -91,7 +91,7 @@ xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=4 mult=4 $ same as
 * (L_out, for the buck's switching steps), and with the load disconnected it rings with the output capacitance,
 * which held the loop gain within 6 dB of unity up to about 200 MHz at ss_hot.
 xrzob VOUT zob_mid sky130_fd_pr__res_generic_po w=4 l=4.2 $ 51 ohm at tt, 42 to 65 over the corners
-xczob zob_mid GNDO sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=23 mult=23 $ 40 pF, a short at the ring so that the resistor damps it
+xczob zob_mid GNDO sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=23 mult=23 $ 40 pF, about 24 ohm at the 166 MHz ring, below the resistor, so that the resistor damps it
 
 * replica and Iq sense
 xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.75 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ one MPO unit finger, 1:100

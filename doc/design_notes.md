@@ -1058,6 +1058,18 @@ The single-finger units sit 0.20 to 0.28 um off their group's centre, out of arr
 xczob's 23 plates in six rows of four, their bottom plates one metal3 sheet on GNDO with no substrate tap, and
 xrzob at the top right of the block, where VOUT's wide track ends.
 
+Three failures met while drawing the output RC and the new plates, each found by `make layout extract` or
+`signoff run signoff/linamp.toml`:
+
+- **Every MIM plate came out shorted in LVS.** The kit's generator brings each plate's bottom plate up through a
+  via3 to a metal4 strip 1.16 to 1.64 um past the plate's right end, and the first metal4 links between top plates
+  crossed that strip. The top plates are now joined down the columns and along a bus under the block, clear of
+  every plate's right end.
+- **Magic's spacing rule for wide metal4 (0.4 um) failed.** With plates 1.8 um apart the strip sat 0.355 um from the
+  next top plate, and the bus 0.31 um from the strips. The plates stand 1.85 um apart and the bus 0.46 um lower.
+- **The cell grew 0.4 um in height,** because the block was centred on a packing value above the drawn top. It is
+  centred on the cell's drawn extent now, with the block's height written as 183.0 um in the script.
+
 Every device whose width sets a current ratio or a translinear voltage is drawn with the schematic's finger width,
 because the kit's models are binned by width. The tail mirror (xmbtail, xmbtailc, xmbtailn) uses 20 um fingers like
 xmbias, and the tail uses 19 um fingers. The folding sources, the cascodes and the low-side mirror are split into
