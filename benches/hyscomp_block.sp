@@ -8,7 +8,7 @@ vrail vrail 0 dc {vdd}
 vbat vbat 0 dc {vbat}
 iref 0 iref dc {iref}
 ren vrail en 1k
-xbias vrail 0 iref en ib_lin ib_hys ib_trim rail_ok bias
+xbias vrail 0 iref en 0 ib_lin ib_hys ib_trim rail_ok bias
 xlin_diode ib_lin ib_lin vrail vrail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ linamp's reference diode
 xtrim_diode ib_trim ib_trim vrail vrail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ trimcomp's bias diode
 
@@ -25,7 +25,7 @@ vsense_meter isense_src isense dc 0
 rreplica isense vout 100k
 cw_isense isense 0 0.2p $ wire estimate, sense line across the macro
 
-xhys vrail 0 isense vout ib_hys comp hyscomp
+xhys vrail 0 isense vout ib_hys en comp hyscomp
 
 * next stage: gatedrv's comparator buffer on the battery
 cw_comp comp 0 0.1p $ wire estimate, comparator to the driver

@@ -13,7 +13,7 @@ renvr env_s env {renv}
 renable vrail enr 1k
 
 * Place the blocks, VSENSE tied to VOUT
-xbias vrail 0 iref enr ib_lin ib_hys ib_trim rail_ok bias
+xbias vrail 0 iref enr 0 ib_lin ib_hys ib_trim rail_ok bias
 xlin vrail vccd 0 env vout vout ib_lin enr trim4 trim3 trim2 trim1 trim0 isense itrim gndo linamp
 vgndo gndo 0 dc 0
 xtrc vrail vccd 0 itrim ib_trim test trim_cmp trimcomp

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-LEAF_CELLS = {"bias", "linamp", "hyscomp", "trimcomp", "gatedrv", "pswitch", "lvlshift"}
+LEAF_CELLS = {"bandgap", "bias", "linamp", "hyscomp", "trimcomp", "gatedrv", "pswitch", "lvlshift"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan)(?:\s|$)")
 # the drivers bench's zero-current ramp: LX from -0.5 to 0.25 V in 0.5 us through 10 Ohm and the low side
 RAMP_VOLTS, RAMP_SECONDS, RAMP_OHMS = 0.75, 0.5e-6, 10.0

@@ -1,4 +1,5 @@
 * Rail monitor with a slow rail ramp and its ripple
+.include ../cells/bandgap.sp
 .include ../cells/bias.sp
 .param vdd=5.0 iref=10e-6 vripple=0.02 fripple=680e3
 .param t_up=2u t_top=142u t_down=282u
@@ -13,7 +14,8 @@ rrail rail_src vrail 0.1
 iref 0 iref dc {iref}
 ven en 0 dc {vdd}
 
-xbias vrail 0 iref en ib_lin_out ib_hys_out ib_trim_out rail_ok bias
+xbg vrail 0 en vref bandgap
+xbias vrail 0 iref en vref ib_lin_out ib_hys_out ib_trim_out rail_ok bias
 
 * output current probes
 vib_lin ib_lin ib_lin_out 0
@@ -42,6 +44,7 @@ cw_ok rail_ok 0 0.1p $ wire estimate
 .meas tran ib_hys_ua avg par('i(vib_hys)*1e6') from={t_top-10u} to={t_top}
 .meas tran ib_trim_ua avg par('i(vib_trim)*1e6') from={t_top-10u} to={t_top}
 .meas tran irail_ua avg par('-i(vramp)*1e6') from={t_top-10u} to={t_top}
+.meas tran vref_v avg v(vref) from={t_top-10u} to={t_top}
 
 * count RAIL_OK edges on the slow ramp up
 .control

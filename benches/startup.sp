@@ -18,6 +18,7 @@ rkelvin vout vsense 10m
 
 .tran 1n 13u
 .meas tran vout_peak_v max v(vout)
+.meas tran vref_v avg v(xdut.vref) from=12u to=13u
 
 .control
 run

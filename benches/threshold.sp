@@ -25,9 +25,9 @@ rt0 0 trim0 1k
 
 * place the linear stage of the macro, its sense outputs loaded by the comparators
 xlsen vccd vrail 0 en enr enr_b lvlshift
-xbias vrail 0 iref enr ib_lin ib_hys ib_trim rail_ok bias
+xbias vrail 0 iref enr 0 ib_lin ib_hys ib_trim rail_ok bias
 xlin vrail vccd 0 env vout vout_pin ib_lin enr trim4 trim3 trim2 trim1 trim0 isense itrim 0 linamp
-xhys vrail 0 isense vout ib_hys comp hyscomp
+xhys vrail 0 isense vout ib_hys enr comp hyscomp
 xtrc vrail vccd 0 itrim ib_trim test trim_cmp trimcomp
 
 * meter the output current, positive when linamp sources it

@@ -9,7 +9,7 @@ vrail vrail 0 dc {vdd}
 vccdsrc vccd 0 dc {vccd}
 iref 0 iref dc {iref}
 ren vrail en 1k
-xbias vrail 0 iref en ib_lin ib_hys ib_trim rail_ok bias
+xbias vrail 0 iref en 0 ib_lin ib_hys ib_trim rail_ok bias
 xlin_diode ib_lin ib_lin vrail vrail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ linamp's reference diode
 xhys_diode ib_hys ib_hys vrail vrail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ hyscomp's bias diode
 

@@ -1,5 +1,5 @@
 * Hysteretic current comparator
-.subckt hyscomp VRAIL GND ISENSE VOUT IBIAS COMP
+.subckt hyscomp VRAIL GND ISENSE VOUT IBIAS ENR COMP
 
 * Sense with ten of xrthresh's units in parallel, as one instance whose mult=10 draws the mismatch of ten units.
 xrsense ISENSE VOUT GND sky130_fd_pr__res_high_po w=1 l=29.6 m=10 mult=10 $ 1 kohm, 100 mV at I_H
@@ -30,5 +30,15 @@ xmsink stage2 nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.2
 * output
 xmnout COMP stage2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one gate and the wire to gatedrv
 xmpout COMP stage2 VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for mobility
+
+* standby
+* With ENR low the bias current stops. Tie each gate that would then float to its off rail, so the second stage and
+* the output inverter draw no crowbar current as VOUT moves. Grounding stage1 turns xmgain fully on, which holds
+* stage2 at the rail and COMP low without a switch on the fast node.
+xmenp enable_b ENR VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xmenn enable_b ENR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xmoffp IBIAS ENR VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, small load on the bias line
+xmoffn nbias enable_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, small load on nbias
+xmoff1 stage1 enable_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, small load on stage1
 
 .ends hyscomp

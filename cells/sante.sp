@@ -5,14 +5,15 @@
 xlsen VCCD VRAIL GND EN enr enr_b lvlshift
 
 * linear stage on the 5 V rail
-xbias VRAIL GND IREF enr ib_lin ib_hys ib_trim rail_ok bias
+xbg VRAIL GND enr vref bandgap
+xbias VRAIL GND IREF enr vref ib_lin ib_hys ib_trim rail_ok bias
 xlin VRAIL VCCD GND ENV VSENSE VOUT ib_lin enr TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 isense itrim GND linamp
-xhys VRAIL GND isense VOUT ib_hys comp hyscomp
+xhys VRAIL GND isense VOUT ib_hys enr comp hyscomp
 xtrc VRAIL VCCD GND itrim ib_trim TEST TRIM_CMP trimcomp
 
 * buck on the battery
-xdrv VBAT VCCD GND EN BUCK_EN rail_ok comp LX gp gn gd gdb well gc gatedrv
-xsw VBAT GND LX VOUT gp gn gd gdb well gc pswitch
+xdrv VBAT VCCD GND EN BUCK_EN rail_ok comp LX gp gn gd gdb well gc VOUT hsense gatedrv
+xsw VBAT GND LX VOUT gp gn gd gdb well gc hsense pswitch
 
 * wire estimates
 cw_vout VOUT GND 2p $ wire estimate, output bus from the output stage and switches to the pad
