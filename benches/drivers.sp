@@ -47,8 +47,8 @@ cw_vout vout 0 2p $ wire estimate, output bus
 * The high side's gate driver runs from the switched well, so that supply is metered too.
 vdrvmeter vbat vbat_drv dc 0
 vwellmeter well well_drv dc 0
-xdrv vbat_drv vccd 0 en buck_en rail_ok comp lx gp gn gd gdb well_drv gc gatedrv
-xsw vbat 0 lx vout gp gn gd gdb well gc pswitch
+xdrv vbat_drv vccd 0 en buck_en rail_ok comp lx gp gn gd gdb well_drv gc vout hsense gatedrv
+xsw vbat 0 lx vout gp gn gd gdb well gc hsense pswitch
 
 .control
 

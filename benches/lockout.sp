@@ -36,8 +36,8 @@ vvout vout_s 0 dc 2.5
 rvout vout_s vout 1
 cw_vout vout 0 2p $ wire estimate, output bus
 
-xdrv vbat vccd 0 en buck_en rail_ok comp lx gp gn gd gdb well gc gatedrv
-xsw vbat 0 lx vout gp gn gd gdb well gc pswitch
+xdrv vbat vccd 0 en buck_en rail_ok comp lx gp gn gd gdb well gc vout hsense gatedrv
+xsw vbat 0 lx vout gp gn gd gdb well gc hsense pswitch
 
 .control
 tran 10n $&t_end 0 10n

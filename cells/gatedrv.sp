@@ -1,12 +1,12 @@
 * Buck gate driver
-.subckt gatedrv VBAT VCCD GND EN BUCK_EN RAIL_OK COMP LX GP GN GD GDB WELL GC
+.subckt gatedrv VBAT VCCD GND EN BUCK_EN RAIL_OK COMP LX GP GN GD GDB WELL GC VOUT HSENSE
 
 * shift enables to the battery
 xshift_en VCCD VBAT GND EN en_bat en_bat_b lvlshift
 xshift_buck VCCD VBAT GND BUCK_EN buck_bat buck_bat_b lvlshift
 
 * bias
-xrbias VBAT nbias GND sky130_fd_pr__res_high_po w=1 l=300 $ about 25 uA at 3.6 V
+xrbias rbias_top nbias GND sky130_fd_pr__res_high_po w=1 l=300 $ about 25 uA at 3.6 V
 xmnbias nbias nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for mirror accuracy
 xmnpbias pbias nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
 xmpbias pbias pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS reference, twice W for mobility
@@ -15,11 +15,11 @@ xmpbias pbias pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.
 * speed, from about 2.2 V at ss_hot to 2.8 V at ss_cold.
 * Short the bottom resistor while the battery is low, so the tap drops once the lockout releases and the
 * battery must fall about 120 mV below the rising trip to lock out again.
-xruvtop VBAT uvtap GND sky130_fd_pr__res_high_po w=1 l=1383 $ divider of 720 kohm, 5 uA at 3.6 V
+xruvtop uvtop uvtap GND sky130_fd_pr__res_high_po w=1 l=1373 $ divider of 720 kohm, 5 uA at 3.6 V; ten squares short, for the few mV on the lockout's bias switch
 xruvbot uvtap uvbot GND sky130_fd_pr__res_high_po w=1 l=745 $ sets the trip at about 2.5 V at tt
 xruvhys uvbot GND GND sky130_fd_pr__res_high_po w=1 l=60 $ about 160 mV of hysteresis
 xmnuvhys uvbot uv_ok_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm against 20 kohm, full gate drive from GND
-xmnuv uvdet uvtap GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L, trips near its threshold
+xmnuv uvdet uvtap uvsrc GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L, trips near its threshold
 xmpuv uvdet pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 uA load
 xmn_uvok uv_ok uvdet GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_uvok uv_ok uvdet VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
@@ -43,7 +43,7 @@ xmn_disable disable enable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.2
 xmp_disable disable enable VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 * buffer comparator
-xmn_compb comp_b COMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_compb comp_b COMP compb_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmp_compb comp_b COMP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 * Read the comparator as low while disabled. The low side then takes over from the high side as in any cycle,
 * and the zero-current detector ends the last cycle.
@@ -256,5 +256,131 @@ xmp_gc2 gc2 clamp_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as
 * than a threshold above VBAT only helps.
 xmn_gc3 GC gc2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=30.87 ps=30.87 $ holds GC against LX edges coupled through the clamp's gate overlap
 xmp_gc3 GC gc2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=60.87 ps=60.87 $ twice the NMOS for mobility
+
+* gate the comparator buffer
+* Read the comparator as low while the peak limit holds, while the output is far below its range, or while
+* disabled. The last also keeps the buffer from drawing current on a comparator left floating in standby.
+xmn_comprun compb_s0 run GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the stack adds little to the comparator's edge
+xmp_comprun comp_b run VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp_compb
+xmn_run0 run ilim GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_run1 run idle GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_run2 run disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_run0 run_s0 ilim VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked three high
+xmp_run1 run_s1 idle run_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked three high
+xmp_run2 run disable run_s1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked three high
+
+* cut the bias and the lockout divider in standby
+* Sleep only once EN is low and the damping switch has closed, that is once the zero-current detector has ended
+* the last cycle; the detector needs the bias until then. A closed damping switch then holds the low side open
+* through the disable with no bias at all.
+xmn_sleep0 sleep en_bat GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_sleep1 sleep GDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_sleep0 sleep_s0 en_bat VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_sleep1 sleep GDB sleep_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmn_awake awake sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_awake awake sleep VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+* End the low side's last interval about 0.5 us after EN falls, as a zero-current stop would. With the linear
+* stage off, the load drains VOUT and the inductor together, so the current dies out without ever reversing, and
+* the detector left MNL closed and the bias running. Time it from the limit reference, which spreads least.
+xmp_dtimer_reset dtimer en_bat_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the timer full while EN is high
+xmn_dtimer dtimer lim_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of xmnlimd, about 1.2 uA
+xcdtimer dtimer GND sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, about 0.5 us to half the battery at tt
+xmn_dtimer_off dtimer sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the timer expired asleep
+xmn_expire expire dtimer GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, slow input edge
+xmp_expire expire dtimer VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_lowblock_exp low_block_b expire GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, sets the low side's block as xmn_lowblock_b0 does
+* Cut the divider at its top and hold the lockout tripped, so on waking the enable waits for the lockout. The
+* lockout's pull-down runs through a switch on the bias, so it cannot release before the bias is back.
+xmpbias_en rbias_top sleep VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, 1 % of the bias resistor
+xmnbias_off nbias sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the mirror gates
+xmpbias_off pbias awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the mirror gates
+xmpuv_en uvtop sleep VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm against 720 kohm
+xmnuv_bias uvsrc nbias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, about 4 mV in triode at the 1.5 uA load; the divider makes up for it
+xmpuv_off uvdet awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the lockout tripped in standby
+
+* peak limit reference
+* Set the limit's current by a threshold over a resistor, not by the battery over one. The battery and the
+* resistor corner together spread the main bias 2.4:1 over the corners, more than the limit's 2:1 window.
+xrlim lim_x GND GND sky130_fd_pr__res_high_po w=1 l=176 $ about 57 kohm, 20 uA at one threshold
+xmnlim1 lim_y lim_x GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its threshold sets the reference
+xmnlim2 lim_z lim_y lim_x GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice xmnlim1, holds its threshold across the resistor
+xmplimz lim_z lim_z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long L, mirror diode
+xmplimy lim_y lim_z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy into xmnlim1
+* Feed the sinks from a diode of their own. Hung on the reference's own node, their gates and the sense node's
+* swing set the loop ringing at about 30 MHz.
+xmplimo lim_n lim_z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy of the reference
+xmnlimd lim_n lim_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmnlim1, diode of every limit sink
+xclim lim_n GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds the sinks' gates against the sense node's swing
+* start the reference, then stand aside once the resistor carries current
+xmplim_up lim_st sleep VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and longest, under 2 uA while awake
+xmnlim_dn lim_st lim_x GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmnlim1, beats the pull-up tenfold once running
+xmnlim_st lim_z lim_st lim_x GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to start the loop
+xmplim_off lim_z awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the mirror off in standby
+xmnlim_offy lim_y sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmnlim_offn lim_n sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmnlim_offs lim_st sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+
+* compare the high side against its sense finger
+* The finger carries the reference, and LX falls below HSENSE once the inductor current exceeds 840 times the
+* finger's current, since the finger is one of MPH's 840. The pair is common-gate in the switched well, as the
+* reverse-current detector's. While the high side is open the sinks pull HSENSE to GND and the reader is off.
+xmnlims HSENSE lim_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=88 l=1 nf=4 ad=25.52 as=25.52 pd=89.16 ps=89.16 $ 22 times xmnlimd, most of the finger's current
+xmplref limref limref HSENSE WELL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference diode of xmplsense
+xmnlref limref lim_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmnlimd
+xmplsense limsense limref LX WELL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmplref
+xmnlsense limsense lim_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmnlimd
+xmpl_hit lim_hit limsense HSENSE WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xmplref, so it trips with limsense near limref
+xmnl_hit lim_hit lim_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xmnlimd, pulls the reader down within the blanking
+
+* Blank the limit after the high side closes, until LX has risen from the low side or the output. Time it from
+* the limit reference, whose spread the battery partly cancels in the capacitor's swing to half the battery.
+* Read the high side's own gate, not gp_low: a load on gp_low lengthened the dead time by 0.07 ns.
+xmn_hb1 hblank GP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the blanking as the high side opens
+xmp_hb1 hblank GP hb_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, the source above sets the edge
+xmp_hbs hb_s0 lim_z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xmplimz, about 10 uA
+xchb hblank GND sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 75 fF, about 13 ns at tt
+xmn_hb2 hblank_b hblank GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_hb2 hblank_b hblank VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_armed armed hblank_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_armed armed hblank_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* Latch the limit, and clear it on the zero-current stop that ends the low side's interval or on a disable.
+* ilim reads the comparator as low, so MNL takes the current after the dead time as on any falling request.
+xmn_lset0 lset_s0 armed GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmn_lset1 set_b lim_hit lset_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmp_lset0 set_b armed VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_lset1 set_b lim_hit VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmn_lclr0 clear_b low_block GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_lclr1 clear_b disable GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_lclr0 lclr_s0 low_block VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_lclr1 clear_b disable lclr_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmn_ilim0 ilim_s0 set_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmn_ilim1 ilim ilim_b ilim_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmp_ilim0 ilim set_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_ilim1 ilim ilim_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmn_ilimb0 ilimb_s0 clear_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmn_ilimb1 ilim_b ilim ilimb_s0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice minimum
+xmp_ilimb0 ilim_b clear_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+xmp_ilimb1 ilim_b ilim VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as an inverter PMOS
+
+* Idle the buck while the output is below about one threshold, far under the envelope's range. A short of the
+* output then finds the high side open, and the inductor holds no more than it carried when the short began.
+xmnvo vout_low VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near its threshold
+xmpvo vout_low pbias VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 uA load, as xmpuv
+xmn_voutok vout_ok vout_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_voutok vout_ok vout_low VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+xmn_idle idle vout_ok GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_idle idle vout_ok VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
+
+* Tie the nodes that float with the bias off in standby. The reverse-current pair is held off from both ends,
+* since a sense drain held high with its gate low would conduct from the tie into LX.
+xmprref_off rref awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the pair's gates at VBAT
+xmnrsense_off rsense sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, reads as no reverse current
+xmprclear_off rclear awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, reads as the detector long clear
+xmnhsense_off HSENSE sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmplref_off limref awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the limit pair's gates at VBAT
+xmnlsense_off limsense sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmnlhit_off lim_hit sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmnvo_off vout_low sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, reads as the output in range
 
 .ends gatedrv

@@ -1,5 +1,5 @@
 * Buck power switches
-.subckt pswitch VBAT GND LX VOUT GP GN GD GDB WELL GC
+.subckt pswitch VBAT GND LX VOUT GP GN GD GDB WELL GC HSENSE
 
 * high side
 xmph LX GP VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=103 ps=103 m=84 $ 1.2 ohm at ss_hot, 3.0 V drive
@@ -23,5 +23,8 @@ xmdp damp GDB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 
 xmclamp LX GC VOUT CWELL sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=103 ps=103 m=6 $ about 16 ohm at ss_hot, so 10 mA of residual current moves LX by 160 mV; wider couples LX's hard-switched rising edge into VOUT
 xmcwl CWELL VOUT LX CWELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ charges the clamp's well from LX
 xmcwo CWELL LX VOUT CWELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ same as xmcwl, from VOUT
+
+* sense finger for the peak limit
+xmphs HSENSE GP VBAT WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of MPH's 840, so its Ron follows MPH's over the corners
 
 .ends pswitch
