@@ -21,12 +21,12 @@ venv env_s 0 dc 2.5 ac 0 pulse(1.5 3.5 300n 1n 1n 400n 1u)
 renvr env_s env {renv}
 
 * linamp and bias as the top wires them, VSENSE at VOUT
-xbias vrail 0 iref enr ib_lin ib_hys ib_trim rail_ok bias
+xbias vrail 0 iref enr 0 ib_lin ib_hys ib_trim rail_ok bias
 xlin vrail vccd 0 env vout vout ib_lin enr trim4 trim3 trim2 trim1 trim0 isense itrim gndo linamp
 vgndo gndo 0 dc 0
 
 * next stages
-xhys vrail 0 isense vout ib_hys comp hyscomp
+xhys vrail 0 isense vout ib_hys enr comp hyscomp
 xtrc vrail vccd 0 itrim ib_trim test trim_cmp trimcomp
 rtest 0 test 1k
 
@@ -39,11 +39,17 @@ cw_itrim itrim 0 0.2p $ wire estimate, Iq sense line to trimcomp
 * Leave the load open at Iq, so that the output pair idles at its quiescent current.
 rl vout 0 1e9
 iload vout 0 dc 0
+ihigh vout 0 dc 0 pwl(0 0 1u 0)
 
 * Return a Thevenin load to the output's own level, so the loop is read at Iq with 50 Ohm of load
 vthev thev 0 dc 2.5
 rthev vout thev 1e9
 iinj 0 vout dc 0 ac 0
+
+* Force VOUT through 1 ohm in steps of 0.5 V for the source limit, left open until then
+vforce force 0 dc 0 pwl(0 0 0.5u 0 0.51u 0.5 1u 0.5 1.01u 1 1.5u 1 1.51u 1.5 2u 1.5 2.01u 2 2.5u 2 2.51u 2.5
++ 3u 2.5 3.01u 3 3.5u 3 3.51u 3.5 4u 3.5)
+rforce force vout 1e9
 
 .control
 set num_threads=1
@@ -95,17 +101,48 @@ let slew_vus = 1.2 / (fall_low - fall_high) / 1e6
 echo "slew_vus = $&slew_vus"
 
 * Drive the envelope to the rails against the output stage's rated currents
+* Ramp the sourced load up in a transient: an operating point with 80 mA drawn from the start can settle with
+* the source limit holding VOUT below ground.
 alter rl = 1e9
 alter venv dc = $rail
-alter iload dc = 80m
-op
-let vout_high_v = v(vout)
+alter @venv[pulse] = [ $rail $rail 0 1n 1n 1u 2u ]
+alter @ihigh[pwl] = [ 0 0 1u 80m ]
+tran 2n 1.5u
+meas tran high_end find v(vout) at=1.49u
+let vout_high_v = high_end
+alter @ihigh[pwl] = [ 0 0 1u 0 ]
 echo "vout_high_v = $&vout_high_v"
 alter venv dc = 0
 alter iload dc = -60m
 op
 let vout_low_v = v(vout)
 echo "vout_low_v = $&vout_low_v"
+
+* Step VOUT from 0 to 3.5 V with the envelope held above it, so the loop asks for all it can give
+alter iload dc = 0
+alter venv dc = 4
+alter @venv[pulse] = [ 4 4 0 1n 1n 1u 2u ]
+alter rforce = 1
+tran 2n 4u
+let isrc = i(vforce) * 1000
+let isrc_margin_ma = 1e3
+let level = 0
+while level < 8
+  let read_at = (level + 1) * 500n - 10n
+  meas tran isrc_level find isrc at=$&read_at
+  let level_v = level * 0.5
+  echo "isrc at $&level_v V: $&isrc_level mA"
+  let margin = isrc_level - (1.25 * level_v / 50 * 1000 + 10)
+  if level = 0
+    let isrc_short_ma = isrc_level
+  end
+  if margin < isrc_margin_ma
+    let isrc_margin_ma = margin
+  end
+  let level = level + 1
+end
+echo "isrc_short_ma = $&isrc_short_ma"
+echo "isrc_margin_ma = $&isrc_margin_ma"
 
 .endc
 .include end.inc

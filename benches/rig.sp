@@ -13,7 +13,9 @@ vccdsrc vccd 0 dc {vccd}
 iref 0 iref dc {iref}
 
 * enable and mid-scale trim code through source resistance
-ven en_s 0 dc {vccd}
+* EN steps from en_from to en_to at t_en; both default to VCCD, so EN stays high.
+.param en_from={vccd} en_to={vccd} t_en=1m
+ven en_s 0 pwl 0 {en_from} {t_en} {en_from} {t_en+2n} {en_to}
 ren en_s en 1k
 vtest test_s 0 dc 0
 rtest test_s test 1k
