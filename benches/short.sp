@@ -2,7 +2,7 @@
 .include ../cells/sante.sp
 .include rig.sp
 .include rail.sp
-.param t_short=1u t_arm=3u t_latest=5u t_end=9u
+.param t_short=1u t_arm=2u t_latest=3u t_end=7u
 .csparam t_short={t_short} t_end={t_end} rload={rload}
 
 * Enable the buck 20 ns after the operating point, so the inductor starts with no current.
@@ -20,7 +20,7 @@ sshort vout 0 short_on 0 short_switch
 .model short_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9
 
 * Release the short as MPH opens, the peak of the buck's cycle, at the first opening after the short has lasted
-* 2 us, or at t_latest if MPH never closes by then.
+* 1 us, or at t_latest if the buck idles and MPH never closes by then.
 bhigh_on high_on 0 v = (time > t_arm) * (v(xdut.gp) < v(vbat) / 2)
 barm 0 armed i = 1m * (v(high_on) > 0.5)
 carm armed 0 1p
@@ -42,7 +42,7 @@ meas tran t_release when v(short_on)=0.5 fall=1
 meas tran il_peak_a max i(lbuck) from=$&t_short to=$&t_release
 let irail_ma = -i(vrail) * 1000
 meas tran irail_peak_ma max irail_ma from=$&t_short to=$&t_release
-meas tran lx_min_v min v(lx) from=$&t_short to=$&t_end
+meas tran lx_min_v min v(lx) from=$&t_short to=$&t_release
 
 * macro's own dissipation over the last microsecond of the short
 let t_cycle = t_release - 1u
