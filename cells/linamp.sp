@@ -93,6 +93,32 @@ xccn mirror_right VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=4 mult=4 $ same as
 xrzob VOUT zob_mid sky130_fd_pr__res_generic_po w=4 l=4.2 $ 51 ohm at tt, 42 to 65 over the corners
 xczob zob_mid GNDO sky130_fd_pr__cap_mim_m3_1 w=30 l=29 m=23 mult=23 $ 40 pF, about 24 ohm at the 166 MHz ring, below the resistor, so that the resistor damps it
 
+* source limit with foldback
+* Clamp MPO's gate-source voltage at that of a diode replica, whose current rises with VOUT, so that MPO carries
+* at most about 10000 times the replica's current. The clamp is a native follower onto gate_p and closes no loop
+* through MPO, so it acts within tens of ns and cannot ring; in service gate_p stays above the clamp level and the
+* follower is off.
+xmlimr limit_ref limit_ref VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrowest, twice MPO's length, about 1:10000
+xmlims limit_gate IBIAS VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of xmbias, 2.5 uA
+xmlimd limit_gate limit_gate limit_ref GND sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native, so the gate stays below the rail
+xmlimf VRAIL limit_gate gate_p GND sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 100 times xmlimd, small on gate_p
+
+* reference current
+xmlimz limit_ref tail_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 4.4 uA, 1.9 uA of it through xmlimr, the limit at 0 V
+* Take the foldback current from VOUT into a native mirror, so that it starts near 0 V and needs no headroom
+* below limit_ref, which falls to about 1.4 V at the limit's top.
+xrlim0 VOUT limit_r1 GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ unit of the foldback resistor
+xrlim1 limit_r1 limit_r2 GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ unit of the foldback resistor
+xrlim2 limit_r2 limit_r3 GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ unit of the foldback resistor
+xrlim3 limit_r3 limit_r4 GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ unit of the foldback resistor
+xrlim4 limit_r4 limit_r5 GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ unit of the foldback resistor
+xrlim5 limit_r5 limit_r6 GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ unit of the foldback resistor
+xrlim6 limit_r6 limit_r7 GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ unit of the foldback resistor
+xrlim7 limit_r7 limit_in GND sky130_fd_pr__res_high_po_0p35 l=31.4 $ 256 kohm in all, sets the foldback slope
+xmlimi limit_in limit_in limit_on GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native diode, about 0.3 V
+xmlimo limit_ref limit_in limit_on GND sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 times xmlimi
+xmlimen limit_on ENR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the foldback mirror in power-down
+
 * replica and Iq sense
 xmps ISENSE gate_p VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.75 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ one MPO unit finger, 1:100
 xmns ISENSE gate_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one MNO unit finger, 1:100

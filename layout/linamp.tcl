@@ -4,6 +4,7 @@ set output build/layout/linamp.gds
 set margin(n) 0.325
 set margin(p) 0.475
 set power_nets {VRAIL GND GNDO VOUT VHI}
+set apart {}
 
 # snap and draw on the grid
 proc grid {value} {
@@ -197,6 +198,34 @@ proc dummy {name type kind w l nf} {
     mos $name $type $kind $w $l $nf $body $body $body
 }
 
+# place a poly resistor upright on the substrate, its first net at the bottom end and its second at the top
+# The bottom end's spur steps left on metal2, so that it passes the top end's via.
+proc resistor {name type l first second} {
+    global cursor base
+    set x0 [expr {$cursor + 2.0}]
+    set y0 [expr {$base + 0.5}]
+    setbox $x0 $y0 $x0 $y0
+    magic::gencell sky130::$type $name l $l guard 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    set cx [expr {([magic::i2u $llx] + [magic::i2u $urx]) / 2.0}]
+    set low [expr {[magic::i2u $lly] + 1.08}]
+    set high [expr {[magic::i2u $ury] - 1.08}]
+    set side [expr {$cx - 1.2}]
+    rect metal1 [expr {$cx - 0.2}] [expr {$low - 0.3}] [expr {$cx + 0.2}] [expr {$low + 0.3}]
+    via1 $cx $low
+    rect metal2 [expr {$side - 0.14}] [expr {$low - 0.14}] [expr {$cx + 0.14}] [expr {$low + 0.14}]
+    via2 $side $low
+    pin $first $side $low metal3
+    rect metal1 [expr {$cx - 0.2}] [expr {$high - 0.3}] [expr {$cx + 0.2}] [expr {$high + 0.3}]
+    via1 $cx $high
+    via2 $cx $high
+    pin $second $cx $high metal3
+    raise_top [magic::i2u $ury]
+    set cursor [expr {[magic::i2u $urx] + 1.0}]
+}
+
 # place one MIM plate of height 29 um with its capacitor's lower left corner at x y
 # The generator brings the bottom plate up to a metal4 strip 1.16 to 1.64 um past the capacitor's right end, so
 # top plate wiring never crosses that end. A plate 1.85 um to the right joins the metal3 and keeps 0.4 um of metal4.
@@ -339,33 +368,38 @@ proc spans_of {spurs} {
 }
 
 # assign metal4 tracks above y by left-edge packing; nets in own get a track to themselves, supplies come last
+# Nets in apart take tracks of their own kind only, one track above the others, so they run beside no other
+# signal but each other and the first supply.
 proc pack {spans own y} {
-    global power_nets track_half
+    global power_nets track_half apart
     set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-    set tracks {}
     set track_y [dict create]
     set widths [dict create]
-    foreach item $order {
-        set net [lindex $item 0]
-        if {$net in $power_nets} continue
-        lassign [dict get $spans $net] low high
-        set placed 0
-        set shared [expr {$net in $own ? 0 : [llength $tracks]}]
-        for {set t 0} {$t < $shared} {incr t} {
-            lassign [lindex $tracks $t] ty free
-            if {$low - 0.5 > $free} {
-                lset tracks $t [list $ty [expr {$high + 0.5}]]
-                dict set track_y $net $ty
-                set placed 1
-                break
+    foreach pass {0 1} {
+        set tracks {}
+        foreach item $order {
+            set net [lindex $item 0]
+            if {$net in $power_nets || ($net in $apart) != $pass} continue
+            if {$pass && [llength $tracks] == 0} {set y [expr {$y + 1.0}]}
+            lassign [dict get $spans $net] low high
+            set placed 0
+            set shared [expr {$net in $own ? 0 : [llength $tracks]}]
+            for {set t 0} {$t < $shared} {incr t} {
+                lassign [lindex $tracks $t] ty free
+                if {$low - 0.5 > $free} {
+                    lset tracks $t [list $ty [expr {$high + 0.5}]]
+                    dict set track_y $net $ty
+                    set placed 1
+                    break
+                }
             }
+            if {!$placed} {
+                lappend tracks [list $y [expr {$net in $own ? 1e9 : $high + 0.5}]]
+                dict set track_y $net $y
+                set y [expr {$y + 1.0}]
+            }
+            dict set widths $net 0.2
         }
-        if {!$placed} {
-            lappend tracks [list $y [expr {$net in $own ? 1e9 : $high + 0.5}]]
-            dict set track_y $net $y
-            set y [expr {$y + 1.0}]
-        }
-        dict set widths $net 0.2
     }
     foreach net $power_nets {
         if {![dict exists $spans $net]} continue
@@ -499,7 +533,8 @@ proc upper_row {} {
     # place MPO, the PMOS translinear units and the replica
     # Iq follows MPO's ratio to xmtlpa, and MPO heats the die by up to 100 mW, so xmtlpa's four unit fingers
     # sit one in each gap between MPO's slices, symmetric about the centre. The replica xmps takes the centre,
-    # where it sees the array's mean. The order is D 20 a 20 a 10 s 10 a 20 a 20 D.
+    # where it sees the array's mean, with the source limit's replica xmlimr beside it. The order is
+    # D 20 a 20 a 10 s r 10 a 20 a 20 D.
     begin_group p VRAIL
     dummy xdpo0 $pfet p 22.5 0.75 2
     mos xmpo0 $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
@@ -508,6 +543,7 @@ proc upper_row {} {
     mos xmtlpa1 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
     mos xmpo2 $pfet p 22.5 0.75 10 VOUT gate_p VRAIL
     mos xmps $pfet p 22.5 0.75 1 ISENSE gate_p VRAIL
+    mos xmlimr $pfet p 0.42 1.5 1 limit_ref limit_ref VRAIL
     mos xmpo3 $pfet p 22.5 0.75 10 VOUT gate_p VRAIL
     mos xmtlpa2 $pfet p 22.5 0.75 1 stack_p stack_p VRAIL
     mos xmpo4 $pfet p 22.5 0.75 20 VOUT gate_p VRAIL
@@ -577,6 +613,14 @@ proc upper_row {} {
     mos xmoffn $nfet n 4 0.5 1 gate_n enable_b GND
     mos xmofftail $nfet n 1 0.5 1 tail_ref enable_b GND
     mos xmofffn $nfet n 1 0.5 1 bias_fn enable_b GND
+
+    # place the source limit's follower, diode, sink and foldback mirror
+    mos xmlimf $native n 25 1 4 VRAIL limit_gate gate_p
+    mos xmlimd $native n 1 1 1 limit_gate limit_gate limit_ref
+    mos xmlimz $nfet n 4.4 1 1 limit_ref tail_ref GND
+    mos xmlimi $native n 1 2 2 limit_in limit_in limit_on
+    mos xmlimo $native n 1 2 3 limit_ref limit_in limit_on
+    mos xmlimen $nfet n 4 0.5 1 limit_on ENR GND
     end_group
 
     # place the last three trim level shifters
@@ -593,6 +637,10 @@ set upper_nets [dict keys [spans_of $spurs]]
 # draw the trim DAC's unit device
 stack_cell dac_unit $pfet 1.4 4 1
 
+# Keep the source limit's nets off the tracks beside the loop's nodes, since limit_gate follows gate_p through
+# the follower's gate capacitance and the foldback nets follow VOUT.
+set apart {limit_gate limit_ref limit_in limit_on limit_r1 limit_r2 limit_r3 limit_r4 limit_r5 limit_r6 limit_r7}
+
 # draw the linear amplifier
 puts "layout: linamp"
 begin_cell linamp
@@ -600,6 +648,9 @@ set linamp_ports {VRAIL VCCD GND ENV VSENSE VOUT IBIAS ENR TRIM4 TRIM3 TRIM2 TRI
 
 # start the lower PMOS row on VRAIL
 begin_group p VRAIL
+
+# place the source limit's gate bias
+mos xmlims $pfet p 5 1 1 limit_gate IBIAS VRAIL
 
 # place the trim DAC
 mos xmtrimfix $pfet p 41.3 1 1 dac_sum IBIAS VRAIL
@@ -656,6 +707,16 @@ mos xmfoldl $pfet p 20.33 1 30 fold_left IBIAS VRAIL
 dummy xdfold1 $pfet p 20.33 1 1
 end_group
 
+# Place the foldback resistor's units on the substrate before the plates. At the row's end, after the level
+# shifters, they raised the unloaded peaking at ff_cold from 0.67 to 1.05 dB.
+set previous VOUT
+for {set k 0} {$k < 8} {incr k} {
+    set next [expr {$k < 7 ? "limit_r[expr {$k + 1}]" : "limit_in"}]
+    resistor xrlim$k sky130_fd_pr__res_high_po_0p35 31.4 $previous $next
+    set previous $next
+}
+set cursor [expr {$cursor + 1.0}]
+
 # place the compensation capacitors, four plates each
 plates VOUT {
     {xccp0 30 fold_right} {xccp1 30 fold_right} {xccp2 30 fold_right} {xccp3 30 fold_right}
@@ -666,6 +727,7 @@ plates VOUT {
 for {set k 0} {$k < 2} {incr k} {
     subcell lvlshift xshift$k $lvlshift_ports [list VCCD VRAIL GND TRIM$k "" trim_${k}_b]
 }
+
 
 # pack the lower channel, with the nets that rise to the upper row on tracks of their own
 set lower_spurs $spurs
