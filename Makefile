@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sine idle ripple loop startup resume iq lvlshift linamp_block
-BLOCK_BENCHES := lvlshift linamp_block hyscomp_block threshold drivers lockout trimcomp_block rail_monitor
+BLOCK_BENCHES := lvlshift linamp_block hyscomp_block threshold drivers lockout peak_limit trimcomp_block rail_monitor
 
 .PHONY: all build layout extract layout-png sim test measures signoff crossed flow datasheet clean
 

@@ -28,6 +28,11 @@ bfire 0 fired i = 1m * (v(armed) > 0.5) * (v(high_on) < 0.5)
 cfire fired 0 1p
 bshort short_on 0 v = (time > t_short) * (time < t_latest) * (v(fired) < 0.5)
 
+* Average LX over 10 ns for its lowest level. The dead time of the high side's last opening, a few ns in MNL's
+* body diode as in every cycle, then reads a few tens of mV, while a current left in the diode reads its full drop.
+rlx_avg lx lx_avg 10k
+clx_avg lx_avg 0 1p
+
 * Give the inductor its DC resistance alone. The rig's series resistance stands for the Q at 1 MHz and drains
 * the inductor about ten times faster, which would hide the current the limits must hold.
 .ic v(vout)=2.5 v(armed)=0 v(fired)=0
@@ -42,7 +47,7 @@ meas tran t_release when v(short_on)=0.5 fall=1
 meas tran il_peak_a max i(lbuck) from=$&t_short to=$&t_release
 let irail_ma = -i(vrail) * 1000
 meas tran irail_peak_ma max irail_ma from=$&t_short to=$&t_release
-meas tran lx_min_v min v(lx) from=$&t_short to=$&t_release
+meas tran lx_min_v min v(lx_avg) from=$&t_short to=$&t_release
 
 * macro's own dissipation over the last microsecond of the short
 let t_cycle = t_release - 1u

@@ -25,9 +25,9 @@ CONFIG = ROOT / "signoff" / "sante.toml"
 # is taken from the bench: every bench that holds linamp simulates its extraction.
 BENCH_SOURCES = {
     **dict.fromkeys(["sine", "loop", "ripple", "idle", "startup", "resume", "backfeed", "buck_off", "iq",
-                     "linamp_block", "linamp_loop", "threshold"], "extracted"),
-    **dict.fromkeys(["drivers", "lockout", "hyscomp_block", "trimcomp_block", "rail_monitor", "lvlshift"],
-                    "schematic"),
+                     "linamp_block", "linamp_loop", "threshold", "short", "standby", "wake"], "extracted"),
+    **dict.fromkeys(["drivers", "lockout", "hyscomp_block", "trimcomp_block", "rail_monitor", "lvlshift",
+                     "peak_limit"], "schematic"),
     "model": "model",
     "agreement": "model and extracted",
     "trim_logic": "RTL",
@@ -108,6 +108,26 @@ FURTHER = [
     Line("Battery lockout release", "VBAT at which the buck is enabled again, VBAT swept down to 1.6 V and up at "
          "about 0.11 V/us", ["lockout_release"]),
     Line("Battery lockout hysteresis", "Release less trip on the same sweep", ["lockout_hysteresis"]),
+    Line("Reference voltage VREF", "Bandgap output near the top of the rail ramp, untrimmed, typical without "
+         "mismatch, minimum and maximum over mismatch samples at every corner and on the 2 us rail ramp",
+         ["vref", "vref_mismatch", "vref_startup"], ["vref"]),
+    Line("Standby current from VBAT", "EN low, every supply up, ENV 2.5 V, 50 Ohm on VOUT", ["standby_battery"]),
+    Line("Standby current from VRAIL", "As above, over a whole ripple period, IREF not counted", ["standby_rail"]),
+    Line("Standby current from VCCD", "As above", ["standby_vccd"]),
+    Line("Wake-up time", "EN rising with every supply up and BUCK_EN high, ENV 2.5 V into 50 Ohm, until VOUT stays "
+         "within 50 mV", ["wake_settle"]),
+    Line("VOUT peak while waking", "As for the wake-up time", ["wake_peak"]),
+    Line("Buck peak current limit", "Comparator held high, VOUT 1.5 V, at ss_hot and ff_cold with mismatch and at "
+         "every corner without", ["peak_limit", "peak_limit_samples"], ["peak_limit"]),
+    Line("VOUT below which the buck idles", "VOUT rising at 0.5 V/us", ["buck_idle_release"]),
+    Line("Linear stage's source limit, VOUT at 0 V", "VOUT forced to 0 V through 1 Ohm, ENV 4 V",
+         ["source_limit_short"]),
+    Line("Inductor peak, VOUT shorted", "VOUT to GND through 0.1 Ohm, ENV 2.5 V, inductor at 0.15 Ohm, at ss_hot "
+         "and ff_cold", ["short_inductor_peak"]),
+    Line("VRAIL peak current, VOUT shorted", "As above", ["short_rail_peak"]),
+    Line("Dissipation, VOUT shorted", "As above, in the short's steady state", ["short_dissipation"]),
+    Line("VOUT peak after a short", "As above, after the short is released", ["short_release_peak"]),
+    Line("Recovery after a short", "As above, until VOUT stays within 50 mV of ENV", ["short_recovery"]),
     Line("TRIM_CMP threshold, Iq/10", "Rising edge of TRIM_CMP, 27 C, VRAIL 5.0 V, TEST high", ["trim_threshold"]),
     Line("TRIM_CMP decision time", "Iq/10 stepped from 85 to 115 uA, 27 C, VRAIL 5.0 V, TEST high",
          ["trim_decision"]),
@@ -121,6 +141,8 @@ DESIGN_CHECKS = [
     "hyscomp_rise_corners", "hyscomp_fall", "hyscomp_fall_corners", "output_threshold_rise",
     "output_threshold_rise_corners", "output_threshold_fall", "output_threshold_fall_corners",
     "logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack", "logic_route_violations",
+    "peak_limit_blanking", "peak_limit_handover", "buck_idle_short", "sine_no_buck_limit", "sine_no_source_limit",
+    "short_lx_low", "short_resume_switching", "source_limit_margin",
 ]
 
 
