@@ -198,10 +198,12 @@ same CI. Every covering row passed in that run except ``lx_overshoot``, which st
        4.802 V over the samples, so two samples never enable the buck on a 4.75 V rail. With the buck held off
        the sine bench reads 54.91 % at ss_cold, VBAT 3.0 V, VRAIL 4.75 V.
      - Serious
-     - A trip set by IREF into a kit resistor against the divided rail, near 4.3 V, and a comparator pair sized
-       for a few mV of offset.
+     - A trip set by a bandgap's VREF against the rail divided by equal units, near 4.34 V, and a comparator pair
+       sized for a few mV of offset. The first fix, IREF into a kit resistor, moved with the resistor corner and
+       missed at the crossed passive corners.
      - ``rail_monitor`` bench, rows ``rail_ok_rise`` (every corner) and ``rail_ok_rise_mismatch`` (eight samples
-       at every corner), 4.0 to 4.6 V. The crossed passive corners still miss (design notes, Bias)
+       at every corner), now 4.15 to 4.45 V; ``make crossed`` (``doc/crossed_corners.md``) at every crossed
+       corner
    * - R13
      - The drivers bench ramps the low side's current at 0.15 A/us, against VOUT/L, up to 0.35 A/us, in service.
        At 0.375 A/us and ss_cold the zero-current stop leaves -16.9 mA nominal and -15.6 to -19.4 mA over eight
@@ -259,6 +261,74 @@ same CI. Every covering row passed in that run except ``lx_overshoot``, which st
      - None needed: the error lies above the threshold.
      - None. With the 1:100 replica and 1 kOhm (R14) the drain would ride about 0.8 V up at 80 mA by the
        ratio alone (worked, not simulated), still above the threshold
+   * - R16
+     - ripple at ss_hot, VBAT 3.0 V, VRAIL 4.75 V, ENV 2.5 V: the buck's own line near 0.9 to 1.05 MHz, 5 to 6 mV
+       at VOUT, leaks 0.12 to 1.8 mV into a one-run Hann window of four 680 kHz periods, against the 0.10 to 0.18
+       mV that the rail causes.
+     - Serious
+     - Keep the difference of two runs, with and without the rail's ripple.
+     - ``ripple`` bench as it is (two runs a level), row ``psrr``; its known-answer case in
+       ``tests/test_measures.py``
+   * - R17
+     - The short bench at any corner: with VOUT shorted the replica holds COMP high, so a peak-limit stop that
+       opened MPH alone would leave 0.3 to 0.6 A decaying through MNL's body diode for microseconds, and before
+       any limit the inductor rose to 0.66 A with MPH closed throughout.
+     - Serious
+     - A peak limit on a sense finger of MPH, blanked after turn-on, that reads the comparator as low as a
+       disable does, so MNL takes the current after the dead time and the zero-current stop re-arms it. The buck
+       also idles while VOUT is below about 0.8 V, so a short finds the high side open.
+     - ``peak_limit`` bench, rows ``peak_limit`` (every corner), ``peak_limit_samples`` (eight samples at ss_hot
+       and ff_cold), ``peak_limit_blanking``, ``peak_limit_handover``, ``buck_idle_short`` and
+       ``buck_idle_release``; ``short`` bench at ss_hot and ff_cold, rows ``short_inductor_peak``,
+       ``short_lx_low`` and ``short_resume_switching``; ``sine`` bench, row ``sine_no_buck_limit``
+   * - R18
+     - VOUT shorted and left so at ss_hot or ff_cold: MPO carries 120 to 250 mA with the whole rail across it,
+       0.6 to 1.3 W. The landed macro at tt gave 0.57 A from the rail for the whole short.
+     - Serious
+     - A source limit in linamp that folds back with VOUT, at most 40 mA at 0 V and at least 1.25 x VOUT/50 Ohm
+       + 10 mA up to 3.5 V, and a buck that holds its share small.
+     - ``linamp_block`` bench, rows ``source_limit_short`` and ``source_limit_margin`` at every corner; ``short``
+       bench at ss_hot and ff_cold, rows ``short_rail_peak``, ``short_dissipation``, ``short_release_peak`` and
+       ``short_recovery``; ``sine`` bench, row ``sine_no_source_limit``
+   * - R19
+     - EN low at tt, VBAT 4.2 V, VRAIL 5.25 V: 223 uA from VBAT into gatedrv's bias and lockout divider, and
+       119 uA from VRAIL.
+     - Serious
+     - Cut gatedrv's bias and lockout divider once EN is low and the last cycle has ended, tie every node that
+       then floats, and power hyscomp down with ENR. The rail's 119 uA was hyscomp's second stage and output
+       inverter, left floating by the stopped bias and moved by the envelope.
+     - ``standby`` bench, EN falling from a running macro, rows ``standby_battery``, ``standby_rail`` and
+       ``standby_vccd`` at every corner; ``wake`` bench, rows ``wake_settle`` and ``wake_peak`` at every corner
+   * - R20
+     - A 33 us short bench at the start-up bench's rate would add about 50 minutes of ngspice time at four
+       corners, and each drawn block adds DRC, LVS and extraction.
+     - Serious
+     - Cost each new bench at one corner before it lands, run the short bench for 2 us of short at the two
+       corners that bound the limits, and keep CI within 45 minutes on 8 cores.
+     - The run-time table of the README, from the CI run named there; ``ci:ngspice_time`` in
+       ``signoff/pending``
+   * - Minor
+     - After a short is released the inductor's current and the linear stage's limit meet about 60 pF and 50 Ohm,
+       which could lift VOUT above the rail.
+     - Minor
+     - The buck idles while VOUT is low, so it adds nothing to the inductor during a short.
+     - ``short`` bench, rows ``short_release_peak`` and ``short_recovery``
+   * - Minor
+     - The rig's 2.09 Ohm for the inductor's Q drains it about ten times faster than its DC resistance would.
+     - Minor
+     - The short bench sets the inductor to its DC resistance, 0.15 Ohm.
+     - ``short`` bench
+   * - Minor
+     - A bandgap stuck at zero still lets RAIL_OK rise on the comparator pair's own threshold.
+     - Minor
+     - A row on VREF itself at the end of the start-up ramp, and a start-up kick that holds VREF at the rail
+       until the bandgap runs.
+     - ``startup`` bench, row ``vref_startup``; ``rail_monitor`` bench, rows ``vref`` and ``vref_mismatch``
+   * - Minor
+     - The boost's start-up from a dead rail, its 30 mA budget and its reference before VRAIL exists.
+     - Minor
+     - Left to the boost's own review.
+     - None: the boost is not built
    * - Cost
      - The corners-and-layout run took 273 minutes of ngspice time, 39.7 minutes on 8 cores, and would take more
        than two hours on two cores, past CI's 120 minutes.

@@ -17,16 +17,18 @@ envelope peaks above the battery come from the rail.
                    +---------+                                      ^ RAIL_OK, EN, BUCK_EN
                      ^     | ITRIM   +----------+                   |
  IREF --> bias ------+     +-------> | trimcomp |--> TRIM_CMP     bias
-                                     +----------+
+            ^ VREF                   +----------+
+         bandgap
 ```
 
 | Block | File | Supply | What it does |
 |---|---|---|---|
-| bias | `cells/bias.sp` | VRAIL | mirrors from IREF, power-down, RAIL_OK above about 4.3 V |
+| bandgap | `cells/bandgap.sp` | VRAIL | 1.24 V reference from a 1:8 PNP pair, power-down, start-up branch |
+| bias | `cells/bias.sp` | VRAIL | mirrors from IREF, power-down, RAIL_OK when the divided rail passes VREF, about 4.34 V |
 | linamp | `cells/linamp.sp` | VRAIL | folded-cascode OTA with a native input pair, Monticelli class-AB output, cascoded Miller compensation, series RC damping on VOUT, 5-bit Iq trim DAC, 1:100 replica current sense, Iq sense |
-| hyscomp | `cells/hyscomp.sp` | VRAIL | compares the linear stage's current, through the replica and 1 kOhm, with +-10 mA, about 20 ns |
-| gatedrv | `cells/gatedrv.sp` | VBAT | enable and battery lockout, zero-current and reverse-current detectors, dead time, tapered drivers |
-| pswitch | `cells/pswitch.sp` | VBAT | high-side PMOS with a switched n-well, low-side NMOS, damping switch from LX to VOUT |
+| hyscomp | `cells/hyscomp.sp` | VRAIL | compares the linear stage's current, through the replica and 1 kOhm, with +-10 mA, about 20 ns, power-down |
+| gatedrv | `cells/gatedrv.sp` | VBAT | enable and battery lockout, zero-current and reverse-current detectors, peak current limit, idle while VOUT is low, dead time, tapered drivers, standby |
+| pswitch | `cells/pswitch.sp` | VBAT | high-side PMOS with a switched n-well and a sense finger, low-side NMOS, damping switch from LX to VOUT |
 | trimcomp | `cells/trimcomp.sp` | VRAIL, VCCD | Iq/10 against 10·IREF in tester mode |
 | lvlshift | `cells/lvlshift.sp` | VCCD to VRAIL or VBAT | logic inputs into the 5 V domains |
 | sante | `cells/sante.sp` | all | the top, with the pins below |
@@ -184,14 +186,17 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 
 | Bench | Circuit | Conditions | Prints |
 |---|---|---|---|
-| sine | whole | 1 MHz sine 1.5 to 3.5 V into 50 Ohm, two whole cycles after three of settling | eff_pct, err_pct, ripple_mv, fsw_mhz, lx_over_vbat_v |
+| sine | whole | 1 MHz sine 1.5 to 3.5 V into 50 Ohm, two whole cycles after three of settling | eff_pct, err_pct, ripple_mv, fsw_mhz, lx_over_vbat_v, source_headroom_ma, buck_limit_events |
 | loop | whole | buck disabled, inductor and LX in place, loop broken at VSENSE, 100 points a decade from 100 kHz to 1 GHz, crossings interpolated | bw_mhz, ugf_mhz, pm_deg, gm_db, peak_db |
 | ripple | whole | envelope held, one run with the rail ripple and one without, Hann-windowed DFT of the difference at 680 kHz over four periods | psrr_db |
 | idle | whole | load off, envelope at 2.5 V, buck enabled | irail_ma, edges |
-| startup | whole | rail ramping from 0 in 2 us, buck enabled from the start | settle_us, vout_peak_v |
+| startup | whole | rail ramping from 0 in 2 us, buck enabled from the start | settle_us, vout_peak_v, vref_v |
 | resume | whole | battery 3.0 V, envelope 2.5 V, 3.5 V from 1 to 3 us, then 2.5 V | il_high_ma, il_low_ma, lx_over_vbat_v, edges |
 | backfeed | whole | battery at 0 V with the envelope at 2.5 V, or at 2.0 V with 3.5 V, everything else powered | ibat_charge_ma, irail_ma |
 | buck_off | whole | BUCK_EN falling 100 ns into the low side's interval after the envelope steps down | lx_min_v, il_off_ma, gn_off_v |
+| short | whole | envelope 2.5 V into 50 Ohm, VOUT shorted to ground through 0.1 Ohm from 1 us, released as MPH opens after 1 us of short or after 2 us, inductor at its DC resistance of 0.15 Ohm, at ss_hot and ff_cold | il_peak_a, irail_peak_ma, lx_min_v, pmacro_w, vout_release_peak_v, settle_us, il_after_ma |
+| standby | whole | EN falling at 0.3 us from a running macro, every supply up, envelope 2.5 V into 50 Ohm, currents over one ripple period from 2 us | ibat_ua, irail_ua, iccd_ua |
+| wake | whole | EN rising at 0.2 us with every supply up and BUCK_EN high, envelope 2.5 V into 50 Ohm | settle_us, vout_peak_v |
 | iq | linamp, bias, trimcomp, trim_ctrl in Icarus | RST_N held high, TEST raised at 2 us, trim at 27 C and 5.0 V, then six points | iq_ma, code |
 | model | linamp_block, hyscomp_block, drivers and idle at the corner, then `model/sante.sv` in Icarus | the Gaussian envelope (100 us, seed 1) and the 1 MHz sine into 50 Ohm at the corner's battery and rail | track_err_pct, eff_model_pct, err_model_pct, fsw_model_mhz |
 | agreement | as model, then the sine deck on transistors at the same corner | the 1 MHz sine at the corner's battery and rail | eff_model_pct, eff_spice_pct, eff_delta_pp |
@@ -200,11 +205,12 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 | linamp_block | linamp with bias, hyscomp and trimcomp | follower at Iq with no load, the closed loop into 50 Ohm returned to 2.5 V, a 1.5 to 3.5 V step into 50 Ohm, the output driven to each rail against 80 mA sourced and 60 mA sunk | lout_uh, bw_mhz, slew_vus, offset_mv, iq_ma, vout_high_v, vout_low_v |
 | linamp_loop | linamp with bias (`signoff/linamp.toml`) | follower at 2.5 V into 50 Ohm | bw_mhz, pm_deg, gm_db, peak_db |
 | drivers | gatedrv and pswitch, LX driven through a source | switching, zero-current stops at 0.15 and 0.375 A/us, reverse-current trip | dead_ns, drv_on_ns, drv_off_ns, esw_nj, ibat_standing_ua, zcd_trip_mv, zcd_left_ma, zcd_trip_steep_mv, zcd_left_steep_ma, rcd_trip_mv, ron_high, ron_low, damp_kohm |
+| peak_limit | gatedrv and pswitch, inductor at 0.15 Ohm | comparator held high with VOUT at 1.5 V through two limit stops, then VOUT at 0.05 V, then swept up from 0 V | ilim_a, blank_ns, lx_held_min_v, ilim_short_ma, idle_release_v |
 | lockout | gatedrv and pswitch, driver idle | battery swept down to 1.6 V and up to 3.2 V | uvlo_fall_v, uvlo_rise_v, uvlo_hys_mv |
 | hyscomp_block | hyscomp with bias | current triangle and step into the sense input at VOUT 1.5, 2.5 and 3.5 V, 10 uA for each mA of output | ih_rise_ma, ih_fall_ma, delay_ns |
 | threshold | linamp with bias, hyscomp on ISENSE and trimcomp | follower at 1.5, 2.5 and 3.5 V, its output current swept through each threshold at 1 mA/us | ih_rise_ma, ih_fall_ma |
 | trimcomp_block | trimcomp with bias | ITRIM ramped through the target, then stepped | trip_ua, decide_ns |
-| rail_monitor | bias | VRAIL ramped slowly through the trip with its ripple | rail_ok_rise_v, rail_ok_fall_v, ramp_edges, ib_lin_ua, ib_hys_ua, ib_trim_ua, irail_ua |
+| rail_monitor | bandgap and bias | VRAIL ramped slowly through the trip with its ripple | rail_ok_rise_v, rail_ok_fall_v, ramp_edges, vref_v, ib_lin_ua, ib_hys_ua, ib_trim_ua, irail_ua |
 | lvlshift | level shifter | VCCD rising after its 5 V domain, then VCCD and the input removed while high | out_high_pct, out_unpowered_v, out_lost_v |
 
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output

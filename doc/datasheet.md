@@ -25,7 +25,8 @@ from the battery, battery droop moves neither its bias nor its headroom.
                    +---------+                                      ^ RAIL_OK, EN, BUCK_EN
                      ^     | ITRIM   +----------+                   |
  IREF --> bias ------+     +-------> | trimcomp |--> TRIM_CMP     bias
-                                     +----------+
+            ^ VREF                   +----------+
+         bandgap
 ```
 
 The quiescent current of the output stage is trimmed in production with a 5-bit code. In tester mode the trim logic
@@ -210,12 +211,35 @@ battery domain, so it holds both switches open while its inputs are unpowered.
 | VCCD lost while EN and BUCK_EN are high | Every level shifter's output falls without VCCD, so EN, BUCK_EN and TEST read low and the macro turns off. | None in the table |
 | EN, BUCK_EN, RAIL_OK or the lockout falls while the buck switches | The zero-current detector ends the last cycle before both switches open, so the low side's body diode does not conduct. | LX lowest level after BUCK_EN falls |
 
+### Standby
+
+Pull EN low to put Sante in standby. The linear stage, its bias, the bandgap and the comparators power down, the
+buck ends its last cycle through the zero-current detector, and then gatedrv cuts its own bias and the battery
+lockout's divider. Both switches stay open with the bias off, and the damping switch joins LX to VOUT. Every node
+that would float is tied to a rail, so the draw does not depend on ENV or on what VOUT does. The standby currents
+in the table were taken from a transient with EN falling from a running macro, every supply up, ENV at 2.5 V and
+50 Ohm on VOUT. IREF's 10 uA returns to GND through its own pin and is not part of them, so switch it off too if
+the host allows. Raising EN wakes the macro: the bias and the lockout start before the buck is enabled, and VOUT
+reaches the envelope within the wake-up time in the table.
+
+### Shorted output
+
+A short of VOUT to GND, for example a damaged supply line to the amplifier, is survived. The linear stage's source
+current folds back with VOUT, to between 10 and 40 mA at 0 V, while it allows at least 1.25 x VOUT/50 Ohm + 10 mA
+at every level up to 3.5 V, so start-up into 50 Ohm and the envelope's crest are not limited. The buck idles while
+VOUT is below about 0.8 V, under the envelope's range, so it adds no current to a short, and its peak current limit
+of 0.3 to 0.6 A ends any cycle that would carry more. The limit hands the current to the low side, never to its body
+diode. Once the short is removed, VOUT returns to the envelope within the recovery time in the table and the buck
+switches again. The short bench holds the inductor at its DC resistance of 0.15 Ohm, the hard case for the limits.
+Note that the figures are simulated for a few microseconds of short: the macro's dissipation during the short is
+in the table, and the junction temperature that it causes depends on your package.
+
 ### Outside the operating conditions
 
 Below the battery lockout the buck stays off and the linear stage supplies the whole load from VRAIL, so the rail
 current rises to the load current plus the quiescent current and the efficiency falls. The output stage is designed
-for 80 mA. Below the RAIL_OK trip the buck is held off as well. Sante has no output current limit, so it is not
-protected against a short of VOUT or a load much heavier than 50 Ohm. Below 1.6 V on VCCD the level shifters may
+for 80 mA. Below the RAIL_OK trip the buck is held off as well. A load much heavier than 50 Ohm is held by the
+source limit, so VOUT then falls below ENV. Below 1.6 V on VCCD the level shifters may
 read a high input as low. ENV outside 1.5 to 3.5 V, VRAIL above 5.25 V, VBAT above 4.2 V and temperatures outside
 -40 to 125 C are not simulated, so no figure here covers them. Run the trim only under the conditions of the Trim
 procedure. With a load connected the search ends high, and the trim is not simulated at other temperatures or

@@ -104,6 +104,63 @@ linamp's output current at 10 mA/us read the falling threshold 1.1 mA beyond a D
 took 20 to 33 s a run. The bench now sweeps at 1 mA/us only from 2 to 18 mA either way and fast between, which
 reads within 0.06 mA of the whole slow sweep at tt and ff_cold (schematic) in about 9 s a run.
 
+### Source limit
+
+A short of VOUT to ground had no limit: the landed macro gave 0.57 A from the rail for the whole short (sine deck at
+tt, VBAT 4.2 V, VRAIL 5.25 V, VOUT shorted through 0.1 Ohm), and the short bench on the landed design at tt (`signoff sim`)
+read 0.52 A from the rail, 0.93 A in the inductor and 3.16 W in the macro. linamp now clamps MPO's gate-source voltage at that of a replica
+diode, `xmlimr`, a narrow finger (0.42/1.5 um) inside MPO's array, about 1:10000, whose current rises with VOUT.
+A native follower, `xmlimf`, 100 times the native diode `xmlimd` that sets its gate, stops gate_p falling below
+the replica's gate. It closes no loop through MPO, so it holds within about 15 ns of a short and cannot ring, and
+in service gate_p stays above the clamp and the follower is off. The replica's current is 1.9 uA of a 4.4 uA sink
+from tail_ref at 0 V, and a 256 kOhm string of high-resistance poly from VOUT into a native 1:1.5 mirror adds the
+foldback. linamp grew from 1049.9 x 183.2 um to 1084.1 x 192.2 um (208,338 um2).
+
+linamp_block by `signoff sim` on the extraction, sourced current with VOUT forced through 1 Ohm and ENV at 4 V:
+
+| Corner | 0 V | 0.5 V | 1.5 V | 2.5 V | 3.5 V | Least margin over 1.25 x VOUT/50 Ohm + 10 mA |
+|---|---|---|---|---|---|---|
+| tt | 27.6 mA | 45.4 mA | 94.5 mA | 136.4 mA | 157.0 mA | 17.6 mA |
+| ss_cold | 20.2 mA | 34.1 mA | 83.1 mA | 124.8 mA | 145.1 mA | 10.2 mA |
+| ss_hot | 31.7 mA | 50.1 mA | 96.0 mA | 133.4 mA | 129.9 mA | 21.7 mA |
+| ff_cold | 25.5 mA | 43.9 mA | 98.0 mA | 144.0 mA | 175.7 mA | 15.5 mA |
+
+Mismatch of the replica was not simulated; the window at 0 V, 10 to 40 mA, is wide against a narrow finger's
+spread. What the limit cost, against the runs of the same benches before it: unloaded peaking at ff_cold 0.420,
+0.456 and 0.599 dB at 1.5, 2.5 and 3.5 V became 0.459, 0.501 and 0.674 dB, with the gain margin within 0.02 dB
+(loop); lout 0.09394 became 0.09496 uH at ss_hot and 0.03574 became 0.03614 uH at ff_cold, and slew at ss_hot
+40.27 became 40.06 V/us, from the follower's load on gate_p (linamp_block); the idle rail current at tt rose from
+2.496 to 2.528 mA (idle); Iq fell about 0.3 % from the 8.6 uA that the foldback string draws from VOUT at 2.5 V;
+and vout_high_v fell by 0.12 to 0.16 V, since the clamp also caps MPO's Vsg near the rail (4.21 V at ss_hot, not
+a row). `signoff run signoff/linamp.toml` passed on the drawn limit.
+
+Attempts and failures, each on linamp_block or loop on the extraction unless named:
+
+- **Attempt 1, a sensed-current loop.** A unit finger of MPO into a three-unit resistor divider, compared by a
+  native pair with a mirror against a reference 0.7 V above VOUT, drove a PMOS that pulled gate_p up. Stable on
+  the schematic, it swung from 0 to 290 mA in the extraction (isrc_short_ma 74 to 192 mA): the loop had 41 dB of
+  gain with poles near 2 MHz at gate_p, with the OTA saturated, and near 8 MHz in the mirror, -51 degrees of phase
+  margin. An RC of 6 kOhm and 6.9 pF on the clamp's gate made it stable (48 to 63 degrees) but slow, about 1.5 us
+  and 0.5 A from the rail before it acted, against the short bench's 300 mA, and its four plates widened linamp by
+  132 um, which lifted the unloaded peaking at ff_cold to 1.14 dB. Two plates in the spare corner of the upper row
+  gave only 14 to 51 degrees. The cell was put back to its landed state.
+- **In attempt 1, the reference current was 2.25 times too high** (54.6 mA at 0 V): IB_LIN is 20 uA, not 10.
+- **In attempt 1, the clamp let go** (352 mA at 0 V in a transient, 54.6 mA at the operating point): the sense
+  drain rose towards the rail and the pair's source rose above the mirror's diode. Comparing a third of the drain
+  held it, before the loop's stability ended the attempt.
+- **In attempt 1, its first layout coupled the limit's nets to fold_left (38 fF) and mirror_right (31 fF)**, and the
+  unloaded peaking rose from 0.599 to 0.698 dB. Tracks of their own brought the couplings under 9 fF.
+- **Attempt 2, the gate clamp above.** A 5 V NMOS follower needed 1.78 V of Vgs with its source near 3.5 V, which
+  put its gate above the rail, so the diode and follower are native.
+- **A native transconductor from VOUT into limit_ref flattened above 2.5 V**, 67.6 mA at 3.5 V at ss_hot against
+  97.5 mA, because its source cannot rise above limit_ref and MPO is in triode with 1.25 V across it. A resistor
+  into a native mirror replaced it, and a larger fixed sink lifted the 0 V limit at ss_cold from 7.9 mA.
+- **The first layout of attempt 2 put the follower at the far right** and lifted the unloaded peaking at ff_cold to
+  0.663 dB, and moving the resistors to the end of the lower row to 1.05 dB, over the row's limit, with 11.40 dB of
+  gain margin. With the resistors before the plates and the limit's nets on tracks of their own it reads 0.674 dB.
+- **The first replica, 0.5/0.75 um with a 1:3 mirror, added 49 uA to the idle rail current** at tt. The 0.42/1.5 um
+  replica with a 1:1.5 mirror and a 4.4 uA sink adds 32 uA.
+
 ## Bias
 
 **RAIL_OK from a current into a resistor alone tripped anywhere from 4.07 V to above 5.3 V** and never rose at
@@ -170,6 +227,56 @@ the table), so the buck would never run there, and at ss_hot_rc_low it rises bel
 3.4 V). The trip before this change rose at 4.715 and 3.936 V at those two corners. Holding the trip at those
 corners needs a reference that does not rest on one resistor's absolute value, a bandgap or a trimmed trip, which
 the plan's Blocks section does not call for.
+
+### Bandgap and RAIL_OK on its VREF
+
+RAIL_OK's trip now comes from a bandgap on VRAIL (`cells/bandgap.sp`), so it no longer rests on any resistor's
+absolute value. Nine separate PNPs, one at the centre of eight, carry 2 uA each side. Two strings of twenty equal
+high-resistance poly units hang from VREF over the two emitters, and two more units lie across the PNPs' difference,
+so VREF is one emitter drop plus ten times the difference and moves only with the units' count. It comes out at
+1.24 V, the nominal of the VREF rows. A one-stage amplifier with a 4 x 40/20 um native pair drives a PMOS into the
+strings, with 2.5 pF from its gate to the rail as the dominant pole. bias divides the rail by 28 equal 50 kOhm
+units against VREF through a native 40/4 um pair, so the trip is VREF x 28/8, about 4.34 V, and a PMOS shorts the
+top unit once RAIL_OK is high, which gives VREF/8 of hysteresis.
+
+The figures below come from `signoff sim` of rail_monitor with eight samples at each corner of the sign-off and of
+`signoff/crossed/sante_crossed.toml`:
+
+| Figure | Limit | Range |
+|---|---|---|
+| rail_ok_rise_v | 4.15 to 4.45 V | 4.290 (sf_cold, a sample) to 4.352 V (ss_hot, a sample) |
+| rail_ok_hys_mv | 100 to 200 mV | 132.9 to 148.6 mV |
+| ramp_edges | 1 | 1 at every corner and sample |
+| vref_v | 1.2152 to 1.2648 V | 1.2271 (sf_cold, a sample) to 1.2468 V |
+
+The nominal trips are 4.349 V at tt, 4.334 V at ss_cold, 4.350 V at ss_hot, 4.320 V at ff_cold, 4.322 V at
+ff_cold_rc_high and 4.349 V at ss_hot_rc_low, where the trip of the resistor reference rose above 5.0 V and below
+3.6 V. The bandgap alone (hand decks, not in the project) draws 5.5 uA at ss, -40 C and 4.75 V to 10.0 uA at ff,
+125 C and 5.25 V, reads 1.2359 to 1.2450 V from -40 to 125 C at tt, ss and ff, and has 3.4 mV of sigma over
+sixteen seeds at tt. Its loop, broken at VREF and measured by double injection at tt, ss_cold, ss_hot, ff_cold and
+ff at 125 C, has 72 to 74 degrees of phase margin and 23 to 25 dB of gain margin with 0.5 pF on VREF, 60 to 64
+degrees and 17 to 18 dB with 3 pF. A `.noise` run at tt gives 330 uV rms from 10 Hz to 10 MHz, 121 uV of it thermal
+noise of the poly units, so the resistors make noise in ngspice. Every operating point, the mismatch seeds
+included, lands near 1.24 V and none at zero. startup at tt and ff_cold reads VREF at 1.2429 and 1.2357 V over its
+last microsecond.
+
+Failures met on the way, each in the bandgap's hand decks or rail_monitor at tt:
+
+- **The first amplifier locked in a high-current state, VREF 4.85 V.** It had a self-biased tail, weak loads and a
+  strong second stage. One stage with a native pair has no such state.
+- **The start-up branch stayed on, VREF 2.25 V.** One long PMOS pull-up gave about 5 uA. Four in series give about
+  1 uA, and a stronger device releases the kick.
+- **VREF's sigma was 8.1 mV (0.65 %)**, mostly the load mirror's. A native pair, long stacked loads and wider
+  resistor units bring it to 3.4 mV.
+- **VREF dipped to 0.76 V on the 2 us rail ramp and was still 0.86 to 1.16 V at 13 us.** The loads' gate area put
+  a pole near 200 kHz and a filter capacitor on VREF another. Smaller loads, no filter capacitor and 2.5 pF of
+  compensation let VREF settle within about 5 us.
+- **The trip read about 0.1 V high with 207 mV of hysteresis** while the comparator pair was of 5 V devices: with
+  1.24 V on its gates the tail fell into triode. The pair is native now.
+- **RAIL_OK rose twice on the ramp, the first time at a 1.9 V rail**, where the comparator already works and VREF
+  was still near zero. A diode in series with the mirror clipped the output and drew crowbar current (trip 4.79 V,
+  48 mV of hysteresis). Instead the start-up kick now holds VREF near the rail, coupled to it by 0.2 pF so that it
+  follows a fast ramp, and VREF always settles from above.
 
 ## Buck
 
@@ -281,6 +388,73 @@ crossings). The four delay inverters are L = 2 um instead of 2.5 um, which gives
 **The damping switch waited 20 ns after a zero-current stop**, while LX rang toward twice VOUT (design review,
 second minor list). A stack of three PMOS now charges its delay capacitor at once when the zero-current or the
 reverse-current block is set and both switches are open. The 20 ns delay remains after a dead time.
+
+### Peak limit, idle and standby of the buck
+
+The peak limit compares LX with the drain of one finger of MPH's 840 (`xmphs` in pswitch, gate GP, in MPH's
+well), which carries a reference current while MPH is on, so the trip follows MPH's own resistance over the
+corners. The reference is a threshold over a high-resistance poly resistor, because gatedrv's main bias, the
+battery over a resistor, spreads 2.4:1 over the corners against the limit's 2:1 window. The comparator is a
+common-gate pair in the switched well, as the reverse-current detector is, blanked for about 14 ns after GP falls.
+A limit stop sets a latch that reads the comparator as low, as a disable does, so MNL takes the current after the
+dead time, and the zero-current stop that ends the low side's interval clears the latch. The buck also idles while
+VOUT is below about one NMOS threshold (0.76 to 0.97 V over the corners). A folded-back limit was not taken: with
+VOUT shorted nothing brings the inductor's current down faster than L over the loop's resistance (about 14 us), so
+a limit folded to a small current would still hold it for the whole short, and its trip would be a drop of 16 to
+35 mV on the finger, where the pair's offset is 10 to 20 % of it. With the idle the inductor keeps at most what it
+carried when the short began.
+
+In standby gatedrv sleeps once EN is low and the damping switch has closed, that is once the last cycle has ended:
+a switch above the bias resistor and another above the lockout divider open, and every mirror gate and detector
+node is tied to a rail. The lockout is held tripped and its pull-down runs through a switch on the bias, so on
+waking it cannot release before the bias is back. A timer of about 0.5 us from the limit reference ends the low
+side's last interval, as a zero-current stop would.
+
+peak_limit by `signoff sim` (10 uH at 0.15 Ohm, comparator held high, VOUT at 1.5 V), and standby (EN falling from
+a running macro, the linear stage as schematic):
+
+| Corner | I_LIM, first stop and after re-arming | Blanking | LX while MNL holds it | Idle release | VBAT in standby |
+|---|---|---|---|---|---|
+| tt | 0.426 A | 14.1 ns | -0.198 V | 0.867 V | 0.0043 uA |
+| ss_cold | 0.413 A | 14.1 ns | -0.180 V | 0.965 V | 0.0090 uA |
+| ss_hot | 0.339 A | 17.7 ns | -0.246 V | 0.758 V | 0.046 uA |
+| ff_cold | 0.527 A | 11.6 ns | -0.181 V | 0.926 V | 0.0095 uA |
+
+With eight samples I_LIM reads 0.314 to 0.347 A at ss_hot (sigma 11 mA) and 0.476 to 0.543 A at ff_cold (sigma
+23 mA), about three sigma inside either limit. Before the change standby drew 183.7 uA from VBAT at tt and 3.6 V.
+The limit costs 0.61 pp of efficiency at tt, VBAT 4.2 V (sine by `signoff sim`, 75.95 % against 76.56 % with the old
+gatedrv and pswitch): about 0.5 mA through the sense finger while MPH is on and 60 uA of standing reference current,
+which raises the drivers bench's ibat_standing_ua from 180 to 238.5 uA at tt. Every figure of drivers and lockout
+stays within 0.1 ns, 0.1 mA and 4 mV of the full run on 193b25c.
+
+Failures met, each on peak_limit, drivers, lockout or standby by `signoff sim`:
+
+- **The limit reference rang at about 30 MHz** (I_LIM 0.19 A at tt). The sinks' gates and a capacitor on the
+  reference's own node made a second pole in its loop. A separate diode now feeds the sinks, with the capacitor on
+  that diode.
+- **The blanking lasted 27.5 ns at ss_hot** with an 8 x 8 um capacitor. It is 6 x 6 um now.
+- **The dead time grew 0.07 ns at ss_hot** (4.334 against 4.264 ns), because the blanking's inverter loaded
+  gp_low, which is on the dead-time path. The blanking reads GP itself.
+- **The lockout's trip rose 10 to 12 mV** from the drop on the new bias switch in its source. The divider's top
+  resistor is ten squares shorter.
+- **Standby drew 286 uA with MNL left closed** at tt and 4.2 V. With the linear stage off, the load drains VOUT and
+  the inductor together, so the current dies out without reversing and the zero-current detector never trips, and
+  cutting the bias on EN alone took the detector's bias away in mid-cycle. Sleep now waits for the damping switch,
+  and the timer ends the last low-side interval.
+- **The timer first slept at 2.06 us at ss_hot**, after the bench's window opens. Timed from the limit reference,
+  sleep comes 0.48 to 0.63 us after EN falls.
+- **Inserting devices in the middle of gatedrv moved the mismatch draws**, and zero_current_left read -15.53 mA on
+  tt's fourth sample. Every new device now stands at the end of its subcircuit. The row's own margin is thin:
+  sigma 1.9 mA about -10.5 mA.
+
+The timer opens MNL with 0.4 to 3.8 mA left in the inductor, so LX steps to -0.34 to -0.63 V for tens of ns once
+after EN falls (standby at every corner). No row holds that step. After a short is released, the buck's first
+high-side turn-on finds about 50 mA in MNL and passes the dead time in MNL's body diode, LX at -0.80 V for about
+1 ns at ff_cold (short bench), as any turn-on in continuous conduction does, so short_lx_low reads LX from the
+short to its release. The idle's own stop as the short begins passes its dead time in the diode too: LX reached
+-0.53 V for 0.74 ns at ss_hot (short bench, linamp with its source limit), and normal cycles before the short reach
+-0.78 V for about 2 ns at ff_cold. The row therefore reads LX averaged over 10 ns, which leaves such a step at a few
+tens of mV and a current left in the diode, as in the design review's case, at its full drop.
 
 ### Figures of the drivers, hyscomp and trimcomp benches
 
