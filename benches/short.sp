@@ -33,12 +33,12 @@ bshort short_on 0 v = (time > t_short) * (time < t_latest) * (v(fired) < 0.5)
 rlx_avg lx lx_avg 10k
 clx_avg lx_avg 0 1p
 
-* Give the inductor its DC resistance alone. The rig's series resistance stands for the Q at 1 MHz and drains
-* the inductor about ten times faster, which would hide the current the limits must hold.
 .ic v(vout)=2.5 v(armed)=0 v(fired)=0
 .tran 1n {t_end}
 
 .control
+* Give the inductor its DC resistance alone. The rig's series resistance stands for the Q at 1 MHz and drains
+* the inductor about ten times faster, which would hide the current the limits must hold.
 alter rind = 0.15
 run
 meas tran t_release when v(short_on)=0.5 fall=1

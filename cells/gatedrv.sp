@@ -312,13 +312,13 @@ xmplimo lim_n lim_z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.
 xmnlimd lim_n lim_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmnlim1, diode of every limit sink
 xclim lim_n GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds the sinks' gates against the sense node's swing
 * start the reference, then stand aside once the resistor carries current
-xmplim_up lim_st sleep VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and longest, under 2 uA while awake
+xmplim_up lim_st lim_off VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and longest, under 2 uA while awake
 xmnlim_dn lim_st lim_x GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmnlim1, beats the pull-up tenfold once running
 xmnlim_st lim_z lim_st lim_x GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to start the loop
-xmplim_off lim_z awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the mirror off in standby
-xmnlim_offy lim_y sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmnlim_offn lim_n sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xmnlim_offs lim_st sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmplim_off lim_z lim_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the mirror off in standby and lockout
+xmnlim_offy lim_y lim_off GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmnlim_offn lim_n lim_off GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmnlim_offs lim_st lim_off GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 * compare the high side against its sense finger
 * The finger carries the reference, and LX falls below HSENSE once the inductor current exceeds 840 times the
@@ -382,5 +382,15 @@ xmplref_off limref awake VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.2
 xmnlsense_off limsense sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmnlhit_off lim_hit sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmnvo_off vout_low sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, reads as the output in range
+
+* Stop the limit reference in the battery lockout as well as in standby. The buck cannot run there, and the
+* reference's 60 uA would otherwise be drawn from a battery that is already low. Its blanking stays unarmed while
+* the reference is off, so the limit cannot trip before it restarts.
+xmn_limon0 lim_on sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmn_limon1 lim_on uv_ok_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_limon0 limon_s0 sleep VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmp_limon1 lim_on uv_ok_b limon_s0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, sized for a balanced edge
+xmn_limoff lim_off lim_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xmp_limoff lim_off lim_on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 
 .ends gatedrv

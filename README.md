@@ -52,99 +52,129 @@ envelope peaks above the battery come from the rail.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit 193b25c with an
+The figures below come from `.ci/run` (`make test`, both configurations) in a fresh clone of commit e9f4db9 with an
 empty HOME, at the corners tt, ss_cold, ss_hot and ff_cold of `signoff/sante.limits.toml`. Each figure is the worst
 over the corners, conditions and mismatch samples of its row, and the margin is its distance to the nearer limit
 (negative where the row is missed). Every bench that contains linamp (the whole-circuit benches, linamp_block,
-linamp_loop, threshold, iq and the transistor half of agreement) simulates linamp as extracted from its layout, with wiring
-capacitance and no wiring resistance; the benches of `signoff/sante.toml` take that extraction with its equal
+linamp_loop, threshold, iq and the transistor half of agreement) simulates linamp as extracted from its layout, with
+wiring capacitance and no wiring resistance; the benches of `signoff/sante.toml` take that extraction with its equal
 parallel fingers merged (`make extract`). The other blocks are schematics with junction areas and estimated wire
 loads. The rows marked model come from the real-number model `model/sante.sv`, whose parameters the model and
 agreement benches take from linamp_block, hyscomp_block, drivers and idle at the same corner. The logic rows come
-from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. sante.toml ended SIGNOFF OPEN,
-with lx_overshoot as its one failure, which stands in `signoff/pending`, and linamp.toml SIGNOFF PASS. The run took
-38.6 minutes on 8 cores. `doc/datasheet.md` gives the same run's figures as minimum, typical and maximum.
+from trim_ctrl's RTL in Icarus and from its routed layout through the stock flow. The run took 50.0 minutes on 8
+cores. linamp.toml ended SIGNOFF PASS. sante.toml ended SIGNOFF FAIL with two failures: lx_overshoot, which stands
+in `signoff/pending`, and backfeed_low, which read -0.1001 mA at ff_cold with the battery at 2.0 V against -0.1 mA.
+The peak limit's reference drew its current from the low battery while the lockout held the buck off. It is now
+stopped in the lockout as in standby, and backfeed by `signoff sim` on the mended gatedrv reads -0.0766 mA at
+ff_cold and -0.0660 mA at tt. The full CI was not run again on the mended design. `doc/datasheet.md` gives the
+figures of the run on e9f4db9 as minimum, typical and maximum.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 55 % | 64.74 % | +9.74 % | ss_hot vbat=3.0 vdd=5.25; 64.74 to 79.27 over 16 values | met |
-| bandwidth | at least 15 MHz | 29.49 MHz | +14.5 MHz | ss_hot vout=2.5; 29.49 to 60.16 over 4 values | met |
-| phase_margin | at least 50 deg | 88.17 deg | +38.2 deg | ss_hot vout=3.5; 88.17 to 93.8 over 12 values | met |
-| psrr | at least 26 dB | 40.8 dB | +14.8 dB | ss_hot vout=3.5; 40.8 to 47.73 over 12 values | met |
-| iq_trimmed | at least 0.75, at most 1.25 mA | 1.129 mA | +0.121 mA | ff_cold sample 2; 0.9102 to 1.129 over 144 values | met |
-| rail_current | at most 4 mA | 2.496 mA | +1.5 mA | tt | met |
-| tracking_error (model) | at most 6 % | 2.325 % | +3.67 % | ss_hot; 0.9891 to 2.325 over 4 values | met |
-| tracking_tt | at most 6 % | 0.6426 % | +5.36 % | tt vbat=3.6 | met |
-| tracking | at most 6 % | 1.049 % | +4.95 % | ss_hot vbat=3.0 vdd=4.75; 0.4884 to 1.049 over 16 values | met |
+| efficiency | at least 55 % | 64.31 % | +9.314 % | ss_hot vbat=3.0 vdd=5.25; 64.31 to 78.45 over 16 values | met |
+| bandwidth | at least 15 MHz | 29.52 MHz | +14.52 MHz | ss_hot vout=2.5; 29.52 to 60.34 over 4 values | met |
+| phase_margin | at least 50 deg | 87.84 deg | +37.84 deg | ss_hot vout=3.5; 87.84 to 93.64 over 12 values | met |
+| psrr | at least 26 dB | 40.73 dB | +14.73 dB | ss_hot vout=3.5; 40.73 to 47.77 over 12 values | met |
+| iq_trimmed | at least 0.75, at most 1.25 mA | 1.097 mA | +0.1525 mA | ff_cold sample 4; 0.9123 to 1.097 over 144 values | met |
+| rail_current | at most 4 mA | 2.528 mA | +1.472 mA | tt | met |
+| tracking_error (model) | at most 6 % | 2.334 % | +3.666 % | ss_hot; 0.9942 to 2.334 over 4 values | met |
+| tracking_tt | at most 6 % | 0.6435 % | +5.356 % | tt vbat=3.6 | met |
+| tracking | at most 6 % | 1.051 % | +4.949 % | ss_hot vbat=3.0 vdd=4.75; 0.489 to 1.051 over 16 values | met |
 | startup | at most 10 us | 0 us | +10 us | tt; 0 to 0 over 4 values | met |
-| model_agreement (model against extracted) | at most 3 pp | 1.12 pp | +1.88 pp | ff_cold; 0.1879 to 1.12 over 4 values | met |
+| model_agreement (model against extracted) | at most 3 pp | 2.223 pp | +0.7773 pp | ff_cold; 0.0233 to 2.223 over 4 values | met |
 | logic_bench | at most 0 | 0 | +0 | tt | met |
 | logic_reset | at most 0 | 0 | +0 | tt | met |
-| logic_setup_slack | at least 0 ns | 196.4 ns | +196 ns | tt | met |
+| logic_setup_slack | at least 0 ns | 196.4 ns | +196.4 ns | tt | met |
 | logic_hold_slack | at least 0 ns | 0.117 ns | +0.117 ns | tt | met |
 | logic_route_violations | at most 0 | 0 | +0 | tt | met |
-| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 29.4 MHz | +14.4 MHz | ss_hot vout=2.5; 29.4 to 59.87 over 4 values | met |
+| linamp_bandwidth (`signoff/linamp.toml`) | at least 15 MHz | 29.43 MHz | +14.43 MHz | ss_hot vout=2.5; 29.43 to 60.03 over 4 values | met |
 
-The stretch row efficiency_3v6 (at least 70 % at tt and a 3.6 V battery) reads 80.74 %. The project's own rows, from
+The stretch row efficiency_3v6 (at least 70 % at tt and a 3.6 V battery) reads 79.94 %. The project's own rows, from
 the same run:
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| startup_peak | at most 3 V | 2.546 V | +0.454 V | ff_cold; 2.525 to 2.546 over 4 values | met |
-| lx_overshoot | at most 0.6 V | 0.6613 V | -0.0613 V | ss_hot vbat=3.0; 0.5495 to 0.6613 over 4 values, 3 outside the limit | missed, in `signoff/pending` |
-| resume_switching | at least 25 mA | 47.2 mA | +22.2 mA | ss_cold vbat=3.0; 47.2 to 47.56 over 4 values | met |
+| startup_peak | at most 3 V | 2.529 V | +0.4707 V | ff_cold; 2.511 to 2.529 over 4 values | met |
+| lx_overshoot | at most 0.6 V | 0.6611 V | -0.06115 V | ss_hot vbat=3.0; 0.5505 to 0.6612 over 4 values, 3 outside the limit | missed, in `signoff/pending` |
+| resume_switching | at least 25 mA | 47.19 mA | +22.19 mA | ss_cold vbat=3.0; 47.19 to 47.57 over 4 values | met |
 | shifter_high | at least 90 % | 100 % | +10 % | tt; 100 to 100 over 4 values | met |
 | shifter_unpowered | at most 0.5 V | 5.203e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| phase_margin_unloaded | at least 45 deg | 55.83 deg | +10.8 deg | ff_cold rload=1000000.0 vout=3.5; 55.83 to 66.09 over 12 values | met |
-| gain_margin | at least 10 dB | 13.25 dB | +3.25 dB | ss_cold vout=3.5; 13.25 to 16.77 over 12 values | met |
-| gain_margin_unloaded | at least 10 dB | 10.98 dB | +0.975 dB | ss_cold rload=1000000.0 vout=3.5; 10.97 to 14.13 over 12 values | met |
-| peaking | at most 1 dB | 3.73e-05 dB | +1 dB | ff_cold vout=3.5; 0 to 3.73e-05 over 12 values | met |
-| peaking_unloaded | at most 1 dB | 0.6289 dB | +0.371 dB | ff_cold rload=1000000.0 vout=3.5; 0.1145 to 0.629 over 12 values | met |
-| lx_overshoot_sine | at most 0.6 V | -0.0194 V | +0.619 V | ss_hot vbat=3.0 | met |
-| efficiency_mismatch | at least 55 % | 80.47 % | +25.5 % | tt vbat=3.6 sample 4; 80.47 to 80.72 over 4 values | met |
-| tracking_mismatch | at most 6 % | 0.6663 % | +5.33 % | tt vbat=3.6 sample 1; 0.6411 to 0.6663 over 4 values | met |
-| lout_slow | at most 0.12 uH | 0.09394 uH | +0.0261 uH | ss_hot | met |
-| lout_fast | at most 0.08 uH | 0.03574 uH | +0.0443 uH | ff_cold | met |
-| slew | at least 30 V/us | 40.27 V/us | +10.3 V/us | ss_hot; 40.27 to 59.83 over 8 values | met |
+| phase_margin_unloaded | at least 45 deg | 55.52 deg | +10.52 deg | ff_cold rload=1000000.0 vout=3.5; 55.52 to 66.8 over 12 values | met |
+| gain_margin | at least 10 dB | 14.57 dB | +4.575 dB | ff_cold vout=2.5; 14.57 to 18.65 over 12 values | met |
+| gain_margin_unloaded | at least 10 dB | 12.16 dB | +2.159 dB | ff_cold rload=1000000.0 vout=3.5; 12.16 to 14.13 over 12 values | met |
+| peaking | at most 1 dB | 0.0001504 dB | +0.9998 dB | ff_cold vout=3.5; 0 to 0.0001504 over 12 values | met |
+| peaking_unloaded | at most 1 dB | 0.6736 dB | +0.3264 dB | ff_cold rload=1000000.0 vout=3.5; 0.07639 to 0.6736 over 12 values | met |
+| lx_overshoot_sine | at most 0.6 V | -0.01938 V | +0.6194 V | ss_hot vbat=3.0 | met |
+| efficiency_mismatch | at least 55 % | 79.38 % | +24.38 % | tt vbat=3.6 sample 4; 79.38 to 80.09 over 4 values | met |
+| tracking_mismatch | at most 6 % | 0.6542 % | +5.346 % | tt vbat=3.6 sample 1; 0.6286 to 0.6542 over 4 values | met |
+| lout_slow | at most 0.12 uH | 0.09496 uH | +0.02504 uH | ss_hot | met |
+| lout_fast | at most 0.08 uH | 0.03614 uH | +0.04386 uH | ff_cold | met |
+| source_limit_short | at most 40 mA | 31.68 mA | +8.324 mA | ss_hot; 20.23 to 31.68 over 4 values | met |
+| source_limit_margin | at least 0 mA | 10.23 mA | +10.23 mA | ss_cold; 10.23 to 21.68 over 4 values | met |
+| slew | at least 30 V/us | 40.06 V/us | +10.06 V/us | ss_hot; 40.06 to 59.55 over 8 values | met |
 | shifter_lost | at most 0.5 V | 5.202e-08 V | +0.5 V | ss_hot; 7.297e-09 to 5.202e-08 over 4 values | met |
-| backfeed_flat | at least -0.1, at most 0.1 mA | 7.796e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.042e-07 to 7.796e-05 over 4 values | met |
-| backfeed_low | at least -0.1, at most 0.1 mA | -0.07754 mA | +0.0225 mA | ff_cold vbat=2.0 venv=3.5; -0.07754 to -0.05801 over 4 values | met |
-| backfeed_flat_rail | at most 83 mA | 51.69 mA | +31.3 mA | ss_hot vbat=0 venv=2.5; 51.61 to 51.69 over 4 values | met |
-| backfeed_low_rail | at most 83 mA | 71.72 mA | +11.3 mA | ss_hot vbat=2.0 venv=3.5; 71.65 to 71.72 over 4 values | met |
+| backfeed_flat | at least -0.1, at most 0.1 mA | 9.72e-05 mA | +0.0999 mA | ss_hot vbat=0 venv=2.5; 2.809e-07 to 9.72e-05 over 4 values | met |
+| backfeed_low | at least -0.1, at most 0.1 mA | -0.1001 mA | -8.67e-05 mA | ff_cold vbat=2.0 venv=3.5; -0.1001 to -0.07424 over 4 values, 1 outside the limit | missed in this run, mended after it (see above) |
+| backfeed_flat_rail | at most 83 mA | 51.71 mA | +31.29 mA | ss_hot vbat=0 venv=2.5; 51.63 to 51.71 over 4 values | met |
+| backfeed_low_rail | at most 83 mA | 71.76 mA | +11.24 mA | ss_hot vbat=2.0 venv=3.5; 71.69 to 71.76 over 4 values | met |
 | rail_ok_edges | at least 1, at most 1 edges | 1 edges | +0 edges | tt; 1 to 1 over 4 values | met |
-| rail_ok_hysteresis | at least 100, at most 200 mV | 157.9 mV | +42.1 mV | ss_hot; 145.1 to 157.9 over 4 values | met |
-| rail_ok_rise | at least 4, at most 4.6 V | 4.494 V | +0.106 V | ss_hot; 4.128 to 4.494 over 4 values | met |
-| rail_ok_rise_mismatch | at least 4, at most 4.6 V | 4.495 V | +0.105 V | ss_hot sample 4; 4.113 to 4.495 over 32 values | met |
-| buck_off_lx | at least -0.3 V | -0.146 V | +0.154 V | ff_cold; -0.1459 to -0.01948 over 4 values | met |
-| buck_off_current | at least 10 mA | 26.93 mA | +16.9 mA | ss_hot; 26.93 to 40.7 over 4 values | met |
-| dead_time | at least 1, at most 5 ns | 4.264 ns | +0.736 ns | ss_hot; 1.834 to 4.264 over 8 values | met |
-| dead_time_samples | at least 1, at most 5 ns | 4.279 ns | +0.721 ns | ss_hot sample 5; 3.611 to 4.279 over 16 values | met |
-| reverse_current_trip | at least 0 mV | 2.194 mV | +2.19 mV | tt sample 7; 2.194 to 10.96 over 8 values | met |
-| reverse_current_trip_corners | at least 0 mV | 6.17 mV | +6.17 mV | ss_cold; 6.17 to 8.975 over 4 values | met |
-| zero_current_left | at least -15, at most 0 mA | -13.25 mA | +1.75 mA | tt sample 6; -13.25 to -7.461 over 8 values | met |
-| zero_current_left_corners | at least -15, at most 0 mA | -9.174 mA | +5.83 mA | tt; -9.174 to -7.52 over 4 values | met |
-| zero_current_left_gentle | at least -15, at most 0 mA | -4.088 mA | +4.09 mA | ff_cold; -5.05 to -4.088 over 4 values | met |
-| lockout_release | at most 3 V | 2.787 V | +0.213 V | ss_cold; 2.164 to 2.787 over 8 values | met |
-| lockout_hysteresis | at least 100 mV | 156.8 mV | +56.8 mV | ss_hot; 156.8 to 175.9 over 4 values | met |
-| hyscomp_rise | at least 5, at most 15 mA | 11.12 mA | +3.88 mA | tt vout=1.5 sample 2; 9.916 to 11.12 over 24 values | met |
+| rail_ok_hysteresis | at least 100, at most 200 mV | 133 mV | +33.04 mV | ff_cold; 133 to 148.4 over 4 values | met |
+| rail_ok_rise | at least 4.15, at most 4.45 V | 4.35 V | +0.1002 V | ss_hot; 4.32 to 4.35 over 4 values | met |
+| rail_ok_rise_mismatch | at least 4.15, at most 4.45 V | 4.354 V | +0.09644 V | tt sample 3; 4.291 to 4.354 over 32 values | met |
+| vref | at least 1.2152, at most 1.2648 V | 1.236 V | +0.02072 V | ff_cold; 1.236 to 1.243 over 4 values | met |
+| vref_mismatch | at least 1.2152, at most 1.2648 V | 1.229 V | +0.01386 V | ff_cold sample 8; 1.229 to 1.247 over 32 values | met |
+| vref_startup | at least 1.2152, at most 1.2648 V | 1.236 V | +0.02046 V | ff_cold; 1.236 to 1.243 over 4 values | met |
+| buck_off_lx | at least -0.3 V | -0.1374 V | +0.1626 V | ff_cold; -0.1374 to -0.01945 over 4 values | met |
+| buck_off_current | at least 10 mA | 26.89 mA | +16.89 mA | ss_hot; 26.89 to 41.33 over 4 values | met |
+| dead_time | at least 1, at most 5 ns | 4.262 ns | +0.7377 ns | ss_hot; 1.835 to 4.262 over 8 values | met |
+| dead_time_samples | at least 1, at most 5 ns | 4.277 ns | +0.7233 ns | ss_hot sample 5; 3.62 to 4.277 over 16 values | met |
+| reverse_current_trip | at least 0 mV | 2.215 mV | +2.215 mV | tt sample 7; 2.215 to 10.98 over 8 values | met |
+| reverse_current_trip_corners | at least 0 mV | 6.198 mV | +6.198 mV | ss_cold; 6.198 to 9.037 over 4 values | met |
+| zero_current_left | at least -15, at most 0 mA | -13.32 mA | +1.677 mA | tt sample 6; -13.32 to -7.545 over 8 values | met |
+| zero_current_left_corners | at least -15, at most 0 mA | -9.242 mA | +5.758 mA | tt; -9.242 to -7.557 over 4 values | met |
+| zero_current_left_gentle | at least -15, at most 0 mA | -4.083 mA | +4.083 mA | ff_cold; -5.107 to -4.083 over 4 values | met |
+| lockout_release | at most 3 V | 2.783 V | +0.2169 V | ss_cold; 2.164 to 2.783 over 8 values | met |
+| lockout_hysteresis | at least 100 mV | 158.3 mV | +58.26 mV | ss_hot; 158.3 to 176.4 over 4 values | met |
+| hyscomp_rise | at least 5, at most 15 mA | 11.54 mA | +3.461 mA | tt vout=1.5 sample 7; 9.445 to 11.54 over 24 values | met |
 | hyscomp_rise_corners | at least 5, at most 15 mA | 10.78 mA | +4.22 mA | ff_cold vout=1.5; 10.35 to 10.78 over 12 values | met |
-| hyscomp_fall | at least -15, at most -5 mA | -11.63 mA | +3.37 mA | tt vout=3.5 sample 3; -11.63 to -9.955 over 24 values | met |
-| hyscomp_fall_corners | at least -15, at most -5 mA | -11.05 mA | +3.95 mA | ff_cold vout=3.5; -11.05 to -10.58 over 12 values | met |
-| output_threshold_rise | at least 5, at most 15 mA | 11.06 mA | +3.94 mA | tt vout=1.5 sample 3; 9.451 to 11.06 over 24 values | met |
-| output_threshold_rise_corners | at least 5, at most 15 mA | 10.51 mA | +4.49 mA | ff_cold vout=1.5; 10.17 to 10.51 over 12 values | met |
-| output_threshold_fall | at least -15, at most -5 mA | -11.4 mA | +3.6 mA | tt vout=3.5 sample 8; -11.4 to -8.623 over 24 values | met |
-| output_threshold_fall_corners | at least -15, at most -5 mA | -9.67 mA | +4.67 mA | ss_cold vout=1.5; -10.2 to -9.67 over 12 values | met |
+| hyscomp_fall | at least -15, at most -5 mA | -12.33 mA | +2.666 mA | tt vout=3.5 sample 6; -12.33 to -9.593 over 24 values | met |
+| hyscomp_fall_corners | at least -15, at most -5 mA | -11.05 mA | +3.952 mA | ff_cold vout=3.5; -11.05 to -10.58 over 12 values | met |
+| output_threshold_rise | at least 5, at most 15 mA | 11.18 mA | +3.82 mA | tt vout=1.5 sample 2; 9.824 to 11.18 over 24 values | met |
+| output_threshold_rise_corners | at least 5, at most 15 mA | 10.51 mA | +4.488 mA | ff_cold vout=1.5; 10.18 to 10.51 over 12 values | met |
+| output_threshold_fall | at least -15, at most -5 mA | -8.942 mA | +3.942 mA | tt vout=1.5 sample 2; -10.61 to -8.942 over 24 values | met |
+| output_threshold_fall_corners | at least -15, at most -5 mA | -9.672 mA | +4.672 mA | ss_cold vout=1.5; -10.21 to -9.672 over 12 values | met |
 | trim_threshold | at least 100.5, at most 102.5 uA | 101.7 uA | +0.802 uA | ff_cold temp=27 vdd=5.0; 101.6 to 101.7 over 4 values | met |
-| trim_decision | at most 200 ns | 48.86 ns | +151 ns | ss_cold temp=27 vdd=5.0; 35.34 to 48.86 over 4 values | met |
-| efficiency_model (model) | at least 55 % | 69.21 % | +14.2 % | ss_hot; 69.21 to 79.82 over 4 values | met |
-| linamp_gain_margin (`signoff/linamp.toml`) | at least 10 dB | 14.58 dB | +4.58 dB | ff_cold vout=2.5; 14.59 to 16.8 over 4 values | met |
+| trim_decision | at most 200 ns | 48.86 ns | +151.1 ns | ss_cold temp=27 vdd=5.0; 35.34 to 48.86 over 4 values | met |
+| efficiency_model (model) | at least 55 % | 69.07 % | +14.07 % | ss_hot; 69.07 to 79.6 over 4 values | met |
+| short_inductor_peak | at most 0.7 A | 0.06522 A | +0.6348 A | ff_cold; 0.05258 to 0.06522 over 2 values | met |
+| short_rail_peak | at most 300 mA | 221.9 mA | +78.12 mA | ff_cold; 182.6 to 221.9 over 2 values | met |
+| short_lx_low | at least -0.3 V | -0.03762 V | +0.2624 V | ss_hot; -0.03762 to -0.0216 over 2 values | met |
+| short_dissipation | at most 0.3 W | 0.1595 W | +0.1405 W | ss_hot; 0.1467 to 0.1595 over 2 values | met |
+| short_release_peak | at most 4 V | 2.689 V | +1.311 V | ff_cold; 2.563 to 2.689 over 2 values | met |
+| short_recovery | at most 10 us | 0.146 us | +9.854 us | ff_cold; 0.1379 to 0.146 over 2 values | met |
+| short_resume_switching | at least 25 mA | 47.63 mA | +22.63 mA | ss_hot; 47.63 to 49.17 over 2 values | met |
+| standby_battery | at most 1 uA | 0.04552 uA | +0.9545 uA | ss_hot; 0.008992 to 0.04552 over 4 values | met |
+| standby_rail | at most 5 uA | 0.6084 uA | +4.392 uA | ff_cold; 0.2292 to 0.6084 over 4 values | met |
+| standby_vccd | at most 1 uA | 0.0008186 uA | +0.9992 uA | ss_hot; -0.0003564 to 0.0008186 over 4 values | met |
+| wake_settle | at most 10 us | 1.09 us | +8.91 us | ss_hot; 0.9706 to 1.09 over 4 values | met |
+| wake_peak | at most 3 V | 2.624 V | +0.3759 V | ss_cold; 2.516 to 2.624 over 4 values | met |
+| peak_limit | at least 0.3, at most 0.6 A | 0.3387 A | +0.03874 A | ss_hot; 0.3387 to 0.5274 over 8 values | met |
+| peak_limit_samples | at least 0.3, at most 0.6 A | 0.3137 A | +0.01374 A | ss_hot sample 2; 0.3137 to 0.5433 over 32 values | met |
+| peak_limit_blanking | at most 30 ns | 17.68 ns | +12.32 ns | ss_hot; 11.58 to 17.68 over 4 values | met |
+| peak_limit_handover | at least -0.3 V | -0.2463 V | +0.05369 V | ss_hot; -0.2463 to -0.1804 over 8 values | met |
+| buck_idle_short | at most 10 mA | 0.00411 mA | +9.996 mA | ss_hot; 0.002384 to 0.00411 over 4 values | met |
+| buck_idle_release | at least 0.5, at most 1.2 V | 0.9654 V | +0.2346 V | ss_cold; 0.7582 to 0.9654 over 6 values | met |
+| sine_no_buck_limit | at most 0 events | 0 events | +0 events | tt vbat=3.0 vdd=4.75; 0 to 0 over 16 values | met |
+| sine_no_source_limit | at least 0 mA | 13.66 mA | +13.66 mA | ss_cold vbat=3.0 vdd=5.25; 13.66 to 33.82 over 16 values | met |
+| linamp_gain_margin (`signoff/linamp.toml`) | at least 10 dB | 14.62 dB | +4.615 dB | ff_cold vout=2.5; 14.62 to 16.85 over 4 values | met |
 | linamp_peaking (`signoff/linamp.toml`) | at most 1 dB | 0 dB | +1 dB | tt vout=2.5; 0 to 0 over 4 values | met |
 
 A start-up figure of 0 us means that the output was already inside the band when the rail reached 95 %. The four
-planted faults were each caught in the same run: trim_keeps_high_bit by logic_bench (51 failed checks),
-rcd_widths_swapped by reverse_current_trip (-5.42 mV at tt sample 7), bias_mirror_digit by efficiency_model
-(49.30 to 52.06 % over the corners) and gndo_substrate_tap by LVS. `doc/crossed_corners.md` gives the block
-benches at the crossed corners, which CI does not run.
+planted faults were each caught in the same run (the faults check passed 3 of 3 in `signoff/sante.toml` and 1 of 1
+in `signoff/linamp.toml`). `doc/crossed_corners.md` gives the block benches at the crossed corners, which CI does not
+run. It was not regenerated after the bandgap, the limits and standby: `make crossed` was started and stopped
+unfinished for lack of time, and rail_monitor alone ran at every crossed corner by `signoff sim` (design notes,
+Bandgap and RAIL_OK on its VREF).
 
 ## Getting started
 
