@@ -6,9 +6,12 @@ hand and reported only faults that they could show. Each finding below is fixed 
 last column names the bench, row or test of ``signoff/sante.toml`` that now covers it. A second reading of the
 plan and the specification added the cases C1 and C2, a review of the first landing added R9 to R11 and its minor
 findings, and a review of the corners-and-layout landing added R12 to R15, its minor findings and the sign-off
-cost. Every bench, row and fault named in the last column ran in the full run on 193b25c (``.ci/run`` in a fresh
-clone, 38.6 minutes on 8 cores), whose figures the README and the datasheet give; the tests named there run in the
-same CI. Every covering row passed in that run except ``lx_overshoot``, which stands in ``signoff/pending``.
+cost, and a review of the plan beyond the specification added R16 to R20 and its minor findings. Every bench, row
+and fault named in the last column ran in the full run on e9f4db9 (``.ci/run`` in a fresh clone, 50.0 minutes on 8
+cores), whose figures the README and the datasheet give; the tests named there run in the same CI. Every covering
+row passed in that run except ``lx_overshoot``, which stands in ``signoff/pending``, and ``backfeed_low`` (R9),
+which read -0.1001 mA at ff_cold and was mended after that run (design notes, Peak limit, idle and standby of the
+buck); the full run was not repeated on the mended design.
 
 .. list-table::
    :header-rows: 1

@@ -246,66 +246,74 @@ its next stage. The measures they share are in `benches/measure/` and are tested
 ripple_mv is the peak-to-peak of the tracking error over the window. settle_us has no value unless the output
 stays within 50 mV for the last 1 us of the run.
 
-The full run on 193b25c (the run of the results above) took 38.6 minutes on the 8 cores of its machine. Of that,
+The full run on e9f4db9 (the run of the results above) took 50.0 minutes on the 8 cores of its machine. Of that,
 the checks of the drawn linamp's own configuration (DRC, LVS, extraction, its fault and linamp_loop) report about
-4.6 minutes between them, the specification rows of `signoff/sante.toml` 31.0 minutes and its three faults 4.5
-minutes. CI does not meet its 30-minute aim. The table below gives the elapsed time of each ngspice run at each
-corner, from the run's own `rusage` report in the ngspice logs of that run (`scripts/cpu_times.py
-build/signoff/sante/spec tt ss_cold ss_hot ff_cold --without trim_logic --without trim_flow`), with the loading of
-the models included. For the model and agreement benches it adds up the ngspice runs of the decks that they run;
-their Icarus runs (about 20 s a corner for model, 3 s for agreement) are not counted, nor is trim_flow's
-run of the stock flow (about 2.5 minutes on two threads). Each ngspice run has one thread, so this is about its CPU
-time where no more runs than cores share the machine. CPU time differs by up to seven times between machines.
+4.6 minutes between them, the specification rows of `signoff/sante.toml` 41.8 minutes and its three faults 5.6
+minutes. CI misses both its 30-minute aim and the 45 minutes that the plan's Simulation paragraph allows, and this
+stands in `signoff/pending`. `make crossed` ran beside it at the lowest priority on two workers and was stopped
+unfinished. The table below gives the elapsed time of each ngspice run at each corner, from the run's own `rusage`
+report in the ngspice logs of that run (`scripts/cpu_times.py build/signoff/sante/spec tt ss_cold ss_hot ff_cold
+--without trim_logic --without trim_flow`), with the loading of the models included. For the model and agreement
+benches it adds up the ngspice runs of the decks that they run; their Icarus runs are not counted, nor is
+trim_flow's run of the stock flow (about 2.5 minutes on two threads). Each ngspice run has one thread, so this is
+about its CPU time where no more runs than cores share the machine. CPU time differs by up to seven times between
+machines.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| agreement | 217 s, 1 run | 212 s, 1 run | 202 s, 1 run | 257 s, 1 run |
-| backfeed | 73 s, 2 runs | 70 s, 2 runs | 67 s, 2 runs | 64 s, 2 runs |
-| buck_off | 108 s, 1 run | 90 s, 1 run | 86 s, 1 run | 127 s, 1 run |
-| drivers | 458 s, 9 runs | 41 s, 1 run | 388 s, 9 runs | 54 s, 1 run |
-| hyscomp_block | 149 s, 27 runs | 15 s, 3 runs | 15 s, 3 runs | 15 s, 3 runs |
-| idle | 61 s, 1 run |  |  |  |
-| iq | 196 s, 6 runs | 167 s, 6 runs | 198 s, 6 runs | 199 s, 6 runs |
-| linamp_block | 28 s, 1 run | 29 s, 1 run | 24 s, 1 run | 29 s, 1 run |
-| lockout | 15 s, 1 run | 14 s, 1 run | 15 s, 1 run | 15 s, 1 run |
-| loop | 92 s, 6 runs | 99 s, 6 runs | 94 s, 6 runs | 150 s, 6 runs |
-| lvlshift | 3 s, 1 run | 5 s, 1 run | 3 s, 1 run | 4 s, 1 run |
-| model | 136 s, 1 run | 123 s, 1 run | 125 s, 1 run | 145 s, 1 run |
-| rail_monitor | 79 s, 9 runs | 82 s, 9 runs | 86 s, 9 runs | 82 s, 9 runs |
-| resume | 87 s, 1 run | 96 s, 1 run | 89 s, 1 run | 87 s, 1 run |
-| ripple | 1162 s, 3 runs | 1034 s, 3 runs | 979 s, 3 runs | 1590 s, 3 runs |
-| sine | 997 s, 9 runs | 471 s, 4 runs | 512 s, 5 runs | 461 s, 4 runs |
-| startup | 323 s, 1 run | 245 s, 1 run | 241 s, 1 run | 376 s, 1 run |
-| threshold | 352 s, 27 runs | 36 s, 3 runs | 39 s, 3 runs | 33 s, 3 runs |
-| trimcomp_block | 10 s, 1 run | 12 s, 1 run | 11 s, 1 run | 11 s, 1 run |
+| agreement | 281 s, 1 run | 269 s, 1 run | 245 s, 1 run | 333 s, 1 run |
+| backfeed | 94 s, 2 runs | 98 s, 2 runs | 92 s, 2 runs | 105 s, 2 runs |
+| buck_off | 132 s, 1 run | 107 s, 1 run | 100 s, 1 run | 150 s, 1 run |
+| drivers | 404 s, 9 runs | 49 s, 1 run | 386 s, 9 runs | 55 s, 1 run |
+| hyscomp_block | 111 s, 27 runs | 11 s, 3 runs | 12 s, 3 runs | 13 s, 3 runs |
+| idle | 72 s, 1 run |  |  |  |
+| iq | 109 s, 6 runs | 123 s, 6 runs | 131 s, 6 runs | 155 s, 6 runs |
+| linamp_block | 28 s, 1 run | 28 s, 1 run | 24 s, 1 run | 30 s, 1 run |
+| lockout | 12 s, 1 run | 13 s, 1 run | 14 s, 1 run | 16 s, 1 run |
+| loop | 143 s, 6 runs | 119 s, 6 runs | 125 s, 6 runs | 150 s, 6 runs |
+| lvlshift | 3 s, 1 run | 3 s, 1 run | 3 s, 1 run | 3 s, 1 run |
+| model | 160 s, 1 run | 157 s, 1 run | 127 s, 1 run | 161 s, 1 run |
+| peak_limit | 60 s, 1 run | 54 s, 1 run | 506 s, 9 runs | 534 s, 9 runs |
+| rail_monitor | 127 s, 9 runs | 127 s, 9 runs | 129 s, 9 runs | 127 s, 9 runs |
+| resume | 124 s, 1 run | 131 s, 1 run | 111 s, 1 run | 143 s, 1 run |
+| ripple | 1406 s, 3 runs | 1285 s, 3 runs | 1127 s, 3 runs | 2008 s, 3 runs |
+| short |  |  | 174 s, 1 run | 255 s, 1 run |
+| sine | 1127 s, 9 runs | 501 s, 4 runs | 650 s, 5 runs | 600 s, 4 runs |
+| standby | 64 s, 1 run | 69 s, 1 run | 69 s, 1 run | 384 s, 1 run |
+| startup | 392 s, 1 run | 300 s, 1 run | 286 s, 1 run | 478 s, 1 run |
+| threshold | 267 s, 27 runs | 37 s, 3 runs | 30 s, 3 runs | 30 s, 3 runs |
+| trimcomp_block | 9 s, 1 run | 9 s, 1 run | 10 s, 1 run | 9 s, 1 run |
+| wake | 119 s, 1 run | 97 s, 1 run | 83 s, 1 run | 152 s, 1 run |
 
-Total: 237.7 minutes of ngspice run time in 255 ngspice runs.
+Total: 319.2 minutes of ngspice run time in 285 ngspice runs.
 Not counted, since they run no ngspice: trim_flow, trim_logic.
 
 The whole CI's ngspice time, on the same 8-core machine, against the run of aee3a40 (44.4 minutes), whose circuits
 and benches are those that this work started from:
 
-| Part | aee3a40 | 7a59a47 | 193b25c |
-|---|---|---|---|
-| Specification rows of `signoff/sante.toml` | 269.1 min, 175 runs | 222.7 min, 219 runs | 237.7 min, 255 runs |
-| Fault bias_mirror_digit (efficiency_model) | 9.8 min | 7.8 min | 6.4 min |
-| Fault rcd_widths_swapped (reverse_current_trip) | 9.8 min | 6.3 min | 4.7 min |
-| linamp_loop of `signoff/linamp.toml` | 1.6 min | 1.2 min | 1.4 min |
-| Whole CI | 290.2 min | 238.0 min | 250.2 min |
+| Part | aee3a40 | 7a59a47 | 193b25c | e9f4db9 |
+|---|---|---|---|---|
+| Specification rows of `signoff/sante.toml` | 269.1 min, 175 runs | 222.7 min, 219 runs | 237.7 min, 255 runs | 319.2 min, 285 runs |
+| Fault bias_mirror_digit (efficiency_model) | 9.8 min | 7.8 min | 6.4 min | 9.1 min |
+| Fault rcd_widths_swapped (reverse_current_trip) | 9.8 min | 6.3 min | 4.7 min | 6.3 min |
+| linamp_loop of `signoff/linamp.toml` | 1.6 min | 1.2 min | 1.4 min | 1.1 min |
+| Whole CI | 290.2 min | 238.0 min | 250.2 min | 335.7 min |
 
-The whole CI now takes 86 % of the starting run's ngspice time, against the two thirds that the plan's Simulation
-paragraph asks for, and this stands in `signoff/pending`. Since 7a59a47 the threshold bench added 36 runs (7.7
-minutes), and the larger linamp (the output RC and four compensation plates a side) runs in every whole-circuit
-bench. The ripple bench, 79 minutes here, is unchanged, because its figure moves by up to 1 dB with any change of
-rounding or record (design notes, Sign-off cost). The faults' times are the `rusage` lines of their run folders.
-The full run on b4ad0c7 took 37.2 minutes and 241.1 minutes of ngspice time on the same machine as 7a59a47 with
-nearly the same work, which shows how much the same work moves from run to run.
+The whole CI now takes 116 % of the starting run's ngspice time, against the two thirds that the plan's Simulation
+paragraph asks for. The new benches add 43.7 minutes: peak_limit 19.2 (its eight mismatch samples at ss_hot and
+ff_cold take 17 of them), standby 9.8, wake 7.5 and short 7.2. The rest comes from the larger circuit that every
+whole-circuit bench now carries (the bandgap, the rail divider's 28 units, the limits and standby of gatedrv, and
+linamp's source limit): sine, startup, agreement and ripple each take about 20 % more than on 193b25c, ripple 97
+minutes against 79. standby took 384 s at ff_cold against 64 to 69 s elsewhere, because its operating point
+converged only by ngspice's transient fallback there, which signoff notes. These costs were not taken at one corner
+before the benches landed in this run, except short (about 2 minutes at tt) and wake (about 2 minutes at tt) by
+`signoff sim` on the design before the limits. The faults' times are the `rusage` lines of their run folders.
 
-The whole-circuit transients take about 20 to 35 s per simulated us in this run (sine at tt with KLU, 997 s for
+The whole-circuit transients took about 20 to 35 s per simulated us in the run on 193b25c (sine at tt with KLU, 997 s for
 nine runs of 5 us; ripple at ff_cold with the default solver, 1590 s for three runs of two 7.9 us transients each;
-startup at ff_cold, 376 s for its 13 us), against the 10 CPU s of the design review's R8, and the whole run takes
+startup at ff_cold, 376 s for its 13 us), against the 10 CPU s of the design review's R8, and the whole run took
 250 minutes of ngspice time against R8's 100. Device evaluation takes most of it: the
-whole circuit has 530 transistor instances after the merge (199 of them in linamp), each a BSIM4 instance evaluated
+whole circuit had 530 transistor instances after the merge (199 of them in linamp), each a BSIM4 instance evaluated
 at every iteration (design notes, Benches and measures).
 
 ## Trim procedure

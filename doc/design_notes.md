@@ -447,6 +447,14 @@ Failures met, each on peak_limit, drivers, lockout or standby by `signoff sim`:
   tt's fourth sample. Every new device now stands at the end of its subcircuit. The row's own margin is thin:
   sigma 1.9 mA about -10.5 mA.
 
+**The peak limit's reference pushed backfeed_low past its limit.** The full run on e9f4db9 read -0.1001 mA at
+ff_cold with the battery at 2.0 V and ENV at 3.5 V, against -0.1 mA (-0.0775 mA on 193b25c): below the lockout the
+buck cannot run, but the limit's reference and its mirror kept drawing about 20 uA from the low battery. It now
+stops in the lockout as in standby, through a gate of sleep and the lockout's output, and its blanking stays unarmed
+until it runs again, so the limit cannot trip falsely as the lockout releases. backfeed by `signoff sim` reads
+-0.0766 mA at ff_cold and -0.0660 mA at tt; lockout and peak_limit at every corner and standby and wake at tt and
+ss_hot read the same figures as before within rounding.
+
 The timer opens MNL with 0.4 to 3.8 mA left in the inductor, so LX steps to -0.34 to -0.63 V for tens of ns once
 after EN falls (standby at every corner). No row holds that step. After a short is released, the buck's first
 high-side turn-on finds about 50 mA in MNL and passes the dead time in MNL's body diode, LX at -0.80 V for about
@@ -1462,3 +1470,13 @@ run to run on this machine.
 time (237.7 in the specification's rows, 6.4 and 4.7 in the two circuit faults, 1.4 in linamp_loop), 86 % of the
 starting run. The threshold bench added 36 runs and 7.7 minutes, cut from about 20 s a run to about 9 s by sweeping
 slowly only through the thresholds' range (see Replica ratio), and ripple took 79 minutes.
+
+**After the bandgap, the limits and standby.** The full run on e9f4db9 took 50.0 minutes on 8 cores and 335.7
+minutes of ngspice time (319.2 in the specification's rows, 9.1 and 6.3 in the two circuit faults, 1.1 in
+linamp_loop), 116 % of the starting run, past the plan's 45 minutes as well as CI's 30-minute aim. The new benches
+take 43.7 minutes: peak_limit 19.2, 17 of them in the eight mismatch samples at ss_hot and ff_cold, standby 9.8
+(384 s at ff_cold, where its operating point fell back to ngspice's transient), wake 7.5 and short 7.2. Every
+whole-circuit bench grew by about 20 %, ripple from 79 to 97 minutes, with the bandgap, the rail divider's units,
+gatedrv's limit and standby devices and linamp's source limit in the circuit. No further attempt at the cost was
+made here. The short bench was costed at tt before it landed (about 2 minutes for 7 us of simulated time on the
+design before the limits), and so was wake; peak_limit, standby and the mismatch samples were not.
