@@ -384,7 +384,7 @@ xmnlhit_off lim_hit sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 xmnvo_off vout_low sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, reads as the output in range
 
 * Stop the limit reference in the battery lockout as well as in standby. The buck cannot run there, and the
-* reference's 60 uA would otherwise be drawn from a battery that is already low. Its blanking stays unarmed while
+* reference would otherwise draw about 20 uA from a battery that is already low. Its blanking stays unarmed while
 * the reference is off, so the limit cannot trip before it restarts.
 xmn_limon0 lim_on sleep GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xmn_limon1 lim_on uv_ok_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
