@@ -66,7 +66,9 @@ cores. linamp.toml ended SIGNOFF PASS. sante.toml ended SIGNOFF FAIL with two fa
 in `signoff/pending`, and backfeed_low, which read -0.1001 mA at ff_cold with the battery at 2.0 V against -0.1 mA.
 The peak limit's reference drew its current from the low battery while the lockout held the buck off. It is now
 stopped in the lockout as in standby, and backfeed by `signoff sim` on the mended gatedrv reads -0.0766 mA at
-ff_cold and -0.0660 mA at tt. The full CI was not run again on the mended design. `doc/datasheet.md` gives the
+ff_cold and -0.0660 mA at tt. `.ci/run` from a fresh clone of the mended design (1f0f34c, empty HOME) then
+exited 0 after 42.0 minutes on 8 cores, with lx_overshoot its one failure, in `signoff/pending`, backfeed_low at
+-0.0766 mA and every fault caught. The tables below are still those of the run on e9f4db9. `doc/datasheet.md` gives the
 figures of the run on e9f4db9 as minimum, typical and maximum.
 
 | Row | Limit | Worst | Margin | Where | Status |
