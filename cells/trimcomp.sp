@@ -14,9 +14,10 @@ xmu1 g1 en VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xmu2 g2 en VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascodes off
 
 * Source the target into ITRIM
-* The source carries 100 uA plus 1.5 uA, half an LSB of Iq/10, so the trim search rounds to the nearest code.
+* The source carries 100 uA plus 1.5 uA, so TRIM_CMP trips 1.5 uA above the target of Iq/10 and the trim search ends
+* on the last code below that trip, which is the code nearest the target or the one next to it.
 xmo1 n1 g1 VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=280 l=12 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2 $ 10:1 to the reference, 100 uA
-xmh n1 g1 VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ half-LSB offset, 1.5 uA
+xmh n1 g1 VRAIL VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ trip offset, 1.5 uA
 xmo2 ITRIM g2 n1 VRAIL sky130_fd_pr__pfet_g5v0d10v5 w=101.5 l=1 nf=10 ad=14.72 as=17.66 pd=104.4 ps=125.3 $ cascode at 10.15 times xmd2's density
 
 * Hold vref at half the rail

@@ -61,7 +61,7 @@ buck); the full run was not repeated on the mended design.
      - Iq row, six samples: a 1:100 sense device of a few um of gate has a ratio sigma of 4 to 8 %, and a
        one-sided search leaves up to one LSB. The budget came to 27 to 35 % against 25 %.
      - Serious
-     - Sense with ten of MNO's unit fingers against 10·IREF, round the search with half an LSB of offset, and
+     - Sense with ten of MNO's unit fingers against 10·IREF, offset trimcomp's trip by 1.5 uA of Iq/10, and
        hold temperature drift to 10 %.
      - ``iq`` bench, row ``iq_trimmed`` at every corner with six mismatch samples
    * - R7
@@ -341,3 +341,9 @@ buck); the full run was not repeated on the mended design.
        without its battery sweep brought the whole CI to 82 % of the starting run's ngspice time, not two thirds;
        with the threshold bench and the larger linamp of R14 and R15 it is 86 % in the run on 193b25c, and
        ``ci:ngspice_time`` stands in ``signoff/pending`` (design notes, Sign-off cost; README, run times)
+   * - Minor
+     - Near trimmed codes the 1.5 uA offset is three quarters of a code of Iq/10, so the search may end beside
+       the nearest.
+     - Minor
+     - Documents claim only the nearest code or the next.
+     - ``iq`` bench, row ``iq_trimmed``

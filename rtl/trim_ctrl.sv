@@ -36,8 +36,9 @@ module trim_ctrl (
   // Search MSB first, one bit every four clocks
   // A decision reads TRIM_CMP as the first synchroniser flop took it two clocks earlier, so each trial code
   // stands two clocks before that sample. START_COUNT puts the first sample at least six clocks after TEST
-  // rises, because trimcomp needs about 2 us to start. trimcomp trips half an LSB above the Iq target, so
-  // keeping each bit while TRIM_CMP is low ends on the code nearest the target.
+  // rises, because trimcomp needs about 2 us to start. trimcomp trips 1.5 uA above the target of 100 uA of
+  // Iq/10, so keeping each bit while TRIM_CMP is low ends on the last code below that trip, which is the code
+  // nearest the target or the one next to it.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       count     <= START_COUNT;

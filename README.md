@@ -342,8 +342,8 @@ TRIM_PIN as soon as TEST falls, and the logic is back in its reset state on the 
 | each later bit decided | every 4th | 2 us apart |
 | LSB decided, DONE high | 25th | 12.0 to 12.5 us |
 
-trimcomp trips half an LSB above the target (101.5 uA against 100 uA of Iq/10), so a plain search that keeps
-each bit while TRIM_CMP is low ends on the code nearest the target.
+trimcomp trips 1.5 uA above the target of 100 uA of Iq/10, so a plain search that keeps each bit while TRIM_CMP
+is low ends on the last code below that trip, which is the code nearest the target or the one next to it.
 
 ## Documents
 

@@ -194,8 +194,9 @@ rising edge after that. RST_N need not be pulsed: three rising edges of CLK with
 state at power-up.
 
 The search decides the most significant bit first and keeps each bit while TRIM_CMP is low. The trim comparator
-trips half an LSB above the target (101.5 uA against 100 uA of Iq/10), so the search ends on the code nearest the
-target. While TEST is low, `trim_ctrl` holds its search at reset and passes TRIM_PIN[4:0] to TRIM[4:0].
+trips 1.5 uA above the target of 100 uA of Iq/10, so the search ends on the last code below that trip, which is the
+code nearest the target or the one next to it. While TEST is low, `trim_ctrl` holds its search at reset and passes
+TRIM_PIN[4:0] to TRIM[4:0].
 
 ## Application notes
 
